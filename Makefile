@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# Makefile  netlists, simulation and sign-off of the Holvane channel
+# ----------------------------------------------------------------------------
+
+SHELL     := bash
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS     := preamp feedback shaper_amp buffer bias
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists sim test tcltest signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS) build/netlist/preamp_probe.spice
+
+# xschem leaf cells, each netlisted as a subcircuit with its port order
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# a copy of the preamplifier with the two booster outputs cut from the
+# cascode gates and brought out as ports, for the booster loop benches
+build/netlist/preamp_probe.spice: build/netlist/preamp.spice
+	sed -e 's/^\.subckt preamp in pre ib vdd vss$$/.subckt preamp_probe in pre ib vdd vss g2 g2_gate g4 g4_gate/' \
+	    -e 's/^XMcn pc g2 n1 vss /XMcn pc g2_gate n1 vss /' \
+	    -e 's/^XMcp pc g4 n3 vdd /XMcp pc g4_gate n3 vdd /' $< > $@
+	@test $$(grep -c -e '^\.subckt preamp_probe ' -e '^XMcn pc g2_gate ' -e '^XMcp pc g4_gate ' $@) -eq 3 \
+	    || { echo "error: $@: booster nets not found in $<"; rm -f $@; exit 1; }
+
+# the channel at typical: gain, peaking time, power and ENC
+sim: netlists
+	signoff sim signoff/holvane.toml pulse --corner tt --at ileak=0,qin=4f
+	signoff sim signoff/holvane.toml noise --corner tt
+
+test: tcltest signoff
+
+tcltest:
+	tclsh tests/all.tcl
+
+# every configuration, whole; a FAIL or ERROR fails the target
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	    start=$$(date +%s); \
+	    signoff run $$config || status=1; \
+	    echo "time: $$config $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+* shloop.sp  shaper amplifier loop gain by Tian's probe at its output
+.param ileak=0
+.param qin=0
+.param cdet=5p
+.include common.inc
+.include ../spice/shaper.spice
+
+xbias iref rng0 rng1 ipre ish ibuf vbt vref_fb vref_sh vdd 0 bias
+xpre  in pre ipre vdd 0 preamp
+xfb   in pre vref_fb vbt vdd 0 feedback
+cwire_pre pre 0 20f
+
+* the shaper as in shaper.spice, loop opened at the amplifier's output
+xcopy0 x pre vref_fb vbt vdd 0 feedback
+xcopy1 x pre vref_fb vbt vdd 0 feedback
+xcopy2 x pre vref_fb vbt vdd 0 feedback
+xcopy3 x pre vref_fb vbt vdd 0 feedback
+xcopy4 x pre vref_fb vbt vdd 0 feedback
+xcopy5 x pre vref_fb vbt vdd 0 feedback
+xcopy6 x pre vref_fb vbt vdd 0 feedback
+xcopy7 x pre vref_fb vbt vdd 0 feedback
+xcopy8 x pre vref_fb vbt vdd 0 feedback
+xcopy9 x pre vref_fb vbt vdd 0 feedback
+xr1 x vg 0 sky130_fd_pr__res_high_po W=0.35 L={r1_length}
+xr2 sh vg 0 sky130_fd_pr__res_high_po W=0.35 L={r2_length}
+xc2 sh vg sky130_fd_pr__cap_mim_m3_1 W={c2_side} L={c2_side} MF=1
+cwire_vg vg 0 15f
+xamp vg amp_out vref_sh ish vdd 0 shaper_amp
+
+* probe between the amplifier's output (return) and its loads (forward)
+vprobe amp_out sh dc 0 ac 1
+iprobe 0 sh dc 0 ac 0
+
+* loads: wire, buffer, ADC input
+cwire_sh sh 0 15f
+xbuf sh out ibuf vdd 0 buffer
+
+.control
+save all
+ac dec 40 10 3g
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 10 3g
+let t_voltage = -ac1.v(amp_out)/ac1.v(sh)
+let i_return = -ac2.i(vprobe)
+let i_forward = 1 - i_return
+let t_current = i_return/i_forward
+let loop_gain = (t_voltage*t_current - 1)/(t_voltage + t_current + 2)
+wrdata loop.dat loop_gain
+.endc
+.end

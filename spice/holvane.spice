@@ -1,0 +1,19 @@
+* ----------------------------------------------------------------------------
+* holvane.spice  one Holvane readout channel
+* ----------------------------------------------------------------------------
+
+.subckt holvane in out iref rng0 rng1 vdd vss
+
+xbias iref rng0 rng1 ipre ish ibuf vbt vref_fb vref_sh vdd vss bias
+
+* charge preamplifier and its feedback transconductor
+xpre in pre ipre vdd vss preamp
+xfb  in pre vref_fb vbt vdd vss feedback
+
+xsh  pre sh vref_fb vref_sh vbt ish vdd vss shaper
+xbuf sh out ibuf vdd vss buffer
+
+* estimated wire loads between blocks
+cwire_pre pre vss 20f
+cwire_sh  sh  vss 15f
+.ends holvane

@@ -1,0 +1,172 @@
+# ----------------------------------------------------------------------------
+# inl.test  straight-line fit and nonlinearity checks
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools inl.tcl]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    holvane-inl-[pid]]
+file mkdir $scratch
+unset -nocomplain env(SIGNOFF_DIR)
+
+# expected {value tolerance}, absolute
+customMatch within [list apply {{expected actual} {
+    expr {abs($actual - [lindex $expected 0]) <= [lindex $expected 1]}
+}}]
+
+proc writeCase {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# exit status, stdout, stderr of a tool run
+proc runTool {tool args} {
+    set errorPath [file join $::scratch stderr.txt]
+    set channel [open |[list [info nameofexecutable] \
+        [file join $::root tools $tool] {*}$args 2> $errorPath] r]
+    set output [read $channel]
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    set channel [open $errorPath r]
+    set errors [read $channel]
+    close $channel
+    list $status [string trim $output] [string trim $errors]
+}
+
+# hits at 1, 2, ... fC on 10 mV/fC plus offset, bumps in mV by charge
+proc writeHits {name count offset bumps {sign 1}} {
+    set text "# charge C, amplitude V\n"
+    for {set charge 1} {$charge <= $count} {incr charge} {
+        set millivolts [expr {$offset + 10.0 * $charge}]
+        if {[dict exists $bumps $charge]} {
+            set millivolts [expr {$millivolts + [dict get $bumps $charge]}]
+        }
+        append text [format "%.6e %.12e\n" [expr {$charge * 1e-15}] \
+            [expr {$sign * $millivolts * 1e-3}]]
+    }
+    writeCase $name $text
+}
+
+proc figure {path name} {
+    dict get [::inl::measure $path] $name
+}
+
+# exact line
+# 0.5 mV + 10 mV/fC from 1 to 6 fC: no residual.
+set line [writeHits line.dat 6 0.5 {}]
+test inl-1.1 {exact line: zero nonlinearity} -body {
+    figure $line inl_pct
+} -match within -result {0 1e-9}
+test inl-1.2 {exact line: gain} -body {
+    figure $line gain_fit_mv_fc
+} -match within -result {10 1e-9}
+test inl-1.3 {exact line: offset} -body {
+    figure $line offset_fit_mv
+} -match within -result {0.5 1e-9}
+
+# one bump in the middle
+# 10 mV/fC at 1..5 fC, +1 mV at 3 fC. The bump alone fits as the mean
+# 0.2 mV with slope sum((q-3)*d)/10 = 0, so the residuals are 0.8 mV at
+# 3 fC and -0.2 elsewhere; full scale 50 + 0.2 = 50.2 mV;
+# INL = 0.8/50.2 = 1.593625%.
+set middle [writeHits middle.dat 5 0 {3 1.0}]
+test inl-2.1 {middle bump: hand value} -body {
+    figure $middle inl_pct
+} -match within -result {1.593625 1e-6}
+test inl-2.2 {middle bump: worst charge} -body {
+    figure $middle inl_worst_fc
+} -match within -result {3 1e-9}
+test inl-2.3 {middle bump: fitted offset 0.2 mV} -body {
+    figure $middle offset_fit_mv
+} -match within -result {0.2 1e-9}
+test inl-2.4 {negative-going amplitudes: same figures} -body {
+    ::inl::measure [writeHits falling.dat 5 0 {3 1.0} -1]
+} -result [::inl::measure $middle]
+
+# worst residual at either end, either sign
+# 10 mV/fC at 1..6 fC, bump d of 1 mV at one end. The bump fits as mean 1/6
+# with slope -(2.5)/17.5 = -1/7 (low end) or +1/7 (high end): residual
+# 1 - (1/6 + 2.5/7) = 10/21 mV at the bump, 8/21 at its neighbour. Full
+# scale 60 + fit at 6 fC:
+#   +1 mV at 1 fC: 60 - 4/21,  INL = 10/1256 = 0.796178%
+#   +1 mV at 6 fC: 60 + 11/21, INL = 10/1271 = 0.786782%
+#   -1 mV at 1 fC: 60 + 4/21,  INL = 10/1264 = 0.791139%
+#   -1 mV at 6 fC: 60 - 11/21, INL = 10/1249 = 0.800641%
+foreach {name bump worstCharge denominator} {
+    lowPositive  {1 1.0}  1 1256
+    highPositive {6 1.0}  6 1271
+    lowNegative  {1 -1.0} 1 1264
+    highNegative {6 -1.0} 6 1249
+} {
+    set path [writeHits $name.dat 6 0 $bump]
+    test inl-3.$name "$name: nonlinearity" -body {
+        figure $path inl_pct
+    } -match within -result [list [expr {1000.0 / $denominator}] 1e-6]
+    test inl-3.$name.charge "$name: worst charge" -body {
+        figure $path inl_worst_fc
+    } -match within -result [list $worstCharge 1e-9]
+}
+
+# command line, defaults from SIGNOFF_DIR
+test inl-4.1 {command line: figures on stdout} -body {
+    file copy -force $middle [file join $scratch linearity.dat]
+    set env(SIGNOFF_DIR) $scratch
+    lassign [runTool inl.tcl] status output errors
+    unset env(SIGNOFF_DIR)
+    list $status $output $errors
+} -result {0 {inl_pct = 1.59363
+gain_fit_mv_fc = 10
+offset_fit_mv = 0.2
+inl_worst_fc = 3} {}}
+
+# refused input: exit 1, error on stderr, no figure
+set lines [split [string trim [viewFile $line]] \n]
+proc garble {name index replacement} {
+    writeCase $name [join [lreplace $::lines $index $index $replacement] \n]
+}
+writeCase empty.dat ""
+writeCase comments.dat "# only a comment\n\n"
+garble word.dat 3 "3e-15 abc"
+garble columns.dat 3 "3e-15 0.03 0.03"
+garble oneColumn.dat 3 "3e-15"
+garble nan.dat 3 "3e-15 NaN"
+garble infinite.dat 3 "3e-15 Inf"
+garble decreasing.dat 3 "1.5e-15 0.03"
+garble repeated.dat 3 [lindex $lines 2]
+garble mixedSign.dat 3 "3e-15 -0.03"
+writeCase negativeCharge.dat "-1e-15 0.01\n1e-15 0.02\n2e-15 0.03\n"
+writeCase few.dat "1e-15 0.01\n2e-15 0.02\n"
+writeCase flat.dat "1e-15 0\n2e-15 0\n3e-15 0\n"
+foreach {name arguments} [list \
+    missing [list [file join $scratch absent.dat]] \
+    empty [list [file join $scratch empty.dat]] \
+    comments [list [file join $scratch comments.dat]] \
+    word [list [file join $scratch word.dat]] \
+    columns [list [file join $scratch columns.dat]] \
+    oneColumn [list [file join $scratch oneColumn.dat]] \
+    nan [list [file join $scratch nan.dat]] \
+    infinite [list [file join $scratch infinite.dat]] \
+    decreasing [list [file join $scratch decreasing.dat]] \
+    repeated [list [file join $scratch repeated.dat]] \
+    mixedSign [list [file join $scratch mixedSign.dat]] \
+    negativeCharge [list [file join $scratch negativeCharge.dat]] \
+    few [list [file join $scratch few.dat]] \
+    flat [list [file join $scratch flat.dat]] \
+    twoArguments [list $line $line] \
+    noSignoffDirectory {} \
+] {
+    test inl-5.$name "refused: $name" -body {
+        runTool inl.tcl {*}$arguments
+    } -match glob -result {1 {} {error: *}}
+}
+
+file delete -force $scratch
+cleanupTests
