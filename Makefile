@@ -32,8 +32,7 @@ build/netlist/preamp_probe.spice: build/netlist/preamp.spice
 
 # the channel at typical: gain, peaking time, power and ENC
 sim: netlists
-	signoff sim signoff/holvane.toml pulse --corner tt --at ileak=0,qin=4f
-	signoff sim signoff/holvane.toml noise --corner tt
+	signoff sim signoff/holvane.toml pulse noise --corner tt --samples 0
 
 test: tcltest signoff
 

@@ -22,7 +22,7 @@ xdut in out iref rng0 rng1 vdd 0 holvane
 
 .control
 save v(out)
-tran 0.1n 8.7u
+tran 0.1n 8.7u 0 1n
 meas tran base1 find v(out) at=0.499u
 meas tran low1 min v(out) from=0.5u to=0.7u
 meas tran base2 find v(out) at=1.499u

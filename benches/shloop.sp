@@ -25,6 +25,7 @@ xr1 x vg 0 sky130_fd_pr__res_high_po W=0.35 L={r1_length}
 xr2 sh vg 0 sky130_fd_pr__res_high_po W=0.35 L={r2_length}
 xc2 sh vg sky130_fd_pr__cap_mim_m3_1 W={c2_side} L={c2_side} MF=1
 cwire_vg vg 0 15f
+cwire_x  x  0 40f
 xamp vg amp_out vref_sh ish vdd 0 shaper_amp
 
 * probe between the amplifier's output (return) and its loads (forward)

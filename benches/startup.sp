@@ -26,7 +26,7 @@ xdut in out iref rng0 rng1 vdd 0 holvane
 
 .control
 save v(out)
-tran 1n 100.2u
+tran 0.1n 100.2u 0 20n
 meas tran base_s find v(out) at=99.999u
 meas tran low_s min v(out) from=100u to=100.2u
 let startup_gain = (base_s - low_s)/(qin*1e15)*1000

@@ -135,3 +135,99 @@ The four cases of the second review were each run on the channel as built.
      - serious
      - the bench diode carries temp=27
      - row leakage: 9.5 to 10.5 nA drawn at every corner
+
+3. Changes made while building, and their review
+------------------------------------------------
+
+Five changes to the plan were made while the first circuit was built. They
+were reviewed in the same way as the plan, by a reviewer with no part in
+them, who read the specification, the plan, the schematics and the results
+of one sign-off run, and worked the cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 74 20
+
+   * - No.
+     - Change and reason
+     - Covered by
+   * - A1
+     - The feedback transconductor is a weak-inversion pair whose drain
+       currents are divided 4:1 by mirrors, so g_f = I_tail/(8 n U_T). A
+       triode MOS in weak inversion is linear only for V_DS well under U_T
+       and saturates at its forward current, which would cap the output at
+       a few per cent of the tail; a poly resistor does not scale with the
+       tail (R9). The output sink is cascoded at ``vbt`` so that the main
+       cell (output near 0.6 V) and the copies (near 1.25 V) give the same
+       current.
+     - rows recovery, recovery_mismatch, inl
+   * - A2
+     - vref_fb is the V_GS of an lvt replica plus about 0.2 V, so the
+       pair's tail node keeps its V_DS at every corner (C2).
+     - rows gain, inl at ff_hot and ss_cold
+   * - A3
+     - The PMOS cascode's booster is a common-gate device against a
+       replica gate that holds ``n3`` 0.25 V below vdd; a common-source
+       booster would have cost a full V_SG of headroom at ss_cold.
+     - rows booster_p_pm, gain at ss_cold
+   * - A4
+     - PMOS devices in the bias mirrors and the shaper amplifier are lvt:
+       the plain pfet_01v8 needs 1.2 to 1.35 V of V_SG at ss, -30 C.
+     - every row at ss_cold
+   * - A5
+     - A start-up assist (``Mstart``) charges ``in`` while ``pre`` is high
+       and ``in`` low. The feedback's output is only I_tail/4, which alone
+       would take about 100 us to charge the input (R5). In operation its
+       V_GS is under 0.1 V at a V_SB of 0.6 V; it is in the noise bench.
+     - rows startup, enc
+
+The review of these changes reported the following findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - 2 um2 output mirrors in the feedback cell gave about 20 % sigma on
+       each ratio; recovery_mismatch printed 2.72 % in one of 20 samples
+     - serious
+     - mirrors of 8 um2 a finger, plain pfet_01v8 (A_VT ~6 mV um) and lvt
+       NMOS; poles kept near 5 MHz
+     - row recovery_mismatch
+   * - F2
+     - the stacked reference diodes put the ``iref`` pin 0.08 V above vdd
+       at ss_cold, and the cascodes in triode
+     - serious
+     - one diode on the pin (~0.8 V), wide-swing cascodes biased by their
+       own branch
+     - rows at ss_cold; pin voltage in the operating point of each run
+   * - F3
+     - power in mismatch samples reached 1.217 mW against 1.2 mW
+     - minor
+     - follower sink 50 to 35 uA, vref_sh branch 10 to 5 uA
+     - row power at tt; the samples of gain_mismatch print power_mw
+   * - F4
+     - no wire load at ``x``, where ten copies meet
+     - minor
+     - 40 fF estimate in shaper.spice; tau retuned
+     - row tpeak at ss_cold
+   * - F5
+     - the step limit of startup and linearity was the print step, so each
+       run took 70 to 80 s of CPU
+     - minor
+     - an explicit maximum step of 20 ns and 1 ns; the hits' breakpoints
+       still bound the step
+     - CI time printed by ``.ci/run``
+   * - F6
+     - a second 8 fC hit within ~130 ns, or a sustained rate above ~3 MHz,
+       takes ``pc`` out of regulation, which a model with exact copies
+       would not show
+     - minor
+     - the model must clip ``pre`` at the ceiling of the block run; the
+       rate limit goes into the datasheet
+     - pending: model, datasheet

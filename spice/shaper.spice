@@ -6,9 +6,9 @@
 * saturation included. Their capacitors are C_d of the CR differentiator.
 
 * passive sizes, shared with the shaper loop bench
-.param r1_length = 21.3
-.param r2_length = 270
-.param c2_side   = 4.37
+.param r1_length = 19.4
+.param r2_length = 271
+.param c2_side   = 4.16
 
 .subckt shaper pre sh vref_fb vref_sh vbt ib vdd vss
 
@@ -31,8 +31,9 @@ xr1 x vg vss sky130_fd_pr__res_high_po W=0.35 L={r1_length}
 xr2 sh vg vss sky130_fd_pr__res_high_po W=0.35 L={r2_length}
 xc2 sh vg sky130_fd_pr__cap_mim_m3_1 W={c2_side} L={c2_side} MF=1
 
-* estimated wire load on the virtual ground
+* estimated wire loads: the ten copies meet at x, the amplifier input at vg
 cwire_vg vg vss 15f
+cwire_x  x  vss 40f
 
 xamp vg sh vref_sh ib vdd vss shaper_amp
 .ends shaper

@@ -29,10 +29,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 420 -30 0 0 {name=l_Mn0_D sig_type=std_logic lab=n0}
-C {lab_pin.sym} 380 0 0 1 {name=l_Mn0_G sig_type=std_logic lab=n0}
+C {lab_pin.sym} 380 0 0 1 {name=l_Mn0_G sig_type=std_logic lab=iref}
 C {lab_pin.sym} 420 30 0 0 {name=l_Mn0_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l_Mn0_B sig_type=std_logic lab=vss}
-T {reference diode, 10 uA} 460 -20 0 0 0.2 0.2 {}
+T {reference device; its gate is the pin, so the pin sits one V_GS up (~0.8 V at ss_cold)} 460 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 0 0 0 {name=Mn0c
 L=1
 W=4
@@ -46,10 +46,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 940 -30 0 0 {name=l_Mn0c_D sig_type=std_logic lab=iref}
-C {lab_pin.sym} 900 0 0 1 {name=l_Mn0c_G sig_type=std_logic lab=iref}
+C {lab_pin.sym} 900 0 0 1 {name=l_Mn0c_G sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 940 30 0 0 {name=l_Mn0c_S sig_type=std_logic lab=n0}
 C {lab_pin.sym} 940 0 0 0 {name=l_Mn0c_B sig_type=std_logic lab=vss}
-T {stacked diode: gate bias of the cascodes} 980 -20 0 0 0.2 0.2 {}
+T {wide-swing cascode: the reference sees the outputs' V_DS} 980 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=Mnpre
 L=2
 W=10
@@ -63,7 +63,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1460 -30 0 0 {name=l_Mnpre_D sig_type=std_logic lab=npre}
-C {lab_pin.sym} 1420 0 0 1 {name=l_Mnpre_G sig_type=std_logic lab=n0}
+C {lab_pin.sym} 1420 0 0 1 {name=l_Mnpre_G sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1460 30 0 0 {name=l_Mnpre_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 0 0 0 {name=l_Mnpre_B sig_type=std_logic lab=vss}
 T {25 uA for the preamplifier} 1500 -20 0 0 0.2 0.2 {}
@@ -80,7 +80,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1980 -30 0 0 {name=l_Mnprec_D sig_type=std_logic lab=ipre}
-C {lab_pin.sym} 1940 0 0 1 {name=l_Mnprec_G sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1940 0 0 1 {name=l_Mnprec_G sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1980 30 0 0 {name=l_Mnprec_S sig_type=std_logic lab=npre}
 C {lab_pin.sym} 1980 0 0 0 {name=l_Mnprec_B sig_type=std_logic lab=vss}
 T {cascode} 2020 -20 0 0 0.2 0.2 {}
@@ -96,29 +96,12 @@ mult=1 m=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 190 0 0 {name=l_Mn1_D sig_type=std_logic lab=n1}
-C {lab_pin.sym} 380 220 0 1 {name=l_Mn1_G sig_type=std_logic lab=n0}
+C {lab_pin.sym} 420 190 0 0 {name=l_Mn1_D sig_type=std_logic lab=p0}
+C {lab_pin.sym} 380 220 0 1 {name=l_Mn1_G sig_type=std_logic lab=iref}
 C {lab_pin.sym} 420 250 0 0 {name=l_Mn1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 220 0 0 {name=l_Mn1_B sig_type=std_logic lab=vss}
-T {10 uA into the PMOS reference} 460 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 220 0 0 {name=Mn1c
-L=1
-W=4
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1 m=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 940 190 0 0 {name=l_Mn1c_D sig_type=std_logic lab=p0}
-C {lab_pin.sym} 900 220 0 1 {name=l_Mn1c_G sig_type=std_logic lab=iref}
-C {lab_pin.sym} 940 250 0 0 {name=l_Mn1c_S sig_type=std_logic lab=n1}
-C {lab_pin.sym} 940 220 0 0 {name=l_Mn1c_B sig_type=std_logic lab=vss}
-T {cascode} 980 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 220 0 0 {name=Mp0
+T {10 uA into the PMOS reference; not cascoded, so the bias has no zero-current state} 460 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 220 0 0 {name=Mp0
 L=2
 W=8
 nf=1
@@ -130,46 +113,12 @@ mult=1 m=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 250 0 0 {name=l_Mp0_D sig_type=std_logic lab=p0}
-C {lab_pin.sym} 1420 220 0 1 {name=l_Mp0_G sig_type=std_logic lab=p0}
-C {lab_pin.sym} 1460 190 0 0 {name=l_Mp0_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1460 220 0 0 {name=l_Mp0_B sig_type=std_logic lab=vdd}
-T {PMOS reference, lvt for headroom at 1.62 V} 1500 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 220 0 0 {name=Mpsh
-L=2
-W=8
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1 m=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1980 250 0 0 {name=l_Mpsh_D sig_type=std_logic lab=ish}
-C {lab_pin.sym} 1940 220 0 1 {name=l_Mpsh_G sig_type=std_logic lab=p0}
-C {lab_pin.sym} 1980 190 0 0 {name=l_Mpsh_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1980 220 0 0 {name=l_Mpsh_B sig_type=std_logic lab=vdd}
-T {10 uA to the shaper amplifier} 2020 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 440 0 0 {name=Mpbuf
-L=2
-W=8
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1 m=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 420 470 0 0 {name=l_Mpbuf_D sig_type=std_logic lab=ibuf}
-C {lab_pin.sym} 380 440 0 1 {name=l_Mpbuf_G sig_type=std_logic lab=p0}
-C {lab_pin.sym} 420 410 0 0 {name=l_Mpbuf_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 440 0 0 {name=l_Mpbuf_B sig_type=std_logic lab=vdd}
-T {10 uA to the buffer} 460 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 440 0 0 {name=Mpfb
+C {lab_pin.sym} 940 250 0 0 {name=l_Mp0_D sig_type=std_logic lab=p0}
+C {lab_pin.sym} 900 220 0 1 {name=l_Mp0_G sig_type=std_logic lab=p0}
+C {lab_pin.sym} 940 190 0 0 {name=l_Mp0_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 220 0 0 {name=l_Mp0_B sig_type=std_logic lab=vdd}
+T {PMOS reference, lvt for headroom at 1.62 V} 980 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 220 0 0 {name=Mpcn
 L=2
 W=1.6
 nf=1
@@ -181,12 +130,80 @@ mult=1 m=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 940 470 0 0 {name=l_Mpfb_D sig_type=std_logic lab=vfb_raw}
-C {lab_pin.sym} 900 440 0 1 {name=l_Mpfb_G sig_type=std_logic lab=p0}
-C {lab_pin.sym} 940 410 0 0 {name=l_Mpfb_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 940 440 0 0 {name=l_Mpfb_B sig_type=std_logic lab=vdd}
-T {2 uA into the vref_fb replica} 980 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 440 0 0 {name=Mfbr
+C {lab_pin.sym} 1460 250 0 0 {name=l_Mpcn_D sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1420 220 0 1 {name=l_Mpcn_G sig_type=std_logic lab=p0}
+C {lab_pin.sym} 1460 190 0 0 {name=l_Mpcn_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 220 0 0 {name=l_Mpcn_B sig_type=std_logic lab=vdd}
+T {2 uA into the cascode bias} 1500 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 220 0 0 {name=Mncn
+L=8
+W=0.5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1 m=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1980 190 0 0 {name=l_Mncn_D sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1940 220 0 1 {name=l_Mncn_G sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1980 250 0 0 {name=l_Mncn_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 220 0 0 {name=l_Mncn_B sig_type=std_logic lab=vss}
+T {cascode gate bias, V_GS + ~0.2 V: the mirrors keep ~0.2 V of V_DS} 2020 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 440 0 0 {name=Mpsh
+L=2
+W=8
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1 m=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 420 470 0 0 {name=l_Mpsh_D sig_type=std_logic lab=ish}
+C {lab_pin.sym} 380 440 0 1 {name=l_Mpsh_G sig_type=std_logic lab=p0}
+C {lab_pin.sym} 420 410 0 0 {name=l_Mpsh_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 440 0 0 {name=l_Mpsh_B sig_type=std_logic lab=vdd}
+T {10 uA to the shaper amplifier} 460 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 440 0 0 {name=Mpbuf
+L=2
+W=8
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1 m=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 940 470 0 0 {name=l_Mpbuf_D sig_type=std_logic lab=ibuf}
+C {lab_pin.sym} 900 440 0 1 {name=l_Mpbuf_G sig_type=std_logic lab=p0}
+C {lab_pin.sym} 940 410 0 0 {name=l_Mpbuf_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 440 0 0 {name=l_Mpbuf_B sig_type=std_logic lab=vdd}
+T {10 uA to the buffer} 980 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 440 0 0 {name=Mpfb
+L=2
+W=1.6
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1 m=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1460 470 0 0 {name=l_Mpfb_D sig_type=std_logic lab=vfb_raw}
+C {lab_pin.sym} 1420 440 0 1 {name=l_Mpfb_G sig_type=std_logic lab=p0}
+C {lab_pin.sym} 1460 410 0 0 {name=l_Mpfb_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 440 0 0 {name=l_Mpfb_B sig_type=std_logic lab=vdd}
+T {2 uA into the vref_fb replica} 1500 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 440 0 0 {name=Mfbr
 L=0.5
 W=20
 nf=2
@@ -198,24 +215,24 @@ mult=1 m=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 410 0 0 {name=l_Mfbr_D sig_type=std_logic lab=vfb_raw}
-C {lab_pin.sym} 1420 440 0 1 {name=l_Mfbr_G sig_type=std_logic lab=vfb_raw}
-C {lab_pin.sym} 1460 470 0 0 {name=l_Mfbr_S sig_type=std_logic lab=nfb}
-C {lab_pin.sym} 1460 440 0 0 {name=l_Mfbr_B sig_type=std_logic lab=vss}
-T {replica of the feedback pair's V_GS, so vref_fb tracks it over corners} 1500 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1960 440 0 0 {name=Rfb
+C {lab_pin.sym} 1980 410 0 0 {name=l_Mfbr_D sig_type=std_logic lab=vfb_raw}
+C {lab_pin.sym} 1940 440 0 1 {name=l_Mfbr_G sig_type=std_logic lab=vfb_raw}
+C {lab_pin.sym} 1980 470 0 0 {name=l_Mfbr_S sig_type=std_logic lab=nfb}
+C {lab_pin.sym} 1980 440 0 0 {name=l_Mfbr_B sig_type=std_logic lab=vss}
+T {replica of the feedback pair's V_GS, so vref_fb tracks it over corners} 2020 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 660 0 0 {name=Rfb
 W=0.35
 L=75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1960 410 0 0 {name=l_Rfb_P sig_type=std_logic lab=nfb}
-C {lab_pin.sym} 1960 470 0 0 {name=l_Rfb_M sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1940 440 0 1 {name=l_Rfb_B sig_type=std_logic lab=vss}
-T {70 kohm: with the density step the tail node sits ~0.2 V up} 2020 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 660 0 0 {name=Mpsr
+C {lab_pin.sym} 400 630 0 0 {name=l_Rfb_P sig_type=std_logic lab=nfb}
+C {lab_pin.sym} 400 690 0 0 {name=l_Rfb_M sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 660 0 1 {name=l_Rfb_B sig_type=std_logic lab=vss}
+T {70 kohm: with the density step the tail node sits ~0.2 V up} 460 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 660 0 0 {name=Mpsr
 L=2
-W=8
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -225,50 +242,50 @@ mult=1 m=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 420 690 0 0 {name=l_Mpsr_D sig_type=std_logic lab=vsh_raw}
-C {lab_pin.sym} 380 660 0 1 {name=l_Mpsr_G sig_type=std_logic lab=p0}
-C {lab_pin.sym} 420 630 0 0 {name=l_Mpsr_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 660 0 0 {name=l_Mpsr_B sig_type=std_logic lab=vdd}
-T {10 uA into Rsh} 460 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 920 660 0 0 {name=Rsh
+C {lab_pin.sym} 940 690 0 0 {name=l_Mpsr_D sig_type=std_logic lab=vsh_raw}
+C {lab_pin.sym} 900 660 0 1 {name=l_Mpsr_G sig_type=std_logic lab=p0}
+C {lab_pin.sym} 940 630 0 0 {name=l_Mpsr_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 660 0 0 {name=l_Mpsr_B sig_type=std_logic lab=vdd}
+T {5 uA into Rsh} 980 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 660 0 0 {name=Rsh
 W=0.35
-L=129.2
+L=258.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 920 630 0 0 {name=l_Rsh_P sig_type=std_logic lab=vsh_raw}
-C {lab_pin.sym} 920 690 0 0 {name=l_Rsh_M sig_type=std_logic lab=vss}
-C {lab_pin.sym} 900 660 0 1 {name=l_Rsh_B sig_type=std_logic lab=vss}
-T {120 kohm: vref_sh ~1.2 V from vss} 980 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 660 0 0 {name=Rffb
-W=0.35
-L=215
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1440 630 0 0 {name=l_Rffb_P sig_type=std_logic lab=vfb_raw}
-C {lab_pin.sym} 1440 690 0 0 {name=l_Rffb_M sig_type=std_logic lab=vref_fb}
-C {lab_pin.sym} 1420 660 0 1 {name=l_Rffb_B sig_type=std_logic lab=vss}
-T {200 kohm filter, 0.2 us with Cfb} 1500 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 660 0 0 {name=Cfb model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1960 630 0 0 {name=l_Cfb_c0 sig_type=std_logic lab=vref_fb}
-C {lab_pin.sym} 1960 690 0 0 {name=l_Cfb_c1 sig_type=std_logic lab=vss}
-T {1 pF} 2020 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 880 0 0 {name=Rfsh
+C {lab_pin.sym} 1440 630 0 0 {name=l_Rsh_P sig_type=std_logic lab=vsh_raw}
+C {lab_pin.sym} 1440 690 0 0 {name=l_Rsh_M sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 660 0 1 {name=l_Rsh_B sig_type=std_logic lab=vss}
+T {240 kohm: vref_sh ~1.2 V from vss} 1500 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1960 660 0 0 {name=Rffb
 W=0.35
 L=215
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 400 850 0 0 {name=l_Rfsh_P sig_type=std_logic lab=vsh_raw}
-C {lab_pin.sym} 400 910 0 0 {name=l_Rfsh_M sig_type=std_logic lab=vref_sh}
-C {lab_pin.sym} 380 880 0 1 {name=l_Rfsh_B sig_type=std_logic lab=vss}
-T {200 kohm filter, 0.2 us with Csh} 460 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 880 0 0 {name=Csh model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 920 850 0 0 {name=l_Csh_c0 sig_type=std_logic lab=vref_sh}
-C {lab_pin.sym} 920 910 0 0 {name=l_Csh_c1 sig_type=std_logic lab=vss}
-T {1 pF} 980 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 880 0 0 {name=Mpt0
+C {lab_pin.sym} 1960 630 0 0 {name=l_Rffb_P sig_type=std_logic lab=vfb_raw}
+C {lab_pin.sym} 1960 690 0 0 {name=l_Rffb_M sig_type=std_logic lab=vref_fb}
+C {lab_pin.sym} 1940 660 0 1 {name=l_Rffb_B sig_type=std_logic lab=vss}
+T {200 kohm filter, 0.2 us with Cfb} 2020 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 880 0 0 {name=Cfb model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 850 0 0 {name=l_Cfb_c0 sig_type=std_logic lab=vref_fb}
+C {lab_pin.sym} 400 910 0 0 {name=l_Cfb_c1 sig_type=std_logic lab=vss}
+T {1 pF} 460 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 920 880 0 0 {name=Rfsh
+W=0.35
+L=215
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 920 850 0 0 {name=l_Rfsh_P sig_type=std_logic lab=vsh_raw}
+C {lab_pin.sym} 920 910 0 0 {name=l_Rfsh_M sig_type=std_logic lab=vref_sh}
+C {lab_pin.sym} 900 880 0 1 {name=l_Rfsh_B sig_type=std_logic lab=vss}
+T {200 kohm filter, 0.2 us with Csh} 980 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 880 0 0 {name=Csh model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1440 850 0 0 {name=l_Csh_c0 sig_type=std_logic lab=vref_sh}
+C {lab_pin.sym} 1440 910 0 0 {name=l_Csh_c1 sig_type=std_logic lab=vss}
+T {1 pF} 1500 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 880 0 0 {name=Mpt0
 L=2
 W=0.8
 nf=1
@@ -280,12 +297,12 @@ mult=1 m=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 910 0 0 {name=l_Mpt0_D sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 1420 880 0 1 {name=l_Mpt0_G sig_type=std_logic lab=p0}
-C {lab_pin.sym} 1460 850 0 0 {name=l_Mpt0_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1460 880 0 0 {name=l_Mpt0_B sig_type=std_logic lab=vdd}
-T {1 uA: range 0} 1500 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 880 0 0 {name=Mpt1
+C {lab_pin.sym} 1980 910 0 0 {name=l_Mpt0_D sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1940 880 0 1 {name=l_Mpt0_G sig_type=std_logic lab=p0}
+C {lab_pin.sym} 1980 850 0 0 {name=l_Mpt0_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 880 0 0 {name=l_Mpt0_B sig_type=std_logic lab=vdd}
+T {1 uA: range 0} 2020 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1100 0 0 {name=Mpt1
 L=2
 W=0.8
 nf=1
@@ -297,12 +314,12 @@ mult=1 m=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1980 910 0 0 {name=l_Mpt1_D sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1940 880 0 1 {name=l_Mpt1_G sig_type=std_logic lab=p0}
-C {lab_pin.sym} 1980 850 0 0 {name=l_Mpt1_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1980 880 0 0 {name=l_Mpt1_B sig_type=std_logic lab=vdd}
-T {+1 uA when rng0 is high} 2020 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1100 0 0 {name=Mst1
+C {lab_pin.sym} 420 1130 0 0 {name=l_Mpt1_D sig_type=std_logic lab=s1}
+C {lab_pin.sym} 380 1100 0 1 {name=l_Mpt1_G sig_type=std_logic lab=p0}
+C {lab_pin.sym} 420 1070 0 0 {name=l_Mpt1_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 1100 0 0 {name=l_Mpt1_B sig_type=std_logic lab=vdd}
+T {+1 uA when rng0 is high} 460 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 1100 0 0 {name=Mst1
 L=0.15
 W=1
 nf=1
@@ -314,12 +331,12 @@ mult=1 m=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 1070 0 0 {name=l_Mst1_D sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 380 1100 0 1 {name=l_Mst1_G sig_type=std_logic lab=rng0}
-C {lab_pin.sym} 420 1130 0 0 {name=l_Mst1_S sig_type=std_logic lab=s1}
-C {lab_pin.sym} 420 1100 0 0 {name=l_Mst1_B sig_type=std_logic lab=vss}
-T {range switch, driven by the static strap} 460 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1100 0 0 {name=Mpt2
+C {lab_pin.sym} 940 1070 0 0 {name=l_Mst1_D sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 900 1100 0 1 {name=l_Mst1_G sig_type=std_logic lab=rng0}
+C {lab_pin.sym} 940 1130 0 0 {name=l_Mst1_S sig_type=std_logic lab=s1}
+C {lab_pin.sym} 940 1100 0 0 {name=l_Mst1_B sig_type=std_logic lab=vss}
+T {range switch, driven by the static strap} 980 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1100 0 0 {name=Mpt2
 L=2
 W=1.6
 nf=1
@@ -331,12 +348,12 @@ mult=1 m=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 940 1130 0 0 {name=l_Mpt2_D sig_type=std_logic lab=s2}
-C {lab_pin.sym} 900 1100 0 1 {name=l_Mpt2_G sig_type=std_logic lab=p0}
-C {lab_pin.sym} 940 1070 0 0 {name=l_Mpt2_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 940 1100 0 0 {name=l_Mpt2_B sig_type=std_logic lab=vdd}
-T {+2 uA when rng1 is high} 980 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1100 0 0 {name=Mst2
+C {lab_pin.sym} 1460 1130 0 0 {name=l_Mpt2_D sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1420 1100 0 1 {name=l_Mpt2_G sig_type=std_logic lab=p0}
+C {lab_pin.sym} 1460 1070 0 0 {name=l_Mpt2_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 1100 0 0 {name=l_Mpt2_B sig_type=std_logic lab=vdd}
+T {+2 uA when rng1 is high} 1500 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 1100 0 0 {name=Mst2
 L=0.15
 W=1
 nf=1
@@ -348,12 +365,12 @@ mult=1 m=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 1070 0 0 {name=l_Mst2_D sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 1420 1100 0 1 {name=l_Mst2_G sig_type=std_logic lab=rng1}
-C {lab_pin.sym} 1460 1130 0 0 {name=l_Mst2_S sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1460 1100 0 0 {name=l_Mst2_B sig_type=std_logic lab=vss}
-T {range switch} 1500 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1960 1100 0 0 {name=Mnt
+C {lab_pin.sym} 1980 1070 0 0 {name=l_Mst2_D sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1940 1100 0 1 {name=l_Mst2_G sig_type=std_logic lab=rng1}
+C {lab_pin.sym} 1980 1130 0 0 {name=l_Mst2_S sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1980 1100 0 0 {name=l_Mst2_B sig_type=std_logic lab=vss}
+T {range switch} 2020 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1320 0 0 {name=Mnt
 L=8
 W=7
 nf=1
@@ -365,16 +382,16 @@ mult=1 m=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1980 1070 0 0 {name=l_Mnt_D sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 1940 1100 0 1 {name=l_Mnt_G sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 1980 1130 0 0 {name=l_Mnt_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1980 1100 0 0 {name=l_Mnt_B sig_type=std_logic lab=vss}
-T {tail reference: 7 units of the feedback tail} 2020 1080 0 0 0.2 0.2 {}
-C {capa.sym} 400 1380 0 0 {name=Cw_vbt m=1 value=30f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 400 1350 0 0 {name=l_Cw_vbt_p sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 400 1410 0 0 {name=l_Cw_vbt_m sig_type=std_logic lab=vss}
-T {estimated wire load, to 11 tails} 430 1360 0 0 0.2 0.2 {}
-C {capa.sym} 700 1380 0 0 {name=Cw_fb m=1 value=30f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 700 1350 0 0 {name=l_Cw_fb_p sig_type=std_logic lab=vref_fb}
-C {lab_pin.sym} 700 1410 0 0 {name=l_Cw_fb_m sig_type=std_logic lab=vss}
-T {estimated wire load, to 11 pairs} 730 1360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1290 0 0 {name=l_Mnt_D sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 380 1320 0 1 {name=l_Mnt_G sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 420 1350 0 0 {name=l_Mnt_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1320 0 0 {name=l_Mnt_B sig_type=std_logic lab=vss}
+T {tail reference: 7 units of the feedback tail} 460 1300 0 0 0.2 0.2 {}
+C {capa.sym} 400 1600 0 0 {name=Cw_vbt m=1 value=30f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 400 1570 0 0 {name=l_Cw_vbt_p sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 400 1630 0 0 {name=l_Cw_vbt_m sig_type=std_logic lab=vss}
+T {estimated wire load, to 11 tails} 430 1580 0 0 0.2 0.2 {}
+C {capa.sym} 700 1600 0 0 {name=Cw_fb m=1 value=30f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 700 1570 0 0 {name=l_Cw_fb_p sig_type=std_logic lab=vref_fb}
+C {lab_pin.sym} 700 1630 0 0 {name=l_Cw_fb_m sig_type=std_logic lab=vss}
+T {estimated wire load, to 11 pairs} 730 1580 0 0 0.2 0.2 {}

@@ -62,7 +62,7 @@ C {lab_pin.sym} 1420 0 0 1 {name=l_Mt_G sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1460 30 0 0 {name=l_Mt_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 0 0 0 {name=l_Mt_B sig_type=std_logic lab=vss}
 T {tail, 1/7 of the bias unit: ~150 nA at range 0} 1500 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 220 0 0 {name=Mda
+C {sky130_fd_pr/pfet_01v8.sym} 400 220 0 0 {name=Mda
 L=2
 W=16
 nf=4
@@ -71,15 +71,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1 m=1
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 420 250 0 0 {name=l_Mda_D sig_type=std_logic lab=da}
 C {lab_pin.sym} 380 220 0 1 {name=l_Mda_G sig_type=std_logic lab=da}
 C {lab_pin.sym} 420 190 0 0 {name=l_Mda_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 220 0 0 {name=l_Mda_B sig_type=std_logic lab=vdd}
-T {four 4 um fingers against Moa's one: i_a/4} 460 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 220 0 0 {name=Moa
+T {four 4 um fingers against Moa's one: i_a/4; plain pfet for its A_VT of ~6 mV um, da still ~0.6 V at ss_cold} 460 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 220 0 0 {name=Moa
 L=2
 W=4
 nf=1
@@ -88,7 +88,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1 m=1
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 940 250 0 0 {name=l_Moa_D sig_type=std_logic lab=in}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 900 220 0 1 {name=l_Moa_G sig_type=std_logic lab=da}
 C {lab_pin.sym} 940 190 0 0 {name=l_Moa_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 220 0 0 {name=l_Moa_B sig_type=std_logic lab=vdd}
 T {sources i_a/4; g_f = I_tail/(8 n U_T) ~0.5 uS; 8 um2 a finger for the main-to-copy match} 980 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 220 0 0 {name=Mdb
+C {sky130_fd_pr/pfet_01v8.sym} 1440 220 0 0 {name=Mdb
 L=2
 W=16
 nf=4
@@ -105,7 +105,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1 m=1
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1460 250 0 0 {name=l_Mdb_D sig_type=std_logic lab=db}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 1420 220 0 1 {name=l_Mdb_G sig_type=std_logic lab=db}
 C {lab_pin.sym} 1460 190 0 0 {name=l_Mdb_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 220 0 0 {name=l_Mdb_B sig_type=std_logic lab=vdd}
 T {four fingers against Mob's one} 1500 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 440 0 0 {name=Mob
+C {sky130_fd_pr/pfet_01v8.sym} 400 440 0 0 {name=Mob
 L=2
 W=4
 nf=1
@@ -122,7 +122,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1 m=1
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 420 470 0 0 {name=l_Mob_D sig_type=std_logic lab=nb}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 380 440 0 1 {name=l_Mob_G sig_type=std_logic lab=db}
 C {lab_pin.sym} 420 410 0 0 {name=l_Mob_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 440 0 0 {name=l_Mob_B sig_type=std_logic lab=vdd}
 T {i_b/4 into the NMOS mirror} 460 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 440 0 0 {name=Mnd
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 440 0 0 {name=Mnd
 L=2
 W=4
 nf=1
@@ -139,15 +139,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1 m=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 940 410 0 0 {name=l_Mnd_D sig_type=std_logic lab=nb}
 C {lab_pin.sym} 900 440 0 1 {name=l_Mnd_G sig_type=std_logic lab=nb}
 C {lab_pin.sym} 940 470 0 0 {name=l_Mnd_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 440 0 0 {name=l_Mnd_B sig_type=std_logic lab=vss}
-T {NMOS mirror, 8 um2: its pole stays near 5 MHz} 980 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 440 0 0 {name=Mno
+T {NMOS mirror, lvt (no voff spread), 8 um2; its pole stays near 5 MHz} 980 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 440 0 0 {name=Mno
 L=2
 W=4
 nf=1
@@ -156,7 +156,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1 m=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1460 410 0 0 {name=l_Mno_D sig_type=std_logic lab=nc}

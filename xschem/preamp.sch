@@ -321,7 +321,7 @@ C {lab_pin.sym} 420 1320 0 0 {name=l_Mfol_B sig_type=std_logic lab=vss}
 T {native follower, L >= 0.6 um; VGS ~0.2 V at ss_cold, gm ~1 mS puts its pole 4x above crossover} 460 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 1320 0 0 {name=Mfs
 L=1
-W=10
+W=7
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -335,7 +335,7 @@ C {lab_pin.sym} 940 1290 0 0 {name=l_Mfs_D sig_type=std_logic lab=pre}
 C {lab_pin.sym} 900 1320 0 1 {name=l_Mfs_G sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 940 1350 0 0 {name=l_Mfs_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 1320 0 0 {name=l_Mfs_B sig_type=std_logic lab=vss}
-T {follower sink, 50 uA} 980 1300 0 0 0.2 0.2 {}
+T {follower sink, 35 uA} 980 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 1320 0 0 {name=Mcf
 L=20
 W=30
