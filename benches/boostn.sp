@@ -23,7 +23,7 @@ vprobe g2 g2_gate dc 0 ac 1
 iprobe 0 g2_gate dc 0 ac 0
 
 .control
-save all
+save v(g2) v(g2_gate) i(vprobe)
 ac dec 40 10 10g
 alter vprobe acmag=0
 alter iprobe acmag=1

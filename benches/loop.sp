@@ -19,7 +19,7 @@ vprobe in ing dc 0 ac 1
 iprobe 0 ing dc 0 ac 0
 
 .control
-save all
+save v(in) v(ing) v(pre) i(vprobe)
 ac dec 40 10 3g
 alter vprobe acmag=0
 alter iprobe acmag=1
@@ -32,5 +32,9 @@ let i_forward = 1 - i_return
 let t_current = i_return/i_forward
 let loop_gain = (t_voltage*t_current - 1)/(t_voltage + t_current + 2)
 wrdata loop.dat loop_gain
+
+* the preamplifier's own gain, in to pre, loaded as in the loop
+let open_gain = -ac1.v(pre)/ac1.v(ing)
+wrdata openloop.dat open_gain
 .endc
 .end

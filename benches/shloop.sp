@@ -37,7 +37,7 @@ cwire_sh sh 0 15f
 xbuf sh out ibuf vdd 0 buffer
 
 .control
-save all
+save v(sh) v(amp_out) i(vprobe)
 ac dec 40 10 3g
 alter vprobe acmag=0
 alter iprobe acmag=1

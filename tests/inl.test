@@ -2,44 +2,14 @@
 # inl.test  straight-line fit and nonlinearity checks
 # ----------------------------------------------------------------------------
 
-package require tcltest 2.5
-namespace import ::tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root tools inl.tcl]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
-    holvane-inl-[pid]]
-file mkdir $scratch
-unset -nocomplain env(SIGNOFF_DIR)
+useScratch inl
 
 # expected {value tolerance}, absolute
 customMatch within [list apply {{expected actual} {
     expr {abs($actual - [lindex $expected 0]) <= [lindex $expected 1]}
 }}]
-
-proc writeCase {name text} {
-    set path [file join $::scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
-# exit status, stdout, stderr of a tool run
-proc runTool {tool args} {
-    set errorPath [file join $::scratch stderr.txt]
-    set channel [open |[list [info nameofexecutable] \
-        [file join $::root tools $tool] {*}$args 2> $errorPath] r]
-    set output [read $channel]
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set status [lindex [dict get $options -errorcode] 2]
-    }
-    set channel [open $errorPath r]
-    set errors [read $channel]
-    close $channel
-    list $status [string trim $output] [string trim $errors]
-}
 
 # hits at 1, 2, ... fC on 10 mV/fC plus offset, bumps in mV by charge
 proc writeHits {name count offset bumps {sign 1}} {

@@ -2,44 +2,14 @@
 # loop.test  phase margin, crossover and peaking checks
 # ----------------------------------------------------------------------------
 
-package require tcltest 2.5
-namespace import ::tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root tools loop.tcl]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
-    holvane-loop-[pid]]
-file mkdir $scratch
-unset -nocomplain env(SIGNOFF_DIR)
+useScratch loop
 
 # expected {value tolerance}, absolute
 customMatch within [list apply {{expected actual} {
     expr {abs($actual - [lindex $expected 0]) <= [lindex $expected 1]}
 }}]
-
-proc writeCase {name text} {
-    set path [file join $::scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
-# exit status, stdout, stderr of a tool run
-proc runTool {tool args} {
-    set errorPath [file join $::scratch stderr.txt]
-    set channel [open |[list [info nameofexecutable] \
-        [file join $::root tools $tool] {*}$args 2> $errorPath] r]
-    set output [read $channel]
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set status [lindex [dict get $options -errorcode] 2]
-    }
-    set channel [open $errorPath r]
-    set errors [read $channel]
-    close $channel
-    list $status [string trim $output] [string trim $errors]
-}
 
 # analytic loop gain: magnitude, continuous phase in degrees
 # terms: {gain A0} {pole f} {pair f Q} {notch f zeroQ poleQ}

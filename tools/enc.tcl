@@ -31,12 +31,9 @@ proc ::enc::integrate {frequencies densities} {
 # spectrum file to rms volts
 proc ::enc::rmsNoise {path} {
     variable minimumPoints
-    set rows [::measure::readTable $path 2]
-    ::measure::requirePoints $rows $minimumPoints $path
+    set rows [::measure::readRising $path 2 $minimumPoints frequency]
     set frequencies [::measure::column $rows 0]
     set densities [::measure::column $rows 1]
-    ::measure::requirePositive $frequencies frequency $path
-    ::measure::requireIncreasing $frequencies frequency $path
     foreach density $densities {
         if {$density < 0} {
             ::measure::fail "$path: negative noise density $density"

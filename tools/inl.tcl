@@ -67,11 +67,8 @@ proc ::inl::orient {amplitudes path} {
 
 proc ::inl::measure {path} {
     variable minimumPoints
-    set rows [::measure::readTable $path 2]
-    ::measure::requirePoints $rows $minimumPoints $path
+    set rows [::measure::readRising $path 2 $minimumPoints charge]
     set charges [::measure::column $rows 0]
-    ::measure::requirePositive $charges charge $path
-    ::measure::requireIncreasing $charges charge $path
     set amplitudes [orient [::measure::column $rows 1] $path]
     # coulombs to fC, volts to mV
     nonlinearity [lmap charge $charges {expr {$charge * 1e15}}] \

@@ -95,11 +95,8 @@ proc ::loop::analyse {frequencies reals imaginaries} {
 
 proc ::loop::measure {path} {
     variable minimumPoints
-    set rows [::measure::readTable $path 3]
-    ::measure::requirePoints $rows $minimumPoints $path
+    set rows [::measure::readRising $path 3 $minimumPoints frequency]
     set frequencies [::measure::column $rows 0]
-    ::measure::requirePositive $frequencies frequency $path
-    ::measure::requireIncreasing $frequencies frequency $path
     if {[catch {
         analyse $frequencies [::measure::column $rows 1] [::measure::column $rows 2]
     } result]} {

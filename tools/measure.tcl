@@ -91,6 +91,16 @@ proc ::measure::requirePositive {values label path} {
     }
 }
 
+# a table whose first column rises: a sweep or a set of hits
+proc ::measure::readRising {path columns minimum label} {
+    set rows [readTable $path $columns]
+    requirePoints $rows $minimum $path
+    set first [column $rows 0]
+    requirePositive $first $label $path
+    requireIncreasing $first $label $path
+    return $rows
+}
+
 # arguments or defaults in SIGNOFF_DIR
 proc ::measure::paths {arguments defaults usage} {
     if {[llength $arguments] == [llength $defaults]} {
