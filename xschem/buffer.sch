@@ -46,7 +46,7 @@ C {lab_pin.sym} 940 0 0 0 {name=l_Mfol_B sig_type=std_logic lab=vss}
 T {native follower, L >= 0.6 um; VGS < 0.35 V at ss_cold} 980 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=Ms
 L=1
-W=26
+W=22
 nf=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -60,7 +60,7 @@ C {lab_pin.sym} 1460 -30 0 0 {name=l_Ms_D sig_type=std_logic lab=out}
 C {lab_pin.sym} 1420 0 0 1 {name=l_Ms_G sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1460 30 0 0 {name=l_Ms_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 0 0 0 {name=l_Ms_B sig_type=std_logic lab=vss}
-T {sink, 13x ib = 130 uA: 65 mV/ns into 2 pF} 1500 -20 0 0 0.2 0.2 {}
+T {sink, 11x ib: ~130 uA, 65 mV/ns into 2 pF} 1500 -20 0 0 0.2 0.2 {}
 C {capa.sym} 400 280 0 0 {name=Cw_out m=1 value=20f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 400 250 0 0 {name=l_Cw_out_p sig_type=std_logic lab=out}
 C {lab_pin.sym} 400 310 0 0 {name=l_Cw_out_m sig_type=std_logic lab=vss}

@@ -61,7 +61,7 @@ C {lab_pin.sym} 1460 -30 0 0 {name=l_Mt_D sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1420 0 0 1 {name=l_Mt_G sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1460 30 0 0 {name=l_Mt_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 0 0 0 {name=l_Mt_B sig_type=std_logic lab=vss}
-T {tail, 1/7 of the bias unit: ~150 nA at range 0} 1500 -20 0 0 0.2 0.2 {}
+T {tail, 1/7 of the 1 uA bias unit (~120 nA at range 0, measured)} 1500 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 220 0 0 {name=Mda
 L=2
 W=16
@@ -95,7 +95,7 @@ C {lab_pin.sym} 940 250 0 0 {name=l_Moa_D sig_type=std_logic lab=in}
 C {lab_pin.sym} 900 220 0 1 {name=l_Moa_G sig_type=std_logic lab=da}
 C {lab_pin.sym} 940 190 0 0 {name=l_Moa_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 220 0 0 {name=l_Moa_B sig_type=std_logic lab=vdd}
-T {sources i_a/4; g_f = I_tail/(8 n U_T) ~0.5 uS; 8 um2 a finger for the main-to-copy match} 980 200 0 0 0.2 0.2 {}
+T {sources i_a/4; g_f = I_tail/(8 n U_T), ~0.4 uS at range 0 (tau_f ~125 ns); 8 um2 a finger for the main-to-copy match} 980 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 220 0 0 {name=Mdb
 L=2
 W=16

@@ -94,7 +94,7 @@ C {lab_pin.sym} 940 250 0 0 {name=l_Mld_D sig_type=std_logic lab=n3}
 C {lab_pin.sym} 900 220 0 1 {name=l_Mld_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 940 190 0 0 {name=l_Mld_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 220 0 0 {name=l_Mld_B sig_type=std_logic lab=vdd}
-T {load source, 10x Mref, 250 uA; Vov ~0.2 V: gm (noise) ~2.5 mS, half the input's, and 0.25 V of V_SD} 980 200 0 0 0.2 0.2 {}
+T {load source, 10x Mref, 250 uA; Vov ~0.3 V holds its gm (noise) near 1.6 mS, under a third of the input's, in 0.25 V of V_SD} 980 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 220 0 0 {name=Mcp
 L=0.35
 W=90
@@ -128,7 +128,7 @@ C {lab_pin.sym} 420 470 0 0 {name=l_Mbp_D sig_type=std_logic lab=nbp}
 C {lab_pin.sym} 380 440 0 1 {name=l_Mbp_G sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 420 410 0 0 {name=l_Mbp_S sig_type=std_logic lab=n3}
 C {lab_pin.sym} 420 440 0 0 {name=l_Mbp_B sig_type=std_logic lab=vdd}
-T {common-gate booster: conducts 2 uA when n3 = vdd - 0.3 V; no V_T of headroom spent} 460 420 0 0 0.2 0.2 {}
+T {common-gate booster: conducts ~1.7 uA when n3 = vdd - 0.25 V; no V_T of headroom spent} 460 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 440 0 0 {name=Mbpd
 L=1
 W=1
@@ -196,7 +196,7 @@ C {lab_pin.sym} 940 690 0 0 {name=l_Mrep_D sig_type=std_logic lab=vgr}
 C {lab_pin.sym} 900 660 0 1 {name=l_Mrep_G sig_type=std_logic lab=vgr}
 C {lab_pin.sym} 940 630 0 0 {name=l_Mrep_S sig_type=std_logic lab=rep}
 C {lab_pin.sym} 940 660 0 0 {name=l_Mrep_B sig_type=std_logic lab=vdd}
-T {replica of Mbp at the same 2 uA} 980 640 0 0 0.2 0.2 {}
+T {replica of Mbp, ~2.5 uA} 980 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 660 0 0 {name=Rrep
 W=0.35
 L=129
@@ -223,7 +223,7 @@ C {lab_pin.sym} 420 850 0 0 {name=l_Mrs_D sig_type=std_logic lab=vgr}
 C {lab_pin.sym} 380 880 0 1 {name=l_Mrs_G sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 910 0 0 {name=l_Mrs_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 880 0 0 {name=l_Mrs_B sig_type=std_logic lab=vss}
-T {replica sink, 2 uA} 460 860 0 0 0.2 0.2 {}
+T {replica sink, ~2.5 uA} 460 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 920 880 0 0 {name=Rg
 W=0.35
 L=215
@@ -318,7 +318,7 @@ C {lab_pin.sym} 420 1290 0 0 {name=l_Mfol_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 1320 0 1 {name=l_Mfol_G sig_type=std_logic lab=pc}
 C {lab_pin.sym} 420 1350 0 0 {name=l_Mfol_S sig_type=std_logic lab=pre}
 C {lab_pin.sym} 420 1320 0 0 {name=l_Mfol_B sig_type=std_logic lab=vss}
-T {native follower, L >= 0.6 um; VGS ~0.2 V at ss_cold, gm ~1 mS puts its pole 4x above crossover} 460 1300 0 0 0.2 0.2 {}
+T {native follower, L >= 0.6 um; gm ~1 mS at ~45 uA puts its pole 4x above the loop's crossover} 460 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 1320 0 0 {name=Mfs
 L=1
 W=7
@@ -335,7 +335,7 @@ C {lab_pin.sym} 940 1290 0 0 {name=l_Mfs_D sig_type=std_logic lab=pre}
 C {lab_pin.sym} 900 1320 0 1 {name=l_Mfs_G sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 940 1350 0 0 {name=l_Mfs_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 1320 0 0 {name=l_Mfs_B sig_type=std_logic lab=vss}
-T {follower sink, 35 uA} 980 1300 0 0 0.2 0.2 {}
+T {follower sink, ~45 uA} 980 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 1320 0 0 {name=Mcf
 L=20
 W=30

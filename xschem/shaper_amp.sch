@@ -44,7 +44,7 @@ C {lab_pin.sym} 940 -30 0 0 {name=l_Mt_D sig_type=std_logic lab=tail}
 C {lab_pin.sym} 900 0 0 1 {name=l_Mt_G sig_type=std_logic lab=ib}
 C {lab_pin.sym} 940 30 0 0 {name=l_Mt_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 0 0 0 {name=l_Mt_B sig_type=std_logic lab=vss}
-T {tail, 20 uA} 980 -20 0 0 0.2 0.2 {}
+T {tail, 2x ib, ~20 uA} 980 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=M1
 L=0.3
 W=10
@@ -129,10 +129,10 @@ C {lab_pin.sym} 420 470 0 0 {name=l_M6_D sig_type=std_logic lab=out}
 C {lab_pin.sym} 380 440 0 1 {name=l_M6_G sig_type=std_logic lab=b}
 C {lab_pin.sym} 420 410 0 0 {name=l_M6_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 440 0 0 {name=l_M6_B sig_type=std_logic lab=vdd}
-T {output stage, ~50 uA, gm ~1 mS: second pole above 500 MHz} 460 420 0 0 0.2 0.2 {}
+T {output stage, ~50 uA, gm ~0.6 mS: second pole above 500 MHz} 460 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 440 0 0 {name=M7
 L=1
-W=10
+W=8.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -146,7 +146,7 @@ C {lab_pin.sym} 940 410 0 0 {name=l_M7_D sig_type=std_logic lab=out}
 C {lab_pin.sym} 900 440 0 1 {name=l_M7_G sig_type=std_logic lab=ib}
 C {lab_pin.sym} 940 470 0 0 {name=l_M7_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 440 0 0 {name=l_M7_B sig_type=std_logic lab=vss}
-T {class-A sink, 50 uA; holds out down to ~0.3 V} 980 420 0 0 0.2 0.2 {}
+T {class-A sink, ~50 uA; holds out down to ~0.3 V} 980 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 440 0 0 {name=Cc model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1440 410 0 0 {name=l_Cc_c0 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1440 470 0 0 {name=l_Cc_c1 sig_type=std_logic lab=out}
