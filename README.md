@@ -2,7 +2,7 @@
 
 Holvane is an open SKY130 analog readout channel for silicon strip detectors.
 It turns the electron charge of a 5 pF n-on-p strip into a CR-RC pulse that
-peaks about 28 ns after the hit, linear to 8 fC, and drives a 2 pF ADC input.
+peaks 28 to 29 ns after the hit, linear to 8 fC, and drives a 2 pF ADC input.
 Its preamplifier is a single regulated-cascode gain stage whose feedback is a
 current-controlled transconductor in parallel with a 50 fF MIM capacitor. The
 shaper's pole-zero network is ten copies of that same feedback cell driven
@@ -40,37 +40,40 @@ The table gives every row of the specification and of the project's own
 configuration, with the worst figure over the three corners (tt 1.8 V 27 C;
 ss 1.62 V -30 C with resistors and capacitors high; ff 1.98 V 70 C with them
 low) and over the mismatch samples where a row has them. All figures come
-from `signoff run signoff/holvane.toml` on the schematic netlists (xschem,
+from one run of `signoff run signoff/holvane.toml`, made by `.ci/run` in a
+clean clone of commit 2756faf, on the schematic netlists (xschem,
 with kit junction areas and estimated wire loads), simulated in ngspice. No
 layout exists yet, so no figure is from an extracted layout. ENC is an
 estimate from .noise.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_tt (gain, tt) | 45 to 80 mV/fC | 58.8 mV/fC | tt | met |
-| gain at 4 fC | 45 to 80 mV/fC | 54.5 mV/fC | ss_cold, 10 nA | met |
-| inl, 0.5 to 8 fC | <= 2 % FS | 0.22 % | ss_cold, 10 nA | met |
-| enc, 5 pF, 10 nA | <= 900 e | 843 e | ff_hot | met |
-| tpeak | 18 to 32 ns | 28.75 ns | ss_cold, 10 nA | met |
-| recovery, 8 fC, 10 nA | <= 2 % | 0.23 % | ff_hot | met |
+| function_tt (gain, tt) | 45 to 80 mV/fC | 58.95 mV/fC | tt | met |
+| gain at 4 fC | 45 to 80 mV/fC | 54.67 mV/fC | ss_cold, 10 nA | met |
+| inl, 0.5 to 8 fC | <= 2 % FS | 0.21 % | ss_cold, 10 nA | met |
+| enc, 5 pF, 10 nA | <= 900 e | 841 e | ff_hot | met |
+| tpeak | 18 to 32 ns | 28.85 ns | ss_cold, 10 nA | met |
+| recovery, 8 fC, 10 nA | <= 2 % | 0.24 % | ff_hot | met |
 | pm, 2 and 10 pF | >= 70 deg | 81.6 deg | ss_cold, 2 pF | met |
-| power | <= 1.2 mW | 1.136 mW | tt | met |
-| shaper_pm | >= 60 deg | 107.8 deg | ff_hot | met |
-| startup, hit at 100 us | 45 to 80 mV/fC | 54.8 mV/fC | ss_cold, 10 nA | met |
+| power | <= 1.2 mW | 1.077 mW | tt | met |
+| shaper_pm | >= 60 deg | 106.3 deg | ff_hot | met |
+| startup, hit at 100 us | 45 to 80 mV/fC | 54.96 mV/fC | ss_cold, 0 nA | met |
 | model | <= 3 % | not built | | pending |
-| gain_mismatch, 20 samples | 45 to 80 mV/fC | 58.1 mV/fC | tt | met |
+| gain_mismatch, 20 samples | 45 to 80 mV/fC | 58.22 mV/fC | tt | met |
 | recovery_mismatch, 20 samples | <= 2 % | 1.01 % | tt | met |
 | zin at 25 MHz (stretch) | <= 500 ohm | 1290 ohm | ff_hot | missed, stretch |
 | gain_sigma (stretch) | <= 0.02 | 0.0068 | tt | met, stretch |
-| inl_range3_mismatch (project) | <= 2 % FS | 0.17 % | tt, 8 samples | met |
-| booster_n_pm (project) | >= 60 deg | 87.6 deg | ss_cold | met |
+| inl_range3_mismatch (project) | <= 2 % FS | 0.18 % | tt, 8 samples | met |
+| booster_n_pm (project) | >= 60 deg | 87.5 deg | ss_cold | met |
 | booster_p_pm (project) | >= 60 deg | 90.8 deg | ff_hot | met |
 | leakage (project) | 9.5 to 10.5 nA | 10.003 nA | ss_cold | met |
 | reference_headroom (project) | >= 0.3 V | 0.82 V | ss_cold | met |
 
 The power row is judged at typical only, as the specification states it.
-Across the 20 mismatch samples the power reaches 1.19 mW, and at ff_hot it is
-1.24 mW. The input impedance misses its stretch limit because the cascode
+Across the 20 mismatch samples at typical the power reaches 1.127 mW, and at
+ff_hot it is 1.175 mW. The preamplifier's open-loop gain (in to pre, loaded
+as in the loop) is 82 to 86 dB, with no peaking, and its loop crosses over
+at 25 to 51 MHz with 2 pF and 9 to 17 MHz with 10 pF. The input impedance misses its stretch limit because the cascode
 node carries about 0.2 pF; it gates nothing. What is not built yet, and why,
 is in `signoff/pending`, which CI prints.
 
