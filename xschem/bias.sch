@@ -256,7 +256,7 @@ mult=1}
 C {lab_pin.sym} 1440 630 0 0 {name=l_Rsh_P sig_type=std_logic lab=vsh_raw}
 C {lab_pin.sym} 1440 690 0 0 {name=l_Rsh_M sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 660 0 1 {name=l_Rsh_B sig_type=std_logic lab=vss}
-T {240 kohm: vref_sh ~1.2 V from vss} 1500 640 0 0 0.2 0.2 {}
+T {240 kohm: vref_sh ~1.25 V from vss} 1500 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1960 660 0 0 {name=Rffb
 W=0.35
 L=215

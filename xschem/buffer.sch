@@ -43,7 +43,7 @@ C {lab_pin.sym} 940 -30 0 0 {name=l_Mfol_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 900 0 0 1 {name=l_Mfol_G sig_type=std_logic lab=in}
 C {lab_pin.sym} 940 30 0 0 {name=l_Mfol_S sig_type=std_logic lab=out}
 C {lab_pin.sym} 940 0 0 0 {name=l_Mfol_B sig_type=std_logic lab=vss}
-T {native follower, L >= 0.6 um; VGS < 0.35 V at ss_cold} 980 -20 0 0 0.2 0.2 {}
+T {native follower, L >= 0.6 um; VGS ~0.24 V at tt} 980 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=Ms
 L=1
 W=22

@@ -44,7 +44,7 @@ C {lab_pin.sym} 940 -30 0 0 {name=l_Mb_D sig_type=std_logic lab=db}
 C {lab_pin.sym} 900 0 0 1 {name=l_Mb_G sig_type=std_logic lab=vref}
 C {lab_pin.sym} 940 30 0 0 {name=l_Mb_S sig_type=std_logic lab=tail}
 C {lab_pin.sym} 940 0 0 0 {name=l_Mb_B sig_type=std_logic lab=vss}
-T {pair; lvt keeps the tail node near 0.25 V with vref_fb = V_GS + 0.25 V} 980 -20 0 0 0.2 0.2 {}
+T {pair; lvt keeps the tail node near 0.2 V with vref_fb = V_GS + 0.2 V} 980 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=Mt
 L=8
 W=1
@@ -146,7 +146,7 @@ C {lab_pin.sym} 940 410 0 0 {name=l_Mnd_D sig_type=std_logic lab=nb}
 C {lab_pin.sym} 900 440 0 1 {name=l_Mnd_G sig_type=std_logic lab=nb}
 C {lab_pin.sym} 940 470 0 0 {name=l_Mnd_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 440 0 0 {name=l_Mnd_B sig_type=std_logic lab=vss}
-T {NMOS mirror, lvt (no voff spread), 8 um2; its pole stays near 5 MHz} 980 420 0 0 0.2 0.2 {}
+T {NMOS mirror, lvt (no voff spread), 8 um2} 980 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 440 0 0 {name=Mno
 L=2
 W=4

@@ -43,7 +43,7 @@ C {lab_pin.sym} 940 -30 0 0 {name=l_Mcn_D sig_type=std_logic lab=pc}
 C {lab_pin.sym} 900 0 0 1 {name=l_Mcn_G sig_type=std_logic lab=g2}
 C {lab_pin.sym} 940 30 0 0 {name=l_Mcn_S sig_type=std_logic lab=n1}
 C {lab_pin.sym} 940 0 0 0 {name=l_Mcn_B sig_type=std_logic lab=vss}
-T {NMOS cascode; short L keeps the n1 pole near 2 GHz} 980 -20 0 0 0.2 0.2 {}
+T {NMOS cascode; short L keeps the n1 pole far above the loop's crossover} 980 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=Mbn
 L=0.5
 W=40
@@ -94,7 +94,7 @@ C {lab_pin.sym} 940 250 0 0 {name=l_Mld_D sig_type=std_logic lab=n3}
 C {lab_pin.sym} 900 220 0 1 {name=l_Mld_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 940 190 0 0 {name=l_Mld_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 220 0 0 {name=l_Mld_B sig_type=std_logic lab=vdd}
-T {load source, 10x Mref, 250 uA; Vov ~0.3 V holds its gm (noise) near 1.6 mS, under a third of the input's, in 0.25 V of V_SD} 980 200 0 0 0.2 0.2 {}
+T {load source, 10x Mref, 250 uA; Vov ~0.3 V holds its gm (noise) near 1.6 mS, under a third of the input's, in ~0.35 V of V_SD} 980 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 220 0 0 {name=Mcp
 L=0.35
 W=90
@@ -128,7 +128,7 @@ C {lab_pin.sym} 420 470 0 0 {name=l_Mbp_D sig_type=std_logic lab=nbp}
 C {lab_pin.sym} 380 440 0 1 {name=l_Mbp_G sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 420 410 0 0 {name=l_Mbp_S sig_type=std_logic lab=n3}
 C {lab_pin.sym} 420 440 0 0 {name=l_Mbp_B sig_type=std_logic lab=vdd}
-T {common-gate booster: conducts ~1.7 uA when n3 = vdd - 0.25 V; no V_T of headroom spent} 460 420 0 0 0.2 0.2 {}
+T {common-gate booster: conducts ~1.7 uA when n3 sits at the replica's level; no V_T of headroom spent} 460 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 440 0 0 {name=Mbpd
 L=1
 W=1
@@ -145,7 +145,7 @@ C {lab_pin.sym} 940 410 0 0 {name=l_Mbpd_D sig_type=std_logic lab=nbp}
 C {lab_pin.sym} 900 440 0 1 {name=l_Mbpd_G sig_type=std_logic lab=nbp}
 C {lab_pin.sym} 940 470 0 0 {name=l_Mbpd_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 440 0 0 {name=l_Mbpd_B sig_type=std_logic lab=vss}
-T {booster mirror, inverts the loop; short L keeps its pole near 200 MHz, above the booster's crossover} 980 420 0 0 0.2 0.2 {}
+T {booster mirror, inverts the loop; short L keeps its pole above the booster's crossover} 980 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 440 0 0 {name=Mbpm
 L=1
 W=1
@@ -206,7 +206,7 @@ mult=1}
 C {lab_pin.sym} 1440 630 0 0 {name=l_Rrep_P sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1440 690 0 0 {name=l_Rrep_M sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1420 660 0 1 {name=l_Rrep_B sig_type=std_logic lab=vdd}
-T {120 kohm: n3 is held ~0.25 V below vdd} 1500 640 0 0 0.2 0.2 {}
+T {120 kohm: at ~2.5 uA, n3 sits ~0.35 V below vdd} 1500 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 880 0 0 {name=Mrs
 L=2.5
 W=1
@@ -379,7 +379,7 @@ C {lab_pin.sym} 940 1510 0 0 {name=l_Mstart_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 900 1540 0 1 {name=l_Mstart_G sig_type=std_logic lab=pre}
 C {lab_pin.sym} 940 1570 0 0 {name=l_Mstart_S sig_type=std_logic lab=in}
 C {lab_pin.sym} 940 1540 0 0 {name=l_Mstart_B sig_type=std_logic lab=vss}
-T {start-up assist: ~3 uA into in while pre is high and in is low; in operation V_GS = pre - in < 0.1 V with V_SB ~0.6 V, so it passes femtoamps} 980 1520 0 0 0.2 0.2 {}
+T {start-up assist: a few uA into in while pre is high and in is low; in operation V_GS = pre - in < 0.1 V with V_SB ~0.6 V, so it passes femtoamps} 980 1520 0 0 0.2 0.2 {}
 C {capa.sym} 400 1820 0 0 {name=Cw_in m=1 value=50f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 400 1790 0 0 {name=l_Cw_in_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 400 1850 0 0 {name=l_Cw_in_m sig_type=std_logic lab=vss}

@@ -61,7 +61,7 @@ C {lab_pin.sym} 1460 -30 0 0 {name=l_M1_D sig_type=std_logic lab=a}
 C {lab_pin.sym} 1420 0 0 1 {name=l_M1_G sig_type=std_logic lab=inm}
 C {lab_pin.sym} 1460 30 0 0 {name=l_M1_S sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1460 0 0 0 {name=l_M1_B sig_type=std_logic lab=vss}
-T {input pair, weak inversion, gm ~0.28 mS} 1500 -20 0 0 0.2 0.2 {}
+T {input pair, weak inversion, gm ~0.23 mS} 1500 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=M2
 L=0.3
 W=10
@@ -129,7 +129,7 @@ C {lab_pin.sym} 420 470 0 0 {name=l_M6_D sig_type=std_logic lab=out}
 C {lab_pin.sym} 380 440 0 1 {name=l_M6_G sig_type=std_logic lab=b}
 C {lab_pin.sym} 420 410 0 0 {name=l_M6_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 440 0 0 {name=l_M6_B sig_type=std_logic lab=vdd}
-T {output stage, ~50 uA, gm ~0.6 mS: second pole above 500 MHz} 460 420 0 0 0.2 0.2 {}
+T {output stage, ~50 uA, gm ~0.6 mS: second pole well above the loop's crossover} 460 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 440 0 0 {name=M7
 L=1
 W=8.5

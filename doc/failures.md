@@ -39,8 +39,8 @@ The plain pfet_01v8 needs 1.2 to 1.35 V of V_SG at ss, -30 C. The shaper
 amplifier's pair drains sat at 0.38 V with its gates at 1.28 V, and the
 preamplifier's common-source PMOS booster held `n3` a full lvt V_SG (0.55 V)
 below vdd, which left the PMOS cascode in triode with `pc` at 1.06 V. The
-gain printed 0 at ss_cold. PMOS devices in the mirrors and the amplifier are
-now lvt, the booster is a common-gate device against a replica that holds
+gain printed 0 at ss_cold. PMOS devices in the bias mirrors, the
+preamplifier and the shaper amplifier are now lvt, the booster is a common-gate device against a replica that holds
 `n3` at vdd - 0.3 V, and vref_fb follows the pair's V_GS (second review,
 case 2), so `pc` stays below 1.0 V at ss_cold.
 
@@ -66,3 +66,44 @@ voltage one. On the channel it gave a loop gain that rose above 1 again near
 1 GHz and a margin of 267 deg. A two-resistor loop with a known T = 50 showed
 the error (the formula gave -0.5). The current ratio is the returned current
 over the forward current, without a minus sign.
+
+## 8. Main cell against the mean of the copies (recovery_mismatch 2.7 %)
+
+With 2 um2 lvt output mirrors, each 4:1 ratio in the feedback cell had about
+20 % sigma in weak inversion, so the main cell's g_f differed from the mean of
+the ten copies by 10 to 20 % sigma. One of the 20 mismatch samples printed
+2.72 % recovery. The mirrors are now 8 um2 a finger, the PMOS ones plain
+pfet_01v8 (about half the V_T spread of the lvt device) and the NMOS ones lvt,
+whose model has no extra offset term. The worst sample fell to 1.0 %.
+
+## 9. Reference pin above the supply at ss_cold
+
+Two stacked diodes on the reference input held the `iref` pin at 1.70 V with
+vdd at 1.62 V. The bench's ideal current source hid it, and the cascodes of the
+bias mirrors sat in triode. The pin now carries one diode (0.80 V at ss_cold)
+and the cascodes take their gate from a branch of their own. The row
+reference_headroom keeps at least 0.3 V between the pin and the supply.
+
+## 10. No start-up within 100 us
+
+The feedback's output saturates at a quarter of its tail, about 30 nA, and
+that alone charged the 6 pF input node from 0 V: `in` reached 0.59 V only at
+99 us, and the startup row printed 0 to 2 mV/fC. An nfet (`Mstart`, 0.42/4 um)
+from vdd to `in`, gated by `pre`, now charges the input while `pre` is high
+and `in` is low. In operation its V_GS is under 0.1 V with 0.6 V of V_SB.
+
+## 11. Gain lost to a slow booster
+
+The first fix of the booster's phase margin loaded `g4` with 0.2 pF, which
+moved its crossover to 10 MHz. The cascode was then unregulated during the
+rise of a hit, and the gain fell by 10 % (58.6 to 52.8 mV/fC at tt). The
+capacitor was removed, and the booster's mirror was shortened to L = 1 um so
+that its pole sits above the booster's 50 MHz crossover: 91 deg of margin and
+the gain back.
+
+## 12. Hits lost with a coarse time step
+
+Raising the print step of the linearity bench to 0.5 ns to save CPU time let
+the simulator step over parts of the 1 ns hits: the 4, 5 and 6 fC hits gave the
+same amplitude and INL read 12 %. The print step is back at 0.1 ns and only
+the maximum step is raised (1 ns), which keeps the hits' breakpoints.
