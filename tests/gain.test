@@ -101,18 +101,23 @@ test gain-4.1 {figures printed under their names} -body {
 
 # missing, empty or garbled input fails with no figure
 set lines [split [string trim [read [open [file join $scratch onePole.dat]]]] \n]
-writeCase empty.dat ""
 writeCase twoColumns.dat [join [lmap line $lines {join [lrange $line 0 1]}] \n]
 writeCase word.dat [join [lreplace $lines 3 3 "1e4 high 0"] \n]
 writeCase nan.dat [join [lreplace $lines 3 3 "1e4 nan 0"] \n]
 writeCase backwards.dat [join [lreverse $lines] \n]
 writeCase zero.dat [join [lreplace $lines 3 3 "[lindex $lines 3 0] 0 0"] \n]
-foreach {label file} {
-    missing absent.dat empty empty.dat twoColumns twoColumns.dat word word.dat
-    nan nan.dat backwards backwards.dat zero zero.dat
+# paths are evaluated in the test, so a missing case file fails it
+foreach {label path} {
+    missing    {[file join $scratch absent.dat]}
+    empty      {[caseFile gain_empty.dat]}
+    twoColumns {[file join $scratch twoColumns.dat]}
+    word       {[file join $scratch word.dat]}
+    nan        {[file join $scratch nan.dat]}
+    backwards  {[file join $scratch backwards.dat]}
+    zero       {[file join $scratch zero.dat]}
 } {
     test gain-9.$label "$label input fails" -body {
-        lassign [runTool gain.tcl [file join $scratch $file]] status output errors
+        lassign [runTool gain.tcl [subst $path]] status output errors
         list $status $output [string match error:* $errors]
     } -result {1 {} 1}
 }

@@ -15,6 +15,17 @@ proc useScratch {name} {
     file mkdir $::scratch
 }
 
+# a committed input in tests/cases; a missing one is an error, so the test
+# that asks for it fails instead of passing as a refused input
+proc caseFile {name} {
+    set path [file join $::root tests cases $name]
+    if {![file isfile $path]} {
+        error "case file missing: $path"
+    }
+    return $path
+}
+
+# a computed input in the scratch folder
 proc writeCase {name text} {
     set path [file join $::scratch $name]
     set channel [open $path w]

@@ -102,8 +102,6 @@ set lines [split [string trim [viewFile $line]] \n]
 proc garble {name index replacement} {
     writeCase $name [join [lreplace $::lines $index $index $replacement] \n]
 }
-writeCase empty.dat ""
-writeCase comments.dat "# only a comment\n\n"
 garble word.dat 3 "3e-15 abc"
 garble columns.dat 3 "3e-15 0.03 0.03"
 garble oneColumn.dat 3 "3e-15"
@@ -112,29 +110,27 @@ garble infinite.dat 3 "3e-15 Inf"
 garble decreasing.dat 3 "1.5e-15 0.03"
 garble repeated.dat 3 [lindex $lines 2]
 garble mixedSign.dat 3 "3e-15 -0.03"
-writeCase negativeCharge.dat "-1e-15 0.01\n1e-15 0.02\n2e-15 0.03\n"
-writeCase few.dat "1e-15 0.01\n2e-15 0.02\n"
-writeCase flat.dat "1e-15 0\n2e-15 0\n3e-15 0\n"
-foreach {name arguments} [list \
-    missing [list [file join $scratch absent.dat]] \
-    empty [list [file join $scratch empty.dat]] \
-    comments [list [file join $scratch comments.dat]] \
-    word [list [file join $scratch word.dat]] \
-    columns [list [file join $scratch columns.dat]] \
-    oneColumn [list [file join $scratch oneColumn.dat]] \
-    nan [list [file join $scratch nan.dat]] \
-    infinite [list [file join $scratch infinite.dat]] \
-    decreasing [list [file join $scratch decreasing.dat]] \
-    repeated [list [file join $scratch repeated.dat]] \
-    mixedSign [list [file join $scratch mixedSign.dat]] \
-    negativeCharge [list [file join $scratch negativeCharge.dat]] \
-    few [list [file join $scratch few.dat]] \
-    flat [list [file join $scratch flat.dat]] \
-    twoArguments [list $line $line] \
-    noSignoffDirectory {} \
-] {
+# arguments are evaluated in the test, so a missing case file fails it
+foreach {name arguments} {
+    missing            {[file join $scratch absent.dat]}
+    empty              {[caseFile inl_empty.dat]}
+    comments           {[caseFile inl_comments.dat]}
+    word               {[file join $scratch word.dat]}
+    columns            {[file join $scratch columns.dat]}
+    oneColumn          {[file join $scratch oneColumn.dat]}
+    nan                {[file join $scratch nan.dat]}
+    infinite           {[file join $scratch infinite.dat]}
+    decreasing         {[file join $scratch decreasing.dat]}
+    repeated           {[file join $scratch repeated.dat]}
+    mixedSign          {[file join $scratch mixedSign.dat]}
+    negativeCharge     {[caseFile inl_negative_charge.dat]}
+    few                {[caseFile inl_few.dat]}
+    flat               {[caseFile inl_flat.dat]}
+    twoArguments       {$line $line}
+    noSignoffDirectory {}
+} {
     test inl-5.$name "refused: $name" -body {
-        runTool inl.tcl {*}$arguments
+        runTool inl.tcl {*}[eval list $arguments]
     } -match glob -result {1 {} {error: *}}
 }
 

@@ -220,8 +220,6 @@ test loop-8.1 {command line: figures on stdout} -body {
 # refused input: exit 1, error on stderr, no figure
 set good [file join $scratch onePole.dat]
 set lines [split [string trim [viewFile $good]] \n]
-writeCase empty.dat ""
-writeCase comments.dat "# only a comment\n\n"
 writeCase word.dat [join [lreplace $lines 5 5 " 1e3 1.0 abc"] \n]
 writeCase columns.dat [join [lreplace $lines 5 5 "[lindex $lines 5] 1.0"] \n]
 writeCase twoColumns.dat [join [lreplace $lines 5 5 " 1e3 1.0"] \n]
@@ -232,26 +230,27 @@ writeCase few.dat [join [lrange $lines 1 9] \n]
 writeLoop wrongSign.dat {{gain -1000} {pole 1e3}} 1 1e9 20
 writeLoop noCrossing.dat {{gain 0.5} {pole 1e3}} 1 1e9 20
 writeLoop alwaysAbove.dat {{gain 1e6} {pole 1e3}} 1 1e6 20
-foreach {name arguments} [list \
-    missing [list [file join $scratch absent.dat]] \
-    empty [list [file join $scratch empty.dat]] \
-    comments [list [file join $scratch comments.dat]] \
-    word [list [file join $scratch word.dat]] \
-    columns [list [file join $scratch columns.dat]] \
-    twoColumns [list [file join $scratch twoColumns.dat]] \
-    nan [list [file join $scratch nan.dat]] \
-    infinite [list [file join $scratch infinite.dat]] \
-    decreasing [list [file join $scratch decreasing.dat]] \
-    few [list [file join $scratch few.dat]] \
-    wrongSign [list [file join $scratch wrongSign.dat]] \
-    noCrossing [list [file join $scratch noCrossing.dat]] \
-    alwaysAbove [list [file join $scratch alwaysAbove.dat]] \
-    directory [list $scratch] \
-    twoArguments [list $good $good] \
-    noSignoffDirectory {} \
-] {
+# arguments are evaluated in the test, so a missing case file fails it
+foreach {name arguments} {
+    missing            {[file join $scratch absent.dat]}
+    empty              {[caseFile loop_empty.dat]}
+    comments           {[caseFile loop_comments.dat]}
+    word               {[file join $scratch word.dat]}
+    columns            {[file join $scratch columns.dat]}
+    twoColumns         {[file join $scratch twoColumns.dat]}
+    nan                {[file join $scratch nan.dat]}
+    infinite           {[file join $scratch infinite.dat]}
+    decreasing         {[file join $scratch decreasing.dat]}
+    few                {[file join $scratch few.dat]}
+    wrongSign          {[file join $scratch wrongSign.dat]}
+    noCrossing         {[file join $scratch noCrossing.dat]}
+    alwaysAbove        {[file join $scratch alwaysAbove.dat]}
+    directory          {$scratch}
+    twoArguments       {$good $good}
+    noSignoffDirectory {}
+} {
     test loop-9.$name "refused: $name" -body {
-        runTool loop.tcl {*}$arguments
+        runTool loop.tcl {*}[eval list $arguments]
     } -match glob -result {1 {} {error: *}}
 }
 test loop-9.wrongSignMessage {wrong sign is named} -body {
