@@ -4,16 +4,7 @@
 .param cdet=5p
 .include common.inc
 .include ../spice/shaper.spice
-.include ../build/netlist/preamp_probe.spice
-
-* the channel as in holvane.spice, with the preamplifier's booster nets brought out
-xbias iref rng0 rng1 ipre ish ibuf vbt vref_fb vref_sh vdd 0 bias
-xpre  in pre ipre vdd 0 g2 g2_gate g4 g4_gate preamp_probe
-xfb   in pre vref_fb vbt vdd 0 feedback
-xsh   pre sh vref_fb vref_sh vbt ish vdd 0 shaper
-xbuf  sh out ibuf vdd 0 buffer
-cwire_pre pre 0 20f
-cwire_sh  sh  0 15f
+.include boost_channel.inc
 
 * the other booster closed
 vclosed g2 g2_gate 0

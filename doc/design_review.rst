@@ -33,7 +33,8 @@ The findings of the first review are listed in the following table.
    * - R2
      - the two speed figures of the preamplifier contradicted each other
      - serious
-     - one figure: crossover 30-60 MHz at 2 pF, follower pole 4x above
+     - one figure: the loop bench prints the crossover, 25 to 51 MHz at
+       2 pF, with the follower's pole 4x above
      - row pm at 2 and 10 pF; the loop bench prints crossover_mhz
    * - R3
      - the peaking sum left out the pulse, the buffer and the amplifier:
@@ -59,7 +60,7 @@ The findings of the first review are listed in the following table.
    * - R7
      - vref_sh tied to vdd - 0.55 V clipped at two crossings
      - serious
-     - vref_sh = 10 uA x 120 kohm from vss, filtered
+     - vref_sh = 5 uA x 240 kohm from vss, filtered
      - row inl at every corner; the crossings run (pending)
    * - R8
      - CI time had no budget
@@ -122,7 +123,7 @@ The four cases of the second review were each run on the channel as built.
      - a fixed vref_fb leaves the feedback pair no V_DS at ff_hot
      - serious
      - the pair's drains no longer carry the output (A1), and vref_fb is a
-       replica V_GS plus 0.25 V (A2)
+       replica V_GS plus about 0.2 V (A2)
      - rows gain, inl, recovery at ff_hot
    * - C3
      - the booster loops had no stability check
@@ -167,7 +168,7 @@ of one sign-off run, and worked the cases by hand.
      - rows gain, inl at ff_hot and ss_cold
    * - A3
      - The PMOS cascode's booster is a common-gate device against a
-       replica gate that holds ``n3`` 0.25 V below vdd; a common-source
+       replica gate that holds ``n3`` about 0.35 V below vdd; a common-source
        booster would have cost a full V_SG of headroom at ss_cold.
      - rows booster_p_pm, gain at ss_cold
    * - A4
@@ -209,7 +210,8 @@ The review of these changes reported the following findings.
    * - F3
      - power in mismatch samples reached 1.217 mW against 1.2 mW
      - minor
-     - follower sink 50 to 35 uA, vref_sh branch 10 to 5 uA
+     - follower sink ~50 to ~45 uA, vref_sh branch 10 to 5 uA, buffer
+       and amplifier sinks back to their planned ~130 and ~50 uA
      - row power at tt; the samples of gain_mismatch print power_mw
    * - F4
      - no wire load at ``x``, where ten copies meet

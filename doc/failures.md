@@ -21,8 +21,8 @@ that current, the different output voltages of the main cell (`in`, 0.6 V)
 and of the copies (`x`, 1.25 V) changed the output currents by 6 to 10 %
 through channel-length modulation, and the copies no longer cancelled the
 preamplifier's pole: recovery 2.9 % at tt and up to 4 % under mismatch. The
-ratio is now four 1 um fingers against one, and the NMOS output is cascoded
-with its gate at `vbt`. Recovery fell to 0.1 to 0.4 %.
+ratio is now set by equal fingers, four against one (1 um at first, 4 um after
+entry 8), and the NMOS output is cascoded with its gate at `vbt`. Recovery fell to 0.1 to 0.4 %.
 
 ## 3. Bias noise in the band (ENC 2350 e)
 
@@ -41,7 +41,7 @@ preamplifier's common-source PMOS booster held `n3` a full lvt V_SG (0.55 V)
 below vdd, which left the PMOS cascode in triode with `pc` at 1.06 V. The
 gain printed 0 at ss_cold. PMOS devices in the bias mirrors, the
 preamplifier and the shaper amplifier are now lvt, the booster is a common-gate device against a replica that holds
-`n3` at vdd - 0.3 V, and vref_fb follows the pair's V_GS (second review,
+`n3` about 0.35 V below vdd, and vref_fb follows the pair's V_GS (second review,
 case 2), so `pc` stays below 1.0 V at ss_cold.
 
 ## 5. Load noise of the lvt load source (ENC 1545 e)
@@ -50,14 +50,16 @@ Moving the load source to lvt at W/L = 240 put it in moderate inversion with
 gm close to the input device's, and the common-gate booster drew its 5 uA
 from `n3` through a short mirror whose noise went straight into `pc` (26 % of
 the noise power). The load is now W/L = 60 (gm ~2 mS), the booster runs at
-2 uA with 4 um long mirror devices, and ENC is 610 to 780 e.
+about 2 uA with 4 um long mirror devices (shortened again in entry 11), and
+ENC was 610 to 780 e.
 
 ## 6. PMOS booster phase margin 47 degrees
 
 The second review's case 3 held: the booster loop crossed over at 53 MHz with
 its mirror's pole near 66 MHz, and the booster loop bench printed 47 deg at
 ff_hot. A 0.2 pF capacitor at `g4` moved the crossover to ~10 MHz and the
-margin to 81 deg or more.
+margin to 81 deg or more, but cost gain (entry 11), so the final fix is a
+faster booster mirror instead.
 
 ## 7. Loop gain of the wrong sign in the Tian bench
 
