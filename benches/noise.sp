@@ -17,6 +17,11 @@ noise v(out) ihit dec 25 1k 1g
 setplot noise1
 wrdata noise.dat onoise_spectrum
 
+* each device's output noise over the same band, for the noise budget;
+* the run's integrated plot is the current one
+noise v(out) ihit dec 25 1k 1g 1000
+print all > budget.txt
+
 save v(out)
 tran 0.1n 700n
 meas tran base_n find v(out) at=499n

@@ -81,7 +81,7 @@ C {lab_pin.sym} 420 220 0 0 {name=l_M2_B sig_type=std_logic lab=vss}
 T {input pair, at vref_sh} 460 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 220 0 0 {name=M3
 L=0.5
-W=4
+W=12
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -95,10 +95,10 @@ C {lab_pin.sym} 940 250 0 0 {name=l_M3_D sig_type=std_logic lab=a}
 C {lab_pin.sym} 900 220 0 1 {name=l_M3_G sig_type=std_logic lab=a}
 C {lab_pin.sym} 940 190 0 0 {name=l_M3_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 220 0 0 {name=l_M3_B sig_type=std_logic lab=vdd}
-T {mirror load; lvt keeps the pair drains ~1 V at ss_cold} 980 200 0 0 0.2 0.2 {}
+T {mirror load, 24 squares: its V_SG equals the output device's, so M4 stays saturated} 980 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 220 0 0 {name=M4
 L=0.5
-W=4
+W=12
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -114,9 +114,9 @@ C {lab_pin.sym} 1460 190 0 0 {name=l_M4_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 220 0 0 {name=l_M4_B sig_type=std_logic lab=vdd}
 T {mirror load; lvt keeps the pair drains ~1 V at ss_cold} 1500 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 440 0 0 {name=M6
-L=0.35
-W=40
-nf=4
+L=0.5
+W=54
+nf=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -129,10 +129,10 @@ C {lab_pin.sym} 420 470 0 0 {name=l_M6_D sig_type=std_logic lab=out}
 C {lab_pin.sym} 380 440 0 1 {name=l_M6_G sig_type=std_logic lab=b}
 C {lab_pin.sym} 420 410 0 0 {name=l_M6_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 440 0 0 {name=l_M6_B sig_type=std_logic lab=vdd}
-T {output stage, ~50 uA, gm ~0.6 mS: second pole well above the loop's crossover} 460 420 0 0 0.2 0.2 {}
+T {output stage, 108 squares at ~6x the current of M4: close to M3's V_SG, so the pair sees no systematic offset} 460 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 440 0 0 {name=M7
 L=1
-W=8.5
+W=11
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -146,11 +146,21 @@ C {lab_pin.sym} 940 410 0 0 {name=l_M7_D sig_type=std_logic lab=out}
 C {lab_pin.sym} 900 440 0 1 {name=l_M7_G sig_type=std_logic lab=ib}
 C {lab_pin.sym} 940 470 0 0 {name=l_M7_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 440 0 0 {name=l_M7_B sig_type=std_logic lab=vss}
-T {class-A sink, ~50 uA; holds out down to ~0.3 V} 980 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 440 0 0 {name=Cc model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {class-A sink, ~63 uA: gm of M6 for 65 deg with the smaller Miller capacitor} 980 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 440 0 0 {name=Cc model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1440 410 0 0 {name=l_Cc_c0 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1440 470 0 0 {name=l_Cc_c1 sig_type=std_logic lab=out}
-T {Miller capacitor ~0.1 pF} 1500 420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1440 470 0 0 {name=l_Cc_c1 sig_type=std_logic lab=z}
+T {Miller capacitor ~55 fF: loop crossover 180 to 320 MHz, so the amplifier adds little to the peaking time} 1500 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1920 440 0 0 {name=Rz
+W=0.35
+L=9
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1920 410 0 0 {name=l_Rz_P sig_type=std_logic lab=z}
+C {lab_pin.sym} 1920 470 0 0 {name=l_Rz_M sig_type=std_logic lab=out}
+C {lab_pin.sym} 1900 440 0 1 {name=l_Rz_B sig_type=std_logic lab=vss}
+T {nulling resistor ~8 kohm: its zero takes the output pole, +6 deg} 1980 420 0 0 0.2 0.2 {}
 C {capa.sym} 400 720 0 0 {name=Cw_out m=1 value=10f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 400 690 0 0 {name=l_Cw_out_p sig_type=std_logic lab=out}
 C {lab_pin.sym} 400 750 0 0 {name=l_Cw_out_m sig_type=std_logic lab=vss}
