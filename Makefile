@@ -8,7 +8,7 @@ CELLS     := preamp feedback shaper_amp buffer bias
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim test tcltest signoff clean
+.PHONY: all netlists sim test tcltest signoff crossings noise-budget modes clean
 
 all: netlists
 
@@ -33,6 +33,20 @@ build/netlist/preamp_probe.spice: build/netlist/preamp.spice
 # the channel at typical: gain, peaking time, power and ENC
 sim: netlists
 	signoff sim signoff/holvane.toml pulse noise --corner tt --samples 0
+
+# outside CI: each block's shortest bench at the crossings, and the noise
+# budget by contributor on the schematic at typical and the worst crossing
+crossings: netlists
+	tclsh tools/crossings.tcl doc/crossings.md
+
+modes: netlists
+	tclsh tools/modes.tcl doc/modes.md
+
+noise-budget: netlists
+	@for corner in tt ss_hot_lv_low; do \
+	    signoff sim signoff/crossings/crossings.toml noise_budget --corner $$corner \
+	        --schematic --at cdet=5p --at ileak=10n || exit 1; \
+	done
 
 test: tcltest signoff
 

@@ -1,0 +1,128 @@
+# ----------------------------------------------------------------------------
+# modes.tcl  leakage, input current and baseline of each range
+# ----------------------------------------------------------------------------
+# Runs `signoff sim` on signoff/holvane.toml at each corner and range, and
+# writes the modes table in Markdown. The largest leakage of a range is the
+# last step of the leakage list at which gain, INL and recovery all meet the
+# specification's limits, every smaller step meeting them too.
+
+set config signoff/holvane.toml
+set output [expr {$argc ? [lindex $argv 0] : "doc/modes.md"}]
+
+set corners {tt ss_cold ff_hot ff_hot_lv_high ss_hot_lv_low}
+set ranges {0 1 2 3}
+set steps {10n 20n 30n 40n 50n 60n 80n 100n 120n 140n}
+
+# bench, fixed parameters, figure, min, max
+set checks {
+    pulse_range     {qin=4f}  gain_mv_fc    45 80
+    linearity_range {}        inl_pct       -  2
+    recovery_range  {qin=8f}  recovery_pct  -  2
+}
+
+proc nanoamps {text} {
+    if {![regexp {^([0-9.]+)n$} $text -> value]} {
+        error "leakage step is not in nA: $text"
+    }
+    return $value
+}
+
+# figures of every printed run, as a dict: leakage text -> figure dict
+proc simulate {config bench corner parameters} {
+    set command [list signoff sim $config $bench --corner $corner --samples 0]
+    foreach parameter $parameters {
+        lappend command --at $parameter
+    }
+    if {[catch {exec {*}$command 2>@1} text]} {
+        error "[join $command]: $text"
+    }
+    set runs [dict create]
+    foreach line [split $text \n] {
+        if {[regexp "^$bench $corner (\[^:\]*): (.*)$" $line -> header body]} {
+            if {![regexp {ileak=(\S+)} $header -> leakage]} {
+                set leakage none
+            }
+            set figures [dict create]
+            foreach pair [split $body ,] {
+                if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
+                    dict set figures $name $value
+                }
+            }
+            dict set runs $leakage $figures
+        }
+    }
+    if {![dict size $runs]} {
+        error "[join $command]: no figures printed"
+    }
+    return $runs
+}
+
+proc figureOf {runs key name where} {
+    if {![dict exists $runs $key $name]} {
+        error "$where: no $name for $key"
+    }
+    set value [dict get $runs $key $name]
+    if {![string is double -strict $value]} {
+        error "$where: $name is not a number: $value"
+    }
+    return $value
+}
+
+set rows {}
+foreach corner $corners {
+    foreach range $ranges {
+        puts stderr "modes: $corner range $range"
+        set capacity [simulate $config capacity $corner [list range=$range]]
+        set capacityNa [figureOf $capacity none capacity_na "capacity $corner"]
+        set baseline [figureOf $capacity none baseline_mv_na "capacity $corner"]
+
+        set met [dict create]
+        set failedBy {}
+        foreach step $steps {
+            dict set met $step 1
+        }
+        foreach {bench fixed name low high} $checks {
+            set runs [simulate $config $bench $corner \
+                [list {*}$fixed range=$range ileak=[join $steps ,]]]
+            foreach step $steps {
+                set value [figureOf $runs $step $name "$bench $corner"]
+                if {($low ne "-" && $value < $low) || ($high ne "-" && $value > $high)} {
+                    dict lappend failures $corner/$range/$step $name
+                    dict set met $step 0
+                }
+            }
+        }
+        set largest 0
+        set limitedBy "all steps met"
+        foreach step $steps {
+            if {![dict get $met $step]} {
+                set limitedBy "at [nanoamps $step] nA: [join [dict get $failures $corner/$range/$step] {, }]"
+                break
+            }
+            set largest [nanoamps $step]
+        }
+        lappend rows [format "| %s | %d | %s | %.1f | %.2f | %s |" \
+            $corner $range $largest $capacityNa $baseline $limitedBy]
+    }
+}
+
+set channel [open $output w]
+puts $channel "# Range modes
+
+The range pins scale every feedback tail, the main cell's and the ten
+copies', by 1, 2, 3 and 4. The table was written by `make modes`
+(tools/modes.tcl) from `signoff sim` runs of signoff/holvane.toml at each of
+its corners. The largest leakage is the last of the steps
+[join [lmap step $steps {nanoamps $step}] {, }] nA at which the gain at 4 fC
+(45 to 80 mV/fC), the INL over 0.5 to 8 fC (at most 2 %) and the recovery
+after 8 fC (at most 2 %) all hold, with every smaller step holding too. The
+largest average input current is the DC input current that moves `pre`
+150 mV from its idle level, 97 % of the feedback's limit (benches/capacity.sp);
+leakage and the mean current of the hits share it. The baseline shift is that
+of `out` for the first 10 nA of input current.
+
+| corner | range | largest leakage (nA) | largest average input current (nA) | baseline shift (mV/nA) | first miss |
+|---|---|---|---|---|---|"
+puts $channel [join $rows \n]
+close $channel
+puts "modes: wrote $output"
