@@ -109,3 +109,30 @@ Raising the print step of the linearity bench to 0.5 ns to save CPU time let
 the simulator step over parts of the 1 ns hits: the 4, 5 and 6 fC hits gave the
 same amplitude and INL read 12 %. The print step is back at 0.1 ns and only
 the maximum step is raised (1 ns), which keeps the hits' breakpoints.
+
+## 13. Peaking at 34.95 ns: the shaper amplifier in its own band
+
+At ff, 70 C, 1.62 V with passives high the channel peaked at 34.95 ns against
+32 (`signoff sim signoff/holvane.toml pulse --corner ff_hot_lv_high`). With an
+ideal amplifier in its place (a hand-edited copy of that run's deck) the same
+corner peaked at 27.15 ns: the amplifier added 4.5 to 8 ns, because a 0.1 pF
+Miller capacitor held the shaper loop's crossover at 38 to 68 MHz (`shloop`)
+for a phase margin of 112 to 122 deg, so the loop gain in the signal band was
+only about 5. The same capacitor also slowed with temperature, since the
+pair's g_m in weak inversion falls as 1/T. A first cut at 4 x 4 um gave
+255 MHz but only 52.7 deg at tt. The capacitor is now 5 x 5 um with an 8 kohm
+nulling resistor, and the output stage carries 63 uA: crossover 160 to
+320 MHz, margin 66.8 deg (ss_cold) to 83.5 deg. The amplifier adds 2.4 to
+3.8 ns, and the spread of the peaking time over the corners and crossings
+fell from 13 to 10.3 ns.
+
+## 14. Shaper mirror in triode at ff_hot
+
+The output device (40/0.35 um at 49 uA) needed only 0.22 V of V_SG, less than
+the diode's 0.48 V, so the mirror's output device `M4`, whose V_DS is that
+V_SG, sat 44 mV into triode at ff_hot and the amplifier's input offset was
+16.5 mV. The mirror is now 12/0.5 um (24 squares) and the output device
+54/0.5 um, so both sit near the same V_SG: `M4` has 183 mV of margin at
+ff_hot, the offset is under 2.1 mV at every corner and crossing, and the
+bench margin_shaper prints the least margin of the amplifier (108 mV, at
+ff_hot_lv_high) and of the buffer (367 mV).
