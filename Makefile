@@ -8,9 +8,12 @@ CELLS     := preamp feedback shaper_amp buffer bias
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim test tcltest signoff clean
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN     := feedback preamp
 
-all: netlists
+.PHONY: all netlists layout layout-png sim test tcltest signoff clean
+
+all: netlists layout
 
 netlists: $(NETLISTS) build/netlist/preamp_probe.spice
 
@@ -29,6 +32,24 @@ build/netlist/preamp_probe.spice: build/netlist/preamp.spice
 	    -e 's/^XMcp pc g4 n3 vdd /XMcp pc g4_gate n3 vdd /' $< > $@
 	@test $$(grep -c -e '^\.subckt preamp_probe ' -e '^XMcn pc g2_gate ' -e '^XMcp pc g4_gate ' $@) -eq 3 \
 	    || { echo "error: $@: booster nets not found in $<"; rm -f $@; exit 1; }
+
+# the drawn core: one Magic script writes every drawn cell and its device
+# cells into build/layout (build output, never committed)
+layout: build/layout/core.done
+
+build/layout/core.done: layout/core.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null > build/magic.log 2>&1 \
+	    || { tail -20 build/magic.log; exit 1; }
+	@for cell in $(DRAWN); do test -s build/layout/$$cell.mag \
+	    || { tail -20 build/magic.log; echo "error: no build/layout/$$cell.mag"; exit 1; }; done
+	touch $@
+
+# a picture of each drawn cell, from the GDS that signoff writes on extraction
+layout-png: layout netlists
+	signoff extract signoff/core.toml $(DRAWN)
+	for cell in $(DRAWN); do \
+	    $(PYTHON_EXE) layout/render.py build/extracted/$$cell.gds doc/layout_$$cell.png 900 || exit 1; done
 
 # the channel at typical: gain, peaking time, power and ENC
 sim: netlists
