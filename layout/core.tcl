@@ -601,7 +601,7 @@ proc draw_preamp {} {
     # NMOS row: the input device in its ring, the other NMOS in a second,
     # then the resistors (their own substrate rings); all drop to channel n,
     # where the input device's tracks are wide
-    channel n 0.5 1 {vss n1 pc g2 nbp g4 vgr vbn pre vdd in rep vgb vbp ib} {vss 1.0 n1 1.0}
+    channel n 0.5 1 {in vss n1 pc g2 nbp g4 vgr vbn pre vdd rep vgb vbp ib} {vss 1.0 n1 1.0}
     set ny [expr {[chanend n] + $rule(chgap) + $ringspan}]
     set x [expr {$ringspan + 0.6}]
     put Min $Min $x $ny
@@ -613,9 +613,12 @@ proc draw_preamp {} {
     row $x [expr {$ny - $ringspan}] b {Rrep Rg Rf} [list $Rrep $Rg $Rf]
     set nbox [unionbox [concat Min $nrest Rrep Rg Rf]]
 
-    # gate channel: NMOS gates in its lower tracks, PMOS gates in its upper
+    # gate channel: NMOS gates in its lower tracks, PMOS gates in its upper.
+    # The input's neighbours are quiet (n1, vbn), far from pc and g2. vbp,
+    # high-impedance behind Rf, lies between ib and the well's edge, far from
+    # g4: 7.5 fF between them made a 150 kHz peak in the gain.
     channel g [expr {[lindex $nbox 3] + $ringspan + $rule(chgap)}] 1 \
-        {in g2 n1 pc vbn nbp pre ib vbp g4 vgb vgr}
+        {in n1 vbn g2 nbp pc pre g4 vgr vgb ib vbp}
     # PMOS row, in one well and ring, with the two gate capacitors
     set pnames {Mld Mcp Mbnl Mbp Mbpl Mrep Mref Mpn Mcg Mcf}
     set pdevs [list $Mld $Mcp $Mbnl $Mbp $Mbpl $Mrep $Mref $Mpn $Mcg $Mcf]
@@ -673,7 +676,9 @@ proc draw_preamp {} {
     set right [expr {max([lindex $nbox 2], [lindex $pbox 2]) + $ringspan + 1.0}]
     set spines {}
     set k 0
-    foreach net {vss in pre n1 pc g2 nbp g4 vbn vgr vgb vbp rep ib vdd} {
+    # the input's spine outermost, beside vss only: next to pre it added
+    # 3 fF to C_f
+    foreach net {in vss pre n1 pc g2 nbp g4 vbn vgr vgb vbp rep ib vdd} {
         lappend spines $net [expr {$right + $k*$rule(spitch)}]
         incr k
     }
