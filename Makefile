@@ -45,11 +45,10 @@ build/layout/core.done: layout/core.tcl
 	    || { tail -20 build/magic.log; echo "error: no build/layout/$$cell.mag"; exit 1; }; done
 	touch $@
 
-# a picture of each drawn cell, from the GDS that signoff writes on extraction
+# a picture of the drawn core, from the GDS that signoff writes on extraction
 layout-png: layout netlists
 	signoff extract signoff/core.toml $(DRAWN)
-	for cell in $(DRAWN); do \
-	    $(PYTHON_EXE) layout/render.py build/extracted/$$cell.gds doc/layout_$$cell.png 900 || exit 1; done
+	$(PYTHON_EXE) layout/render.py doc/core_layout.png $(DRAWN:%=build/extracted/%.gds)
 
 # the channel at typical: gain, peaking time, power and ENC
 sim: netlists
