@@ -344,6 +344,14 @@ proc alt {nf a b} {
 }
 # one net for each of nf fingers
 proc same {nf net} {lrepeat $nf $net}
+# a device of the size table on one gate net, its contacts alternating a b;
+# div splits its fingers over that many drawn pieces
+proc fingers {name key ch gch gnet a b {div 1}} {
+    global size
+    set nf [expr {[dict get $size($key) nf] / $div}]
+    sd $name $ch [alt $nf $a $b]
+    gates $name $gch [same $nf $gnet]
+}
 
 # guard ring of tap diffusion around a box, with a metal-1 left side that
 # straps to the net's track; type p (substrate tap) or n (well tap)
@@ -442,10 +450,12 @@ proc draw_feedback {} {
     dict with size(fb,Mt) {}
     set mt [mkdev sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 0 topc 1 botc 0]
     dict with size(fb,Mn) {}
+    if {$nf != 1} {error "the NMOS mirror's shared diffusion is written for one finger a device"}
     set mn [mkdev sky130_fd_pr__nfet_01v8_lvt w $w l $l nf [expr {2*$nf}] guard 0 topc 1 botc 0]
     dict with size(fb,Mnc) {}
     set mnc [mkdev sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 0 topc 1 botc 0]
     dict with size(fb,Md) {}
+    if {$nf % 2} {error "the mirror diodes are split in two halves: nf must be even"}
     set md [mkdev sky130_fd_pr__pfet_01v8 w $w l $l nf [expr {$nf/2}] guard 0 topc 0 botc 1]
     dict with size(fb,Mo) {}
     set mo [mkdev sky130_fd_pr__pfet_01v8 w $w l $l nf $nf guard 0 topc 0 botc 1]
@@ -498,18 +508,14 @@ proc draw_feedback {} {
     gates Mp g {- out vref vref out -}
     tie Mp 0 0
     tie Mp 5 6
-    sd Mt n {tail vss}
-    gates Mt g {vbt}
+    fingers Mt fb,Mt n g vbt tail vss
     sd Mn n {nb vss nc}
     gates Mn g {nb nb}
-    sd Mnc n {in nc}
-    gates Mnc g {vbt}
-    foreach n {MdbL MdbR} {sd $n p {vdd db vdd}; gates $n g {db db}}
-    foreach n {MdaL MdaR} {sd $n p {vdd da vdd}; gates $n g {da da}}
-    sd Mob p {vdd nb}
-    gates Mob g {db}
-    sd Moa p {vdd in}
-    gates Moa g {da}
+    fingers Mnc fb,Mnc n g vbt in nc
+    foreach n {MdbL MdbR} {fingers $n fb,Md p g db vdd db 2}
+    foreach n {MdaL MdaR} {fingers $n fb,Md p g da vdd da 2}
+    fingers Mob fb,Mo p g db vdd nb
+    fingers Moa fb,Mo p g da vdd in
 
     # spines right of both rows; `in` last, against the MIM's bottom plate
     set right [expr {max($nright, [lindex $prows 2]) + $ringspan + 1.0}]
@@ -646,11 +652,12 @@ proc draw_preamp {} {
     dict with size(pa,Mfol) {}
     sd Mfol n [alt $nf vdd pre]
     gates Mfol g [same $nf pc]
-    sd Mfs n {pre vss};    gates Mfs g {vbn}
-    sd Mnd n {vbn vss};    gates Mnd g {vbn}
-    sd Mrs n {vgr vss};    gates Mrs g {vbn}
+    fingers Mfs pa,Mfs n g vbn pre vss
+    fingers Mnd pa,Mnd n g vbn vbn vss
+    fingers Mrs pa,Mrs n g vbn vgr vss
+    if {[dict get $size(pa,Mbpd) nf] != 1} {error "Mbpd and Mbpm share a diffusion written for one finger each"}
     sd Mbpx n {nbp vss g4}; gates Mbpx g {nbp nbp}
-    sd Mstart n {vdd in};  gates Mstart g {pre}
+    fingers Mstart pa,Mstart n g pre vdd in
     rseries Rrep b n rep vdd
     rseries Rg b n vgb vgr
     rseries Rf b n vbp ib
@@ -662,13 +669,13 @@ proc draw_preamp {} {
     dict with size(pa,Mcp) {}
     sd Mcp p [alt $nf n3 pc]
     gates Mcp g [same $nf g4]
-    sd Mbnl p {vdd g2};  gates Mbnl g {ib}
-    sd Mbp p {n3 nbp};   gates Mbp g {vgb}
-    sd Mbpl p {vdd g4};  gates Mbpl g {vbp}
-    sd Mrep p {rep vgr}; gates Mrep g {vgr}
-    sd Mref p {vdd ib};  gates Mref g {ib}
-    sd Mpn p {vdd vbn};  gates Mpn g {ib}
-    sd Mcg p {vdd vdd};  gates Mcg g {vgb}
+    fingers Mbnl pa,Mbnl p g ib vdd g2
+    fingers Mbp pa,Mbp p g vgb n3 nbp
+    fingers Mbpl pa,Mbpl p g vbp vdd g4
+    fingers Mrep pa,Mrep p g vgr rep vgr
+    fingers Mref pa,Mref p g ib vdd ib
+    fingers Mpn pa,Mpn p g ib vdd vbn
+    fingers Mcg pa,Mcg p g vgb vdd vdd
     dict with size(pa,Mcf) {}
     sd Mcf p [alt $nf vdd vdd]
     gates Mcf g [same $nf vbp]
