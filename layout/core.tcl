@@ -389,6 +389,39 @@ proc ring {box type ch net} {
 # spine (metal 3) with a via at each track of its net
 proc finish {spines} {
     global span chan rule
+    # a spine at x "auto" stands near the middle of its net's tracks, so that
+    # they stay short; such spines keep a pitch from each other and from the rest
+    set fixed {}; set want {}
+    foreach {net x} $spines {
+        if {$x ne "auto"} {lappend fixed $x; continue}
+        set a 1e9; set b -1e9
+        foreach key [array names span -glob *,$net] {
+            lassign $span($key) p q
+            set a [expr {min($a,$p)}]; set b [expr {max($b,$q)}]
+        }
+        if {$a > $b} {error "spine $net meets no track"}
+        lappend want [list $net [expr {($a+$b)/2.0}]]
+    }
+    set placed $fixed
+    set auto {}
+    foreach w [lsort -real -index 1 $want] {
+        lassign $w net x
+        set clash 1
+        for {set k 0} {$clash} {incr k} {
+            # try x, then to the right and left by whole pitches
+            set d [expr {($k+1)/2 * $rule(spitch) * ($k % 2 ? 1 : -1)}]
+            set xt [expr {$x + $d}]
+            set clash 0
+            foreach y $placed {if {abs($xt-$y) < $rule(spitch) - 1e-6} {set clash 1; break}}
+        }
+        lappend placed $xt
+        dict set auto $net $xt
+    }
+    set resolved {}
+    foreach {net x} $spines {
+        lappend resolved $net [expr {$x eq "auto" ? [dict get $auto $net] : $x}]
+    }
+    set spines $resolved
     foreach {net x} $spines {
         foreach ch [array names chan] {
             if {[lsearch -exact [dict get $chan($ch) nets] $net] >= 0 && [info exists span($ch,$net)]} {
@@ -420,6 +453,7 @@ proc finish {spines} {
         if {$y2-$y1 < 1.0} {set y2 [expr {$y1+1.0}]}
         rect m3 [expr {$x-$h}] $y1 [expr {$x+$h}] $y2
     }
+    return $spines
 }
 
 # a port label on metal 3 at x y, in the schematic's port order
@@ -517,16 +551,17 @@ proc draw_feedback {} {
     fingers Mob fb,Mo p g db vdd nb
     fingers Moa fb,Mo p g da vdd in
 
-    # spines right of both rows; `in` last, against the MIM's bottom plate
+    # port spines right of both rows, `in` last against the MIM's bottom
+    # plate; the mirror nets' spines amid their devices
     set right [expr {max($nright, [lindex $prows 2]) + $ringspan + 1.0}]
     set spines {}
     set k 0
-    foreach net {vss vbt vref out nb db da vdd in} {
+    foreach net {vss vbt vref out vdd in} {
         lappend spines $net [expr {$right + $k*$rule(spitch)}]
         incr k
     }
-    finish $spines
-    array set sx $spines
+    foreach net {nb db da} {lappend spines $net auto}
+    array set sx [finish $spines]
 
     # C_f: bottom plate (metal 3) on the `in` spine, top plate (metal 4)
     # over to a via on the `out` spine
@@ -680,17 +715,18 @@ proc draw_preamp {} {
     sd Mcf p [alt $nf vdd vdd]
     gates Mcf g [same $nf vbp]
 
+    # ports on spines at the right, the input's outermost, beside vss only
+    # (next to pre it added 3 fF to C_f); inner nets on spines amid their
+    # devices, which keeps pc's tracks short
     set right [expr {max([lindex $nbox 2], [lindex $pbox 2]) + $ringspan + 1.0}]
     set spines {}
     set k 0
-    # the input's spine outermost, beside vss only: next to pre it added
-    # 3 fF to C_f
-    foreach net {in vss pre n1 pc g2 nbp g4 vbn vgr vgb vbp rep ib vdd} {
+    foreach net {in vss pre ib vdd} {
         lappend spines $net [expr {$right + $k*$rule(spitch)}]
         incr k
     }
-    finish $spines
-    array set sx $spines
+    foreach net {n1 pc g2 nbp g4 vbn vgr vgb vbp rep} {lappend spines $net auto}
+    array set sx [finish $spines]
     foreach net {in pre ib vdd vss} idx {1 2 3 4 5} ch {g g g p n} {
         pin $net $idx $sx($net) [tracky $ch $net]
     }
