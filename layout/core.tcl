@@ -12,8 +12,13 @@
 # to a channel of metal-2 tracks below it, one track a net. A PMOS row is the
 # mirror image: gates below, a channel above. Gates rise or fall in metal 1 to
 # a gate channel between the rows. Each net that lives in more than one
-# channel, and every port, has a vertical metal-3 spine at the right, with a
-# via at each of its tracks. Ports are labelled on their spines.
+# channel has a vertical metal-3 spine with a via at each of its tracks:
+# ports at the right, where they are labelled, inner nets amid their devices.
+#
+# Matching: the feedback pair is one strip D A B B A D (common centroid,
+# dummies shorted to their own drain, so that LVS drops them) in its own
+# guard ring; each 4:1 PMOS mirror is D D O D D, its output amid its diode's
+# fingers; the input device stands in its own ring on wide straps.
 #
 # Every size is in the tables below; all placement follows from them.
 
@@ -30,7 +35,7 @@ set size(fb,Mnc)  {w 2 l 0.5 nf 1} ;# output cascode
 set size(fb,Cf)   {w 4.85 l 4.85}  ;# C_f, one 50 fF MIM unit
 
 # preamp (xschem/preamp.sch)
-set size(pa,Min)    {w 20 l 0.36 nf 24}  ;# input device, W=480
+set size(pa,Min)    {w 20 l 0.36 nf 24}  ;# input device, W=480, sources outermost
 set size(pa,Mcn)    {w 10 l 0.15 nf 12}  ;# NMOS cascode, W=120
 set size(pa,Mbn)    {w 10 l 0.5 nf 4}    ;# NMOS booster, W=40 (lvt)
 set size(pa,Mbnl)   {w 1.5 l 1 nf 1}     ;# its load (pfet lvt)
@@ -50,8 +55,8 @@ set size(pa,Mfs)    {w 7 l 1 nf 1}       ;# follower sink
 set size(pa,Mcf)    {w 15 l 20 nf 2}     ;# vbp filter capacitor, W=30 (pfet)
 set size(pa,Mstart) {w 0.42 l 4 nf 1}    ;# start-up assist
 # poly resistors, 0.35 um wide, an even number of equal segments in series,
-# about as long as the input device is wide (each segment adds a head of
-# about 590 ohm, some 2 % here)
+# about as tall as the input device (each segment adds a contact head of
+# about 590 ohm, some 2 % of each resistor here)
 set size(pa,Rrep)   {l 21.5 nx 6}        ;# L=129
 set size(pa,Rg)     {l 21.5 nx 10}       ;# L=215
 set size(pa,Rf)     {l 22.5 nx 24}       ;# L=540
