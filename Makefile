@@ -11,11 +11,13 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN     := feedback preamp
 
-.PHONY: all netlists layout layout-png sim test tcltest signoff crossings noise-budget modes clean
+.PHONY: all netlists probe layout layout-png sim test tcltest signoff crossings noise-budget modes clean
 
-all: netlists layout
+all: netlists layout probe
 
-netlists: $(NETLISTS) build/netlist/preamp_probe.spice
+netlists: $(NETLISTS)
+
+probe: build/netlist/preamp_probe.spice
 
 # xschem leaf cells, each netlisted as a subcircuit with its port order
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
@@ -24,14 +26,17 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
 
-# a copy of the preamplifier with the two booster outputs cut from the
-# cascode gates and brought out as ports, for the booster loop benches
-build/netlist/preamp_probe.spice: build/netlist/preamp.spice
-	sed -e 's/^\.subckt preamp in pre ib vdd vss$$/.subckt preamp_probe in pre ib vdd vss g2 g2_gate g4 g4_gate/' \
-	    -e 's/^XMcn pc g2 n1 vss /XMcn pc g2_gate n1 vss /' \
-	    -e 's/^XMcp pc g4 n3 vdd /XMcp pc g4_gate n3 vdd /' $< > $@
-	@test $$(grep -c -e '^\.subckt preamp_probe ' -e '^XMcn pc g2_gate ' -e '^XMcp pc g4_gate ' $@) -eq 3 \
-	    || { echo "error: $@: booster nets not found in $<"; rm -f $@; exit 1; }
+# a copy of the drawn preamplifier, cut from its extracted netlist, with the
+# two booster outputs cut from the cascode gates (every finger) and brought
+# out as ports, for the booster loop benches
+build/netlist/preamp_probe.spice: build/layout/core.done build/netlist/preamp.spice
+	signoff extract signoff/core.toml preamp
+	awk '/^\.subckt preamp / { sub(/^\.subckt preamp /, ".subckt preamp_probe "); $$0 = $$0 " g2 g2_gate g4 g4_gate"; heads++ } \
+	     /^X/ && $$3 == "g2" && ($$2 == "pc" || $$4 == "pc") { $$3 = "g2_gate"; cut2++ } \
+	     /^X/ && $$3 == "g4" && ($$2 == "pc" || $$4 == "pc") { $$3 = "g4_gate"; cut4++ } \
+	     { print } \
+	     END { if (heads != 1 || !cut2 || !cut4) { print "error: booster nets not found" > "/dev/stderr"; exit 1 } }' \
+	    build/extracted/preamp.spice > $@ || { rm -f $@; exit 1; }
 
 # the drawn core: one Magic script writes every drawn cell and its device
 # cells into build/layout (build output, never committed)
@@ -51,18 +56,18 @@ layout-png: layout netlists
 	$(PYTHON_EXE) layout/render.py doc/core_layout.png $(DRAWN:%=build/extracted/%.gds)
 
 # the channel at typical: gain, peaking time, power and ENC
-sim: netlists
+sim: all
 	signoff sim signoff/holvane.toml pulse noise --corner tt --samples 0
 
 # outside CI: each block's shortest bench at the crossings, and the noise
 # budget by contributor on the schematic at typical and the worst crossing
-crossings: netlists
+crossings: all
 	tclsh tools/crossings.tcl doc/crossings.md
 
-modes: netlists
+modes: all
 	tclsh tools/modes.tcl doc/modes.md
 
-noise-budget: netlists
+noise-budget: all
 	@for corner in tt ss_hot_lv_low; do \
 	    signoff sim signoff/crossings/crossings.toml noise_budget --corner $$corner \
 	        --schematic --at cdet=5p --at ileak=10n || exit 1; \
@@ -74,7 +79,7 @@ tcltest:
 	tclsh tests/all.tcl
 
 # every configuration, whole; a FAIL or ERROR fails the target
-signoff: netlists
+signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	    start=$$(date +%s); \
 	    signoff run $$config || status=1; \

@@ -43,7 +43,9 @@ xcopy8 x pre vref_fb vbt vdd 0 feedback
 xcopy9 x pre vref_fb vbt vdd 0 feedback
 xr1 x vref_sh 0 sky130_fd_pr__res_high_po W=0.35 L={r1_length}
 
-* estimated wire loads of the parts not drawn: pre to the copies, and x
+* estimated wire loads of the parts not drawn: in to the pad, pre to the
+* copies, and x
+cwire_in  in  0 50f
 cwire_pre pre 0 20f
 cwire_x   x   0 40f
 

@@ -11,6 +11,7 @@ xpre  ing pre ipre vdd 0 preamp
 xfb   in pre vref_fb vbt vdd 0 feedback
 xsh   pre sh vref_fb vref_sh vbt ish vdd 0 shaper
 xbuf  sh out ibuf vdd 0 buffer
+cwire_in  in  0 50f
 cwire_pre pre 0 20f
 cwire_sh  sh  0 15f
 

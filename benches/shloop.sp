@@ -8,6 +8,7 @@
 xbias iref rng0 rng1 ipre ish ibuf vbt vref_fb vref_sh vdd 0 bias
 xpre  in pre ipre vdd 0 preamp
 xfb   in pre vref_fb vbt vdd 0 feedback
+cwire_in  in  0 50f
 cwire_pre pre 0 20f
 
 * the shaper as in shaper.spice, loop opened at the amplifier's output

@@ -13,7 +13,8 @@ xfb  in pre vref_fb vbt vdd vss feedback
 xsh  pre sh vref_fb vref_sh vbt ish vdd vss shaper
 xbuf sh out ibuf vdd vss buffer
 
-* estimated wire loads between blocks
+* estimated wire loads between blocks; in runs from the drawn core to the pad
+cwire_in  in  vss 50f
 cwire_pre pre vss 20f
 cwire_sh  sh  vss 15f
 .ends holvane
