@@ -136,3 +136,44 @@ V_SG, sat 44 mV into triode at ff_hot and the amplifier's input offset was
 ff_hot, the offset is under 2.1 mV at every corner and crossing, and the
 bench margin_shaper prints the least margin of the amplifier (108 mV, at
 ff_hot_lv_high) and of the buffer (367 mV).
+
+## 15. ENC of 1052 e at the hot crossing with passives low
+
+At ss, 70 C, 1.62 V with passives low the noise bench printed 1052 e
+(`signoff sim signoff/holvane.toml noise --corner ss_hot_lv_low`), and the
+noise budget put 45 % of the output noise power in the PMOS cascode's
+booster path. The booster drew its current from `n3`, and its noise reached
+`pc` scaled by (gds_Mld + gm_Mbp)/gm_Mbp. The load `Mld` had 2 mV of
+saturation margin there, so its gds was 217 uS against 22 uS for gm_Mbp, a
+gain of about 11. The resistor replica that set the booster's level was the
+root cause: its drop follows the passives corner the wrong way, by about
+0.1 V. Three attempts failed on the way:
+- `Mld` at 180/2 um alone: 1007 e, the load still in triode.
+- `Mld` at 180/2 um with a longer replica resistor: 819 e, but `Mcp` fell out
+  of saturation at the top of an 8 fC hit and INL at ss_cold rose from 0.21 %
+  to 1.10 %.
+- `Mbp` with its gate on `vbp` and its body at vdd: body effect raised its
+  V_T, `Mld` had -12 to 13 mV of margin and ENC was 1050 e.
+
+The booster `Mbp` (20/0.5 um) now takes its gate from the load's own gate
+`vbp` and has its body on its source `n3`, in an n-well of its own. In weak
+inversion its V_SG sits below the load's by a fixed step, so `Mld` keeps
+V_SD = Vov + ~0.1 V at every process, temperature and passives corner, with
+no resistor. The replica branch is gone, the load is 200/2 um (gds under
+70 uS) and the booster mirror 0.5/2 um (gm/Id about 7). ENC at that corner
+fell to 772 e on the schematic, and the booster path to about 5 % of the
+noise power.
+
+## 16. Speed bought with the loop's margin
+
+Narrower cascodes (`Mcp` 60 um or `Mcn` 80 um) or a wider NMOS booster
+(`Mbn` 80 um) made the preamplifier faster but took the loop's phase margin
+at ss_cold with 2 pF to 73.6 to 74.9 deg, and booster_n_pm to 76.5 deg. The
+cascode `Mcn` is 100 um (lvt, which also keeps `Mbnl` 135 mV in saturation at
+ss_cold) and `Mbn` 60 um: 74.6 deg on the schematic.
+
+## 17. A filter capacitor of a third of its value
+
+`Mcf`, the load gate's filter capacitor, was drawn as a plain pfet_01v8 of
+30/20 um for about 5 pF. At a V_SG of 0.79 V it was barely inverted and gave
+1.5 pF. It is now a pfet_01v8_lvt of 20/20 um, inverted, about 2.6 pF.
