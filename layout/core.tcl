@@ -35,30 +35,24 @@ set size(fb,Mnc)  {w 2 l 0.5 nf 1} ;# output cascode
 set size(fb,Cf)   {w 4.85 l 4.85}  ;# C_f, one 50 fF MIM unit
 
 # preamp (xschem/preamp.sch)
-set size(pa,Min)    {w 20 l 0.36 nf 24}  ;# input device, W=480, sources outermost
-set size(pa,Mcn)    {w 10 l 0.15 nf 12}  ;# NMOS cascode, W=120
-set size(pa,Mbn)    {w 10 l 0.5 nf 4}    ;# NMOS booster, W=40 (lvt)
-set size(pa,Mbnl)   {w 1.5 l 1 nf 1}     ;# its load (pfet lvt)
-set size(pa,Mld)    {w 10 l 1 nf 9}      ;# PMOS load, W=90 (lvt)
+set size(pa,Min)    {w 20 l 0.25 nf 24}  ;# input device, W=480, sources outermost
+set size(pa,Mcn)    {w 10 l 0.15 nf 10}  ;# NMOS cascode, W=100 (lvt)
+set size(pa,Mbn)    {w 10 l 0.5 nf 6}    ;# NMOS booster, W=60 (lvt)
+set size(pa,Mbnl)   {w 4 l 2 nf 1}       ;# its load (pfet lvt)
+set size(pa,Mld)    {w 10 l 2 nf 20}     ;# PMOS load, W=200 (lvt), 10:1 against Mref
+set size(pa,Mref)   {w 10 l 2 nf 2}      ;# ib diode, W=20 (lvt), amid Mld's fingers
 set size(pa,Mcp)    {w 10 l 0.35 nf 9}   ;# PMOS cascode, W=90 (lvt)
-set size(pa,Mbp)    {w 4 l 0.5 nf 1}     ;# PMOS booster, common gate (lvt)
-set size(pa,Mbpd)   {w 1 l 1 nf 1}       ;# Mbpd, Mbpm: 1:1 NMOS mirror, one diffusion
-set size(pa,Mbpl)   {w 1.5 l 2.5 nf 1}   ;# booster output load (pfet lvt)
-set size(pa,Mrep)   {w 4 l 0.5 nf 1}     ;# replica of Mbp (lvt)
-set size(pa,Mrs)    {w 1 l 2.5 nf 1}     ;# replica sink
-set size(pa,Mcg)    {w 10 l 10 nf 1}     ;# gate filter capacitor (pfet lvt)
-set size(pa,Mref)   {w 9 l 1 nf 1}       ;# ib diode (lvt)
-set size(pa,Mpn)    {w 3.6 l 1 nf 1}     ;# vbn branch (lvt)
-set size(pa,Mnd)    {w 2 l 1 nf 1}       ;# vbn diode
+set size(pa,Mbp)    {w 10 l 0.5 nf 2}    ;# PMOS booster, W=20 (lvt), body on n3
+set size(pa,Mbpd)   {w 0.5 l 2 nf 1}     ;# Mbpd, Mbpm: 1:1 NMOS mirror, one diffusion
+set size(pa,Mbpl)   {w 1.4 l 2 nf 1}     ;# booster output load (pfet lvt)
+set size(pa,Mpn)    {w 10 l 2 nf 1}      ;# vbn branch (lvt)
+set size(pa,Mnd)    {w 2 l 1 nf 2}       ;# vbn diode, W=4
 set size(pa,Mfol)   {w 10 l 0.6 nf 6}    ;# follower, native 3.3 V, W=60
-set size(pa,Mfs)    {w 7 l 1 nf 1}       ;# follower sink
-set size(pa,Mcf)    {w 15 l 20 nf 2}     ;# vbp filter capacitor, W=30 (pfet)
+set size(pa,Mfs)    {w 2 l 1 nf 7}       ;# follower sink, W=14
+set size(pa,Mcf)    {w 20 l 20 nf 1}     ;# vbp filter capacitor (pfet lvt)
 set size(pa,Mstart) {w 0.42 l 4 nf 1}    ;# start-up assist
-# poly resistors, 0.35 um wide, an even number of equal segments in series,
-# about as tall as the input device (each segment adds a contact head of
-# about 590 ohm, some 2 % of each resistor here)
-set size(pa,Rrep)   {l 21.5 nx 6}        ;# L=129
-set size(pa,Rg)     {l 21.5 nx 10}       ;# L=215
+# Rf, 0.35 um wide, an even number of equal segments in series (each segment
+# adds a contact head of about 590 ohm, some 2 % of the resistor here)
 set size(pa,Rf)     {l 22.5 nx 24}       ;# L=540
 
 # ----------------------------------------------------------------------------
@@ -144,12 +138,13 @@ proc mkdev {type args} {
     if {[llength $gates]} {
         set gates [lsort -real -index 0 $gates]
         set gy1 [lindex $gates 0 1]; set gy2 [lindex $gates 0 3]
-        set sd {}; set pads {}
+        set sd {}; set pads {}; set sdv {}
         foreach m $mcon {
             lassign $m x1 y1 x2 y2
             set yc [expr {($y1+$y2)/2.0}]
             if {$yc > $gy1 && $yc < $gy2} {
                 lappend sd [expr {($x1+$x2)/2.0}]
+                lappend sdv [list [expr {($x1+$x2)/2.0}] $yc]
             } else {
                 lappend pads $m
             }
@@ -157,6 +152,9 @@ proc mkdev {type args} {
         dict set d gates $gates
         dict set d diff [list $gy1 $gy2]
         dict set d sd [lsort -real $sd]
+        # the middle of each contact column's vias (a column may be partly
+        # covered: viasrc or viadrn under 100)
+        dict set d sdv [lmap v [lsort -real -index 0 $sdv] {lindex $v 1}]
         dict set d pads [lsort -real -index 0 $pads]
     }
     set devcache($key) $d
@@ -181,6 +179,7 @@ proc put {name d x y} {
         }]
         dict set p diff [lmap v [dict get $d diff] {expr {$v+$oy}}]
         dict set p sd [lmap v [dict get $d sd] {expr {$v+$ox}}]
+        dict set p sdv [lmap v [dict get $d sdv] {expr {$v+$oy}}]
     }
     foreach key {pads top bot} {
         if {![dict exists $d $key]} continue
@@ -261,17 +260,36 @@ proc strap {x y ch net {sw 0.26}} {
     rect m1 [expr {$x-$h}] $ylo [expr {$x+$h}] $yhi
     for {set k 0} {$k < $n} {incr k} {via1 $x [expr {$y0 + $k*0.5}]}
     reach $ch $net $x
+    lappend ::straps [list $net [expr {$x-max($h,0.13)}] $ylo [expr {$x+max($h,0.13)}] [expr {$yhi+0.16}]]
 }
 
-# source and drain: nets lists one net per contact column, left to right
-proc sd {name ch nets {sw 0.26}} {
+# straps come from two rows into one channel: stop if two of different nets
+# touch or come closer than the metal-1 spacing
+proc checkstraps {} {
+    set s $::straps
+    for {set a 0} {$a < [llength $s]} {incr a} {
+        lassign [lindex $s $a] na ax1 ay1 ax2 ay2
+        for {set b [expr {$a+1}]} {$b < [llength $s]} {incr b} {
+            lassign [lindex $s $b] nb bx1 by1 bx2 by2
+            if {$na eq $nb} continue
+            if {$bx1 < $ax2+0.1399 && $ax1 < $bx2+0.1399 && $by1 < $ay2+0.1399 && $ay1 < $by2+0.1399} {
+                error "straps of $na and $nb meet: [lindex $s $a] [lindex $s $b]"
+            }
+        }
+    }
+}
+
+# source and drain: nets lists one net per contact column, left to right.
+# Straps start amid the diffusion, or with at "via" amid each column's vias.
+proc sd {name ch nets {sw 0.26} {at mid}} {
     global dev
     set p $dev($name)
     lassign [dict get $p diff] dy1 dy2
     set ym [expr {($dy1+$dy2)/2.0}]
-    foreach x [dict get $p sd] net $nets {
+    foreach x [dict get $p sd] yv [dict get $p sdv] net $nets {
         if {$net eq ""} {error "$name: [llength [dict get $p sd]] contacts"}
-        if {$net ne "-"} {strap $x $ym $ch $net $sw}
+        set y [expr {$at eq "via" ? $yv : $ym}]
+        if {$net ne "-"} {strap $x $y $ch $net $sw}
     }
 }
 
@@ -383,6 +401,7 @@ proc ring {box type ch net} {
     set xc [expr {$x1+$w/2.0}]
     rect mcon $x1 [expr {$y1+$c}] [expr {$x1+$w}] [expr {$y2-$c}]
     rect m1 [expr {$xc-0.115}] [expr {$y1+$c-0.06}] [expr {$xc+0.115}] [expr {$y2-$c+0.06}]
+    lappend ::straps [list $net [expr {$xc-0.115}] [expr {$y1+$c-0.06}] [expr {$xc+0.115}] [expr {$y2-$c+0.06}]]
     if {$type eq "n"} {
         rect nwell [expr {$x1-0.18}] [expr {$y1-0.18}] [expr {$x2+0.18}] [expr {$y2+0.18}]
     }
@@ -391,26 +410,48 @@ proc ring {box type ch net} {
 }
 
 # draws every track (metal 2) from its first to its last reach, and every
-# spine (metal 3) with a via at each track of its net
-proc finish {spines} {
+# spine (metal 3) with a via at each track of its net. A spine is named by its
+# net, or by its net and the channels it joins (vdd/b/m); such a spine at
+# "auto" stands amid the part where those channels' tracks overlap. With a
+# grid, auto spines stand on it.
+proc spinechans {spec} {
+    global chan span
+    set parts [split $spec /]
+    set net [lindex $parts 0]
+    set chs {}
+    foreach ch [lsort [array names chan]] {
+        if {[llength $parts] > 1 && [lsearch -exact [lrange $parts 1 end] $ch] < 0} continue
+        if {[lsearch -exact [dict get $chan($ch) nets] $net] >= 0 && [info exists span($ch,$net)]} {
+            lappend chs $ch
+        }
+    }
+    list $net $chs
+}
+proc finish {spines {grid 0}} {
     global span chan rule
     # a spine at x "auto" stands near the middle of its net's tracks, so that
     # they stay short; such spines keep a pitch from each other and from the rest
     set fixed {}; set want {}
-    foreach {net x} $spines {
+    foreach {spec x} $spines {
         if {$x ne "auto"} {lappend fixed $x; continue}
+        lassign [spinechans $spec] net chs
         set a 1e9; set b -1e9
-        foreach key [array names span -glob *,$net] {
-            lassign $span($key) p q
+        set oa -1e9; set ob 1e9
+        foreach ch $chs {
+            lassign $span($ch,$net) p q
             set a [expr {min($a,$p)}]; set b [expr {max($b,$q)}]
+            set oa [expr {max($oa,$p)}]; set ob [expr {min($ob,$q)}]
         }
-        if {$a > $b} {error "spine $net meets no track"}
-        lappend want [list $net [expr {($a+$b)/2.0}]]
+        if {$a > $b} {error "spine $spec meets no track"}
+        if {[string match */* $spec] && $oa <= $ob} {set a $oa; set b $ob}
+        set x [expr {($a+$b)/2.0}]
+        if {$grid > 0} {set x [expr {round($x/$grid)*$grid}]}
+        lappend want [list $spec $x]
     }
     set placed $fixed
     set auto {}
     foreach w [lsort -real -index 1 $want] {
-        lassign $w net x
+        lassign $w spec x
         set clash 1
         for {set k 0} {$clash} {incr k} {
             # try x, then to the right and left by whole pitches
@@ -420,19 +461,19 @@ proc finish {spines} {
             foreach y $placed {if {abs($xt-$y) < $rule(spitch) - 1e-6} {set clash 1; break}}
         }
         lappend placed $xt
-        dict set auto $net $xt
+        dict set auto $spec $xt
     }
     set resolved {}
-    foreach {net x} $spines {
-        lappend resolved $net [expr {$x eq "auto" ? [dict get $auto $net] : $x}]
+    foreach {spec x} $spines {
+        lappend resolved $spec [expr {$x eq "auto" ? [dict get $auto $spec] : $x}]
     }
     set spines $resolved
-    foreach {net x} $spines {
-        foreach ch [array names chan] {
-            if {[lsearch -exact [dict get $chan($ch) nets] $net] >= 0 && [info exists span($ch,$net)]} {
-                reach $ch $net $x
-            }
-        }
+    set joins {}
+    foreach {spec x} $spines {
+        lassign [spinechans $spec] net chs
+        if {![llength $chs]} {error "spine $spec meets no track"}
+        foreach ch $chs {reach $ch $net $x}
+        lappend joins $net $x $chs
     }
     foreach key [array names span] {
         lassign [split $key ,] ch net
@@ -441,16 +482,13 @@ proc finish {spines} {
         set h [expr {[trackw $ch $net]/2.0}]
         rect m2 [expr {$a-0.16}] [expr {$y-$h}] [expr {$b+0.16}] [expr {$y+$h}]
     }
-    foreach {net x} $spines {
+    foreach {net x chs} $joins {
         set ys {}
-        foreach ch [array names chan] {
-            if {[info exists span($ch,$net)]} {
-                set y [tracky $ch $net]
-                via2 $x $y
-                lappend ys $y
-            }
+        foreach ch $chs {
+            set y [tracky $ch $net]
+            via2 $x $y
+            lappend ys $y
         }
-        if {![llength $ys]} {error "spine $net meets no track"}
         set h [expr {$rule(spine)/2.0}]
         set ys [lsort -real $ys]
         # at least 1 um long, for the metal-3 minimum area
@@ -461,16 +499,18 @@ proc finish {spines} {
     return $spines
 }
 
-# a port label on metal 3 at x y, in the schematic's port order
-proc pin {net index x y} {
-    box values [i [expr {$x-0.2}]] [i [expr {$y-0.2}]] [i [expr {$x+0.2}]] [i [expr {$y+0.2}]]
-    label $net c metal3
+# a port label on metal 3 (or another metal) at x y, in the schematic's port order
+proc pin {net index x y {layer metal3}} {
+    set h [expr {$layer eq "metal3" ? 0.2 : 0.13}]
+    box values [i [expr {$x-$h}]] [i [expr {$y-$h}]] [i [expr {$x+$h}]] [i [expr {$y+$h}]]
+    label $net c $layer
     port make $index
 }
 
 proc newcell {name} {
     global dev span chan
     array unset dev; array unset span; array unset chan
+    set ::straps {}
     load $name
     box values 0 0 0 0
 }
@@ -597,144 +637,210 @@ proc mos {type key args} {
     mkdev $type w $w l $l nf $nf guard 0 {*}$args
 }
 
-# places devices left to right from x with their box bottoms (edge b) or tops
-# (edge t) at y; returns the x after the last
-proc row {x y edge names devs {gaps {}}} {
+# x of each device from its row's start (gaps: the gap after each, the
+# rule's where empty), and the row's width
+proc offsets {devs gaps} {
     global rule
-    foreach n $names d $devs {
-        set yy [expr {$edge eq "b" ? $y : $y - [height $d]}]
-        put $n $d $x $yy
-        set g [expr {[dict exists $gaps $n] ? [dict get $gaps $n] : $rule(gap)}]
-        set x [expr {$x + [width $d] + $g}]
+    set xs {}; set x 0
+    foreach d $devs g $gaps {
+        lappend xs $x
+        set x [expr {$x + [width $d] + ($g eq "" ? $rule(gap) : $g)}]
     }
-    return $x
+    list $xs $x
 }
 
+# Floor plan, bottom to top:
+#   channel i  the input alone, under the input device
+#   NMOS row   the input device in its own ring at the right, the rest in a
+#              second ring, their tops in line
+#   channel b  under the rest of the NMOS row
+#   channel m  between the rows
+#   PMOS row   the booster Mbp in a well of its own (its body is n3) at the
+#              left; the rest in the vdd well, the load and its reference as
+#              one strip, Mref's two fingers amid Mld's twenty
+#   channel t  above the PMOS row
+#   top row    Rf and Mcf in a vdd well of their own
+#   channel u  vdd, above them
+# Each device turns its contacts or its gates to channel m, as its nets ask,
+# so that pc (the drains of both cascodes and the follower's gate) lives in
+# channel m alone, with no spine, and Mcp stands over Mcn and the follower.
+# The input lives in channel i alone, and pre in channels b and m, far from
+# it: the start-up device, the only one on both nets, stands beside the
+# input device's ring with its in contact nearest the ring.
 proc draw_preamp {} {
     global size rule dev
     newcell preamp
     set ringspan [expr {$rule(ringin)+$rule(ringw)}]
-    set N {topc 1 botc 0}
-    set P {topc 0 botc 1}
+    set well 0.18                  ;# n-well beyond an n-tap ring
+    set wellgap 1.4                ;# n-well to n-well of another net (1.27)
+    set up {topc 0 botc 1}         ;# NMOS: contacts up to channel m, gates down
+    set dn {topc 1 botc 0}         ;# NMOS: gates up to channel m, contacts down
+    set pd {topc 1 botc 0}         ;# PMOS: contacts down to channel m, gates up
     set n18 sky130_fd_pr__nfet_01v8
     set p18 sky130_fd_pr__pfet_01v8
-    # pitch stretched so that one row of gate contacts fits at l = 0.15
-    set Mcn [mos $n18 pa,Mcn {*}$N min_allc 0 min_effl 0.25]
-    set Min [mos $n18 pa,Min {*}$N]
-    set Mbn [mos ${n18}_lvt pa,Mbn {*}$N]
-    set Mfol [mos sky130_fd_pr__nfet_03v3_nvt pa,Mfol {*}$N]
-    set Mfs [mos $n18 pa,Mfs {*}$N]
-    set Mnd [mos $n18 pa,Mnd {*}$N]
-    set Mrs [mos $n18 pa,Mrs {*}$N]
+    # gate contacts in one row (the generator interleaves them under
+    # l = 0.26); Mcn's pitch stretched to the input device's, so that they fit
+    set Min [mos $n18 pa,Min {*}$up min_allc 0]
+    # pc's contact columns (the generator's odd, "source" ones) carry vias
+    # and metal 1 only on their channel-m tenth, li below: less metal beside
+    # the neighbouring columns, for a node whose current is small
+    set Mcn [mos ${n18}_lvt pa,Mcn {*}$up min_allc 0 min_effl 0.25 viasrc -10]
+    set Mnd [mos $n18 pa,Mnd {*}$up]
     dict with size(pa,Mbpd) {}
-    set Mbpx [mkdev $n18 w $w l $l nf [expr {2*$nf}] guard 0 {*}$N]
-    set Mstart [mos $n18 pa,Mstart {*}$N]
-    set Mld [mos ${p18}_lvt pa,Mld {*}$P]
-    set Mcp [mos ${p18}_lvt pa,Mcp {*}$P]
-    set Mbnl [mos ${p18}_lvt pa,Mbnl {*}$P]
-    set Mbp [mos ${p18}_lvt pa,Mbp {*}$P]
-    set Mbpl [mos ${p18}_lvt pa,Mbpl {*}$P]
-    set Mrep [mos ${p18}_lvt pa,Mrep {*}$P]
-    set Mref [mos ${p18}_lvt pa,Mref {*}$P]
-    set Mpn [mos ${p18}_lvt pa,Mpn {*}$P]
-    set Mcg [mos ${p18}_lvt pa,Mcg {*}$P]
-    set Mcf [mos $p18 pa,Mcf {*}$P]
-    foreach r {Rrep Rg Rf} {
-        dict with size(pa,$r) {}
-        set $r [mkdev sky130_fd_pr__res_high_po_0p35 l $l nx $nx]
+    if {$nf != 1} {error "Mbpd and Mbpm share a diffusion written for one finger each"}
+    set Mbpx [mkdev $n18 w $w l $l nf 2 guard 0 {*}$up]
+    set Mbn [mos ${n18}_lvt pa,Mbn {*}$dn]
+    # the follower's contacts likewise on their channel-b quarter, far from
+    # its gates (pc)
+    set Mfol [mos sky130_fd_pr__nfet_03v3_nvt pa,Mfol {*}$dn viasrc +25 viadrn +25]
+    set Mfs [mos $n18 pa,Mfs {*}$dn]
+    set Mstart [mos $n18 pa,Mstart {*}$dn]
+    # the load and its reference: one strip of equal fingers
+    set nld [dict get $size(pa,Mld) nf]
+    foreach k {w l} {
+        if {[dict get $size(pa,Mld) $k] != [dict get $size(pa,Mref) $k]} {error "Mld and Mref need equal fingers"}
+    }
+    if {[dict get $size(pa,Mref) nf] != 2 || $nld % 4} {
+        error "the strip is written for two Mref fingers amid an even number of Mld pairs"
+    }
+    dict with size(pa,Mld) {}
+    set Mlr [mkdev ${p18}_lvt w $w l $l nf [expr {$nld+2}] guard 0 {*}$pd]
+    set Mcp [mos ${p18}_lvt pa,Mcp {*}$pd viasrc +10]
+    set Mbp [mos ${p18}_lvt pa,Mbp {*}$pd]
+    set Mbpl [mos ${p18}_lvt pa,Mbpl {*}$pd]
+    set Mbnl [mos ${p18}_lvt pa,Mbnl {*}$pd]
+    set Mpn [mos ${p18}_lvt pa,Mpn {*}$pd]
+    set Mcf [mos ${p18}_lvt pa,Mcf topc 0 botc 1]
+    dict with size(pa,Rf) {}
+    set Rf [mkdev sky130_fd_pr__res_high_po_0p35 l $l nx $nx guard 0]
+
+    # NMOS: the native follower keeps 1 um from thin-oxide devices
+    set nnames {Mbpx Mnd Mfs Mfol Mcn Mbn Mstart}
+    set ndevs [list $Mbpx $Mnd $Mfs $Mfol $Mcn $Mbn $Mstart]
+    lassign [offsets $ndevs {{} {} 1.0 1.0 {} {} {}}] nxs
+    # PMOS: Mbp's ring and well, then the vdd well
+    set pnames {Mbp Mpn Mbpl Mcp Mbnl Mlr}
+    set pdevs [list $Mbp $Mpn $Mbpl $Mcp $Mbnl $Mlr]
+    set wellstep [expr {2*$ringspan + 2*$well + $wellgap}]
+    lassign [offsets $pdevs [list $wellstep]] pxs
+    # Mcp's middle over the middle of Mfol and Mcn
+    set fol [lindex $nxs 3]; set cn [lindex $nxs 4]
+    set want [expr {($fol + $cn + [width $Mcn])/2.0 - [lindex $pxs 3] - [width $Mcp]/2.0}]
+    set nx0 [expr {$ringspan + 0.6}]
+    set px0 [expr {$nx0 + $want}]
+    set pmin [expr {$ringspan + $well + 0.6}]
+    if {$px0 < $pmin} {
+        set nx0 [expr {$nx0 + $pmin - $px0}]; set px0 $pmin
     }
 
-    # NMOS row: the input device in its ring, the other NMOS in a second,
-    # then the resistors (their own substrate rings); all drop to channel n,
-    # where the input device's tracks are wide
-    channel n 0.5 1 {in vss n1 pc g2 nbp g4 vgr vbn pre vdd rep vgb vbp ib} {vss 1.0 n1 1.0}
-    set ny [expr {[chanend n] + $rule(chgap) + $ringspan}]
-    set x [expr {$ringspan + 0.6}]
-    put Min $Min $x $ny
-    set x [expr {$x + [width $Min] + 2*$ringspan + $rule(gap)}]
-    # the native follower keeps 1 um from thin-oxide devices
-    set nrest {Mcn Mbn Mfol Mfs Mnd Mrs Mbpx Mstart}
-    set x [row $x $ny b $nrest [list $Mcn $Mbn $Mfol $Mfs $Mnd $Mrs $Mbpx $Mstart] {Mbn 1.0 Mfol 1.0}]
-    set x [expr {$x + $ringspan + 0.4}]
-    row $x [expr {$ny - $ringspan}] b {Rrep Rg Rf} [list $Rrep $Rg $Rf]
-    set nbox [unionbox [concat Min $nrest Rrep Rg Rf]]
+    # channel i and the input device
+    channel i 0.5 1 {in}
+    set yb [expr {[chanend i] + $rule(chgap) + $ringspan}]
+    set ytop [expr {$yb + [height $Min]}]
+    foreach n $nnames d $ndevs x $nxs {
+        put $n $d [expr {$nx0 + $x}] [expr {$ytop - [height $d]}]
+    }
+    set nbox [unionbox $nnames]
+    put Min $Min [expr {[lindex $nbox 2] + 2*$ringspan + $rule(gap)}] $yb
+    foreach n $nnames {
+        if {[height $dev($n)] > [height $Min]} {error "$n is taller than the input device"}
+    }
+    # channel b under the small NMOS, clear of channel i
+    channel b [expr {[lindex $nbox 1] - $ringspan - $rule(chgap)}] -1 {g2 pre vdd vss}
+    if {[chanend b] < [chanend i] + 2*$rule(chgap)} {error "channel b meets channel i"}
 
-    # gate channel: NMOS gates in its lower tracks, PMOS gates in its upper.
-    # The input's neighbours are quiet (n1, vbn), far from pc and g2. vbp,
-    # high-impedance behind Rf, lies between ib and the well's edge, far from
-    # g4: 7.5 fF between them made a 150 kHz peak in the gain.
-    channel g [expr {[lindex $nbox 3] + $ringspan + $rule(chgap)}] 1 \
-        {in n1 vbn g2 nbp pc pre g4 vgr vgb ib vbp}
-    # PMOS row, in one well and ring, with the two gate capacitors
-    set pnames {Mld Mcp Mbnl Mbp Mbpl Mrep Mref Mpn Mcg Mcf}
-    set pdevs [list $Mld $Mcp $Mbnl $Mbp $Mbpl $Mrep $Mref $Mpn $Mcg $Mcf]
-    set py [expr {[chanend g] + $rule(chgap) + $ringspan + 0.18}]
-    row [expr {$ringspan + 0.78}] $py b $pnames $pdevs
-    set pbox [unionbox $pnames]
-    channel p [expr {[lindex $pbox 3] + $ringspan + 0.18 + $rule(chgap)}] 1 \
-        {g2 n3 pc nbp g4 vgr rep ib vbn vdd}
+    # channel m: NMOS-only nets below, PMOS-only above, shared ones between;
+    # pc between two quiet tracks of its own
+    channel m [expr {$ytop + $ringspan + $rule(chgap)}] 1 \
+        {n1 vss pre vbn nbp pc g4 n3 g2 vdd} {vss 1.0 n1 1.0}
+    set py [expr {[chanend m] + $rule(chgap) + $ringspan + $well}]
+    foreach n $pnames d $pdevs x $pxs {
+        put $n $d [expr {$px0 + $x}] $py
+    }
+    set pbox [unionbox {Mpn Mbpl Mcp Mbnl Mlr}]
+    set ptop [lindex [unionbox $pnames] 3]
+
+    # channel t: vbp far from g4, ib between them
+    channel t [expr {$ptop + $ringspan + $well + $rule(chgap)}] 1 {g4 ib vbp}
+    # top row at the right: Rf, then Mcf
+    set rgap 0.7
+    set ty [expr {[chanend t] + $rule(chgap) + $ringspan + $well + $rgap}]
+    set tx [expr {[lindex $pbox 2] - [width $Rf] - 1.0 - [width $Mcf]}]
+    put Rf $Rf $tx $ty
+    put Mcf $Mcf [expr {$tx + [width $Rf] + 1.0}] $ty
+    set tbox [unionbox {Rf Mcf}]
+    channel u [expr {[lindex $tbox 3] + $rgap + $ringspan + $well + $rule(chgap)}] 1 {vdd}
 
     # guard rings
-    ring [boxof Min] p n vss
-    ring [unionbox $nrest] p n vss
-    ring $pbox n p vdd
+    set rings {}
+    lappend rings [ring [boxof Min] p m vss]
+    lappend rings [ring $nbox p m vss]
+    lappend rings [ring [boxof Mbp] n m n3]
+    lappend rings [ring $pbox n m vdd]
+    # the resistor's implant reaches 0.46 um past its cell, and keeps 0.525
+    # from the N+ tap: the ring stands off by $rgap more
+    lassign $tbox a b c e
+    lappend rings [ring [list [expr {$a-$rgap}] [expr {$b-$rgap}] [expr {$c+$rgap}] [expr {$e+$rgap}]] n u vdd]
 
-    # NMOS row: the input device's sources and drains on wide straps
+    # NMOS row
     dict with size(pa,Min) {}
-    sd Min n [alt $nf vss n1] 0.4
-    gates Min g [same $nf in]
+    sd Min m [alt $nf vss n1] 0.4
+    gates Min i [same $nf in]
     dict with size(pa,Mcn) {}
-    sd Mcn n [alt $nf n1 pc]
-    gates Mcn g [same $nf g2]
+    sd Mcn m [alt $nf n1 pc] 0.26 via
+    gates Mcn b [same $nf g2]
+    sd Mnd m {vss vbn vss}; gates Mnd b {- -}; tie Mnd 0 1; tie Mnd 1 1
+    sd Mbpx m {nbp vss g4}; gates Mbpx b {- -}; tie Mbpx 0 0
     dict with size(pa,Mbn) {}
-    sd Mbn n [alt $nf vss g2]
-    gates Mbn g [same $nf n1]
+    sd Mbn b [alt $nf vss g2]
+    gates Mbn m [same $nf n1]
     dict with size(pa,Mfol) {}
-    sd Mfol n [alt $nf vdd pre]
-    gates Mfol g [same $nf pc]
-    fingers Mfs pa,Mfs n g vbn pre vss
-    fingers Mnd pa,Mnd n g vbn vbn vss
-    fingers Mrs pa,Mrs n g vbn vgr vss
-    if {[dict get $size(pa,Mbpd) nf] != 1} {error "Mbpd and Mbpm share a diffusion written for one finger each"}
-    sd Mbpx n {nbp vss g4}; gates Mbpx g {nbp nbp}
-    fingers Mstart pa,Mstart n g pre vdd in
-    rseries Rrep b n rep vdd
-    rseries Rg b n vgb vgr
-    rseries Rf b n vbp ib
+    sd Mfol b [alt $nf vdd pre] 0.26 via
+    gates Mfol m [same $nf pc]
+    fingers Mfs pa,Mfs b m vbn vss pre
+    sd Mstart b {vdd -}; sd Mstart i {- in}
+    gates Mstart m {pre}
 
-    # PMOS row
-    dict with size(pa,Mld) {}
-    sd Mld p [alt $nf vdd n3]
-    gates Mld g [same $nf vbp]
+    # PMOS row: the strip's contacts vdd n3 vdd ... ib ... n3 vdd, Mref's
+    # drain tied to its gates
+    set h [expr {$nld/2}]
+    set cs {}
+    for {set k 0} {$k <= $nld+2} {incr k} {
+        lappend cs [expr {$k % 2 == 0 ? "vdd" : ($k == $h+1 ? "-" : "n3")}]
+    }
+    sd Mlr m $cs
+    gates Mlr t [concat [same $h vbp] ib ib [same $h vbp]]
+    tie Mlr $h [expr {$h+1}]; tie Mlr [expr {$h+1}] [expr {$h+1}]
     dict with size(pa,Mcp) {}
-    sd Mcp p [alt $nf n3 pc]
-    gates Mcp g [same $nf g4]
-    fingers Mbnl pa,Mbnl p g ib vdd g2
-    fingers Mbp pa,Mbp p g vgb n3 nbp
-    fingers Mbpl pa,Mbpl p g vbp vdd g4
-    fingers Mrep pa,Mrep p g vgr rep vgr
-    fingers Mref pa,Mref p g ib vdd ib
-    fingers Mpn pa,Mpn p g ib vdd vbn
-    fingers Mcg pa,Mcg p g vgb vdd vdd
-    dict with size(pa,Mcf) {}
-    sd Mcf p [alt $nf vdd vdd]
-    gates Mcf g [same $nf vbp]
+    sd Mcp m [alt $nf n3 pc] 0.26 via
+    gates Mcp t [same $nf g4]
+    fingers Mbp pa,Mbp m t vbp n3 nbp
+    fingers Mbpl pa,Mbpl m t vbp vdd g4
+    fingers Mbnl pa,Mbnl m t ib vdd g2
+    fingers Mpn pa,Mpn m t ib vdd vbn
 
-    # ports on spines at the right, the input's outermost, beside vss only
-    # (next to pre it added 3 fF to C_f); inner nets on spines amid their
-    # devices, which keeps pc's tracks short
-    set right [expr {max([lindex $nbox 2], [lindex $pbox 2]) + $ringspan + 1.0}]
-    set spines {}
-    set k 0
-    foreach net {in vss pre ib vdd} {
-        lappend spines $net [expr {$right + $k*$rule(spitch)}]
-        incr k
-    }
-    foreach net {n1 pc g2 nbp g4 vbn vgr vgb vbp rep} {lappend spines $net auto}
-    array set sx [finish $spines]
-    foreach net {in pre ib vdd vss} idx {1 2 3 4 5} ch {g g g p n} {
-        pin $net $idx $sx($net) [tracky $ch $net]
-    }
+    # top row
+    sd Mcf u {vdd vdd}
+    gates Mcf t {vbp}
+    rseries Rf b t vbp ib
+    checkstraps
+
+    # ports: vss, vdd and ib on spines at the right; the input on its own
+    # track, pre on its spine amid its devices
+    set right -1e9
+    foreach r $rings {set right [expr {max($right, [lindex $r 2])}]}
+    set right [expr {$right + 1.0}]
+    reach i in [expr {$right + 3*$rule(spitch)}]
+    set spines [list vss/m $right vdd/m/u [expr {$right + $rule(spitch)}] \
+        ib/t [expr {$right + 2*$rule(spitch)}]]
+    foreach spec {pre g2 g4 vss/b/m vdd/b/m} {lappend spines $spec auto}
+    array set sx [finish $spines 0.01]
+    puts "preamp spines: [array get sx]"
+    pin in 1 [expr {$right + 3*$rule(spitch)}] [tracky i in] metal2
+    pin pre 2 $sx(pre) [tracky b pre]
+    pin ib 3 $sx(ib/t) [tracky t ib]
+    pin vdd 4 $sx(vdd/m/u) [tracky m vdd]
+    pin vss 5 $sx(vss/m) [tracky m vss]
 }
 
 # the MIM's top-plate metal 4 (the largest metal-4 rectangle), placed
