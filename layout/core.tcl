@@ -228,11 +228,19 @@ proc channel {ch y0 dir nets {wide {}}} {
     set chan($ch) [dict create y0 $y0 dir $dir nets $nets ys $ys ws $ws \
         end [expr {$y + $dir*$last/2.0}]]
 }
+# a channel's entry "a|b" puts nets a and b on one track, at x apart
 proc trackk {ch net} {
     global chan
-    set k [lsearch -exact [dict get $chan($ch) nets] $net]
-    if {$k < 0} {error "net $net has no track in channel $ch"}
-    return $k
+    set k 0
+    foreach entry [dict get $chan($ch) nets] {
+        if {$net in [split $entry |]} {return $k}
+        incr k
+    }
+    error "net $net has no track in channel $ch"
+}
+proc hastrack {ch net} {
+    global chan
+    expr {![catch {trackk $ch $net}]}
 }
 proc tracky {ch net} {global chan; lindex [dict get $chan($ch) ys] [trackk $ch $net]}
 proc trackw {ch net} {global chan; lindex [dict get $chan($ch) ws] [trackk $ch $net]}
@@ -421,9 +429,7 @@ proc spinechans {spec} {
     set chs {}
     foreach ch [lsort [array names chan]] {
         if {[llength $parts] > 1 && [lsearch -exact [lrange $parts 1 end] $ch] < 0} continue
-        if {[lsearch -exact [dict get $chan($ch) nets] $net] >= 0 && [info exists span($ch,$net)]} {
-            lappend chs $ch
-        }
+        if {[hastrack $ch $net] && [info exists span($ch,$net)]} {lappend chs $ch}
     }
     list $net $chs
 }
@@ -474,6 +480,20 @@ proc finish {spines {grid 0}} {
         if {![llength $chs]} {error "spine $spec meets no track"}
         foreach ch $chs {reach $ch $net $x}
         lappend joins $net $x $chs
+    }
+    # nets that share a track keep apart along it
+    foreach ch [array names chan] {
+        foreach entry [dict get $chan($ch) nets] {
+            set nets [split $entry |]
+            foreach a $nets {
+                foreach b $nets {
+                    if {$a ge $b || ![info exists span($ch,$a)] || ![info exists span($ch,$b)]} continue
+                    lassign $span($ch,$a) a1 a2
+                    lassign $span($ch,$b) b1 b2
+                    if {$a1 < $b2 + 1.0 && $b1 < $a2 + 1.0} {error "$a and $b meet on their shared track in channel $ch"}
+                }
+            }
+        }
     }
     foreach key [array names span] {
         lassign [split $key ,] ch net
@@ -689,11 +709,12 @@ proc draw_preamp {} {
     dict with size(pa,Mbpd) {}
     if {$nf != 1} {error "Mbpd and Mbpm share a diffusion written for one finger each"}
     set Mbpx [mkdev $n18 w $w l $l nf 2 guard 0 {*}$up]
-    set Mbn [mos ${n18}_lvt pa,Mbn {*}$dn]
+    # g2's and pre's drain columns likewise on their channel-b tenth
+    set Mbn [mos ${n18}_lvt pa,Mbn {*}$dn viasrc +10]
     # the follower's contacts likewise on their channel-b quarter, far from
     # its gates (pc)
     set Mfol [mos sky130_fd_pr__nfet_03v3_nvt pa,Mfol {*}$dn viasrc +25 viadrn +25]
-    set Mfs [mos $n18 pa,Mfs {*}$dn]
+    set Mfs [mos $n18 pa,Mfs {*}$dn viasrc +10]
     set Mstart [mos $n18 pa,Mstart {*}$dn]
     # the load and its reference: one strip of equal fingers
     set nld [dict get $size(pa,Mld) nf]
@@ -750,9 +771,9 @@ proc draw_preamp {} {
     if {[chanend b] < [chanend i] + 2*$rule(chgap)} {error "channel b meets channel i"}
 
     # channel m: NMOS-only nets below, PMOS-only above, shared ones between;
-    # pc between two quiet tracks of its own
+    # n1 and n3 next to their rows, so that their straps beside pc's are short
     channel m [expr {$ytop + $ringspan + $rule(chgap)}] 1 \
-        {n1 vss pre vbn nbp pc g4 n3 g2 vdd} {vss 1.0 n1 1.0}
+        {n1 vss pre vbn nbp pc g4 g2 vdd n3} {vss 1.0 n1 1.0}
     set py [expr {[chanend m] + $rule(chgap) + $ringspan + $well}]
     foreach n $pnames d $pdevs x $pxs {
         put $n $d [expr {$px0 + $x}] $py
@@ -792,12 +813,14 @@ proc draw_preamp {} {
     sd Mnd m {vss vbn vss}; gates Mnd b {- -}; tie Mnd 0 1; tie Mnd 1 1
     sd Mbpx m {nbp vss g4}; gates Mbpx b {- -}; tie Mbpx 0 0
     dict with size(pa,Mbn) {}
-    sd Mbn b [alt $nf vss g2]
+    sd Mbn b [alt $nf vss g2] 0.26 via
     gates Mbn m [same $nf n1]
     dict with size(pa,Mfol) {}
     sd Mfol b [alt $nf vdd pre] 0.26 via
     gates Mfol m [same $nf pc]
-    fingers Mfs pa,Mfs b m vbn vss pre
+    dict with size(pa,Mfs) {}
+    sd Mfs b [alt $nf vss pre] 0.26 via
+    gates Mfs m [same $nf vbn]
     sd Mstart b {vdd -}; sd Mstart i {- in}
     gates Mstart m {pre}
 
@@ -826,17 +849,22 @@ proc draw_preamp {} {
     checkstraps
 
     # ports: vss, vdd and ib on spines at the right; the input on its own
-    # track, pre on its spine amid its devices
+    # track, pre on its spine beside the follower
     set right -1e9
     foreach r $rings {set right [expr {max($right, [lindex $r 2])}]}
     set right [expr {$right + 1.0}]
-    reach i in [expr {$right + 3*$rule(spitch)}]
+    # the input's pin just right of its device's ring
+    set inx [expr {[lindex [lindex $rings 0] 2] + 0.6}]
+    reach i in $inx
     set spines [list vss/m $right vdd/m/u [expr {$right + $rule(spitch)}] \
         ib/t [expr {$right + 2*$rule(spitch)}]]
-    foreach spec {pre g2 g4 vss/b/m vdd/b/m} {lappend spines $spec auto}
+    # the spines between channels b and m stand in the gaps beside the
+    # follower and the cascode, not over them, clear of pc
+    proc gapx {a b} {expr {([lindex [boxof $a] 2] + [lindex [boxof $b] 0])/2.0}}
+    lappend spines pre [gapx Mfs Mfol] vss/b/m [gapx Mnd Mfs] vdd/b/m [gapx Mbn Mstart]
+    foreach spec {g2/b/m g4} {lappend spines $spec auto}
     array set sx [finish $spines 0.01]
-    puts "preamp spines: [array get sx]"
-    pin in 1 [expr {$right + 3*$rule(spitch)}] [tracky i in] metal2
+    pin in 1 $inx [tracky i in] metal2
     pin pre 2 $sx(pre) [tracky b pre]
     pin ib 3 $sx(ib/t) [tracky t ib]
     pin vdd 4 $sx(vdd/m/u) [tracky m vdd]
