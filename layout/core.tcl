@@ -345,6 +345,18 @@ proc tie {name k c} {
     rect m1 [expr {min($x-0.115,$px1-0.06)}] [expr {$py1-0.03}] [expr {max($x+0.115,$px2+0.06)}] [expr {$py2+0.03}]
 }
 
+# ties every source and drain column of a device in li to the bottom side
+# of the ring around it (a MOS capacitor's plates on its well's net)
+proc tieli {name ring} {
+    global dev rule
+    set p $dev($name)
+    lassign [dict get $p diff] dy1 dy2
+    set yr [expr {[lindex $ring 1] + $rule(ringw)}]
+    foreach x [dict get $p sd] {
+        rect li [expr {$x-0.085}] [expr {$yr-0.05}] [expr {$x+0.085}] [expr {$dy1+0.2}]
+    }
+}
+
 # a resistor of an even number of segments in series: neighbours joined in
 # metal 1 at alternate ends, both terminals at one end (side t or b),
 # strapped to channel ch
@@ -487,7 +499,7 @@ proc finish {spines {grid 0}} {
             set nets [split $entry |]
             foreach a $nets {
                 foreach b $nets {
-                    if {$a ge $b || ![info exists span($ch,$a)] || ![info exists span($ch,$b)]} continue
+                    if {[string compare $a $b] >= 0 || ![info exists span($ch,$a)] || ![info exists span($ch,$b)]} continue
                     lassign $span($ch,$a) a1 a2
                     lassign $span($ch,$b) b1 b2
                     if {$a1 < $b2 + 1.0 && $b1 < $a2 + 1.0} {error "$a and $b meet on their shared track in channel $ch"}
@@ -731,7 +743,7 @@ proc draw_preamp {} {
     set Mbpl [mos ${p18}_lvt pa,Mbpl {*}$pd]
     set Mbnl [mos ${p18}_lvt pa,Mbnl {*}$pd]
     set Mpn [mos ${p18}_lvt pa,Mpn {*}$pd]
-    set Mcf [mos ${p18}_lvt pa,Mcf topc 0 botc 1]
+    set Mcf [mos ${p18}_lvt pa,Mcf {*}$pd]
     dict with size(pa,Rf) {}
     set Rf [mkdev sky130_fd_pr__res_high_po_0p35 l $l nx $nx guard 0]
 
@@ -766,14 +778,25 @@ proc draw_preamp {} {
     foreach n $nnames {
         if {[height $dev($n)] > [height $Min]} {error "$n is taller than the input device"}
     }
+    # Rf and Mcf right of the input device in a vdd well, their tops in line
+    # with the row's. The resistor's implant reaches 0.46 um past its cell and
+    # keeps 0.525 from the N+ tap: their ring stands off by rgap more.
+    set rgap 0.7
+    set tx [expr {[lindex [boxof Min] 2] + 2*$ringspan + $rgap + $well + $rule(gap)}]
+    put Rf $Rf $tx [expr {$ytop - $rgap - [height $Rf]}]
+    put Mcf $Mcf [expr {$tx + [width $Rf] + 1.0}] [expr {$ytop - $rgap - [height $Mcf]}]
+    lassign [unionbox {Rf Mcf}] a b c e
+    set tbox [list [expr {$a-$rgap}] [expr {$b-$rgap}] [expr {$c+$rgap}] [expr {$e+$rgap}]]
     # channel b under the small NMOS, clear of channel i
     channel b [expr {[lindex $nbox 1] - $ringspan - $rule(chgap)}] -1 {g2 pre vdd vss}
     if {[chanend b] < [chanend i] + 2*$rule(chgap)} {error "channel b meets channel i"}
 
     # channel m: NMOS-only nets below, PMOS-only above, shared ones between;
-    # n1 and n3 next to their rows, so that their straps beside pc's are short
+    # n1 and n3 next to their rows, so that their straps beside pc's are short.
+    # vbp and ib, over Rf and Mcf alone, share tracks with nets that end
+    # before them, four tracks apart.
     channel m [expr {$ytop + $ringspan + $rule(chgap)}] 1 \
-        {n1 vss pre vbn nbp pc g4 g2 vdd n3} {vss 1.0 n1 1.0}
+        {n1 vss pre|vbp vbn nbp pc g4 g2|ib vdd n3} {vss 1.0 n1 1.0}
     set py [expr {[chanend m] + $rule(chgap) + $ringspan + $well}]
     foreach n $pnames d $pdevs x $pxs {
         put $n $d [expr {$px0 + $x}] $py
@@ -781,16 +804,9 @@ proc draw_preamp {} {
     set pbox [unionbox {Mpn Mbpl Mcp Mbnl Mlr}]
     set ptop [lindex [unionbox $pnames] 3]
 
-    # channel t: vbp far from g4, ib between them
-    channel t [expr {$ptop + $ringspan + $well + $rule(chgap)}] 1 {g4 ib vbp}
-    # top row at the right: Rf, then Mcf
-    set rgap 0.7
-    set ty [expr {[chanend t] + $rule(chgap) + $ringspan + $well + $rgap}]
-    set tx [expr {[lindex $pbox 2] - [width $Rf] - 1.0 - [width $Mcf]}]
-    put Rf $Rf $tx $ty
-    put Mcf $Mcf [expr {$tx + [width $Rf] + 1.0}] $ty
-    set tbox [unionbox {Rf Mcf}]
-    channel u [expr {[lindex $tbox 3] + $rgap + $ringspan + $well + $rule(chgap)}] 1 {vdd}
+    # channel t: vbp far from g4, and a track's gap from ib, which runs
+    # beside it the whole width (_ is no net: an empty track)
+    channel t [expr {$ptop + $ringspan + $well + $rule(chgap)}] 1 {g4 ib _ vbp}
 
     # guard rings
     set rings {}
@@ -798,10 +814,7 @@ proc draw_preamp {} {
     lappend rings [ring $nbox p m vss]
     lappend rings [ring [boxof Mbp] n m n3]
     lappend rings [ring $pbox n m vdd]
-    # the resistor's implant reaches 0.46 um past its cell, and keeps 0.525
-    # from the N+ tap: the ring stands off by $rgap more
-    lassign $tbox a b c e
-    lappend rings [ring [list [expr {$a-$rgap}] [expr {$b-$rgap}] [expr {$c+$rgap}] [expr {$e+$rgap}]] n u vdd]
+    lappend rings [ring $tbox n m vdd]
 
     # NMOS row
     dict with size(pa,Min) {}
@@ -842,10 +855,11 @@ proc draw_preamp {} {
     fingers Mbnl pa,Mbnl m t ib vdd g2
     fingers Mpn pa,Mpn m t ib vdd vbn
 
-    # top row
-    sd Mcf u {vdd vdd}
-    gates Mcf t {vbp}
-    rseries Rf b t vbp ib
+    # Rf and Mcf: terminals and gate up to channel m; Mcf's source and
+    # drain tied in li to the ring's bottom side
+    gates Mcf m {vbp}
+    tieli Mcf [lindex $rings end]
+    rseries Rf t m vbp ib
     checkstraps
 
     # ports: vss, vdd and ib on spines at the right; the input on its own
@@ -853,11 +867,10 @@ proc draw_preamp {} {
     set right -1e9
     foreach r $rings {set right [expr {max($right, [lindex $r 2])}]}
     set right [expr {$right + 1.0}]
-    # the input's pin just right of its device's ring
-    set inx [expr {[lindex [lindex $rings 0] 2] + 0.6}]
-    reach i in $inx
-    set spines [list vss/m $right vdd/m/u [expr {$right + $rule(spitch)}] \
-        ib/t [expr {$right + 2*$rule(spitch)}]]
+    # the input's pin at its track's end under the input device
+    set inx [lindex $::span(i,in) 1]
+    set spines [list vbp/m/t $right vss/m [expr {$right + $rule(spitch)}] \
+        vdd/m [expr {$right + 2*$rule(spitch)}] ib/m/t [expr {$right + 3*$rule(spitch)}]]
     # the spines between channels b and m stand in the gaps beside the
     # follower and the cascode, not over them, clear of pc
     proc gapx {a b} {expr {([lindex [boxof $a] 2] + [lindex [boxof $b] 0])/2.0}}
@@ -866,8 +879,8 @@ proc draw_preamp {} {
     array set sx [finish $spines 0.01]
     pin in 1 $inx [tracky i in] metal2
     pin pre 2 $sx(pre) [tracky b pre]
-    pin ib 3 $sx(ib/t) [tracky t ib]
-    pin vdd 4 $sx(vdd/m/u) [tracky m vdd]
+    pin ib 3 $sx(ib/m/t) [tracky t ib]
+    pin vdd 4 $sx(vdd/m) [tracky m vdd]
     pin vss 5 $sx(vss/m) [tracky m vss]
 }
 
