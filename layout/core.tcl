@@ -7,18 +7,26 @@
 # device cells. Devices come from Magic's SKY130 generators; this script only
 # places them in rows and wires them.
 #
-# Wiring plan, the same in both cells. Devices stand in rows. An NMOS row has
-# its gate contacts on top, and its source and drain contacts drop in metal 1
-# to a channel of metal-2 tracks below it, one track a net. A PMOS row is the
-# mirror image: gates below, a channel above. Gates rise or fall in metal 1 to
-# a gate channel between the rows. Each net that lives in more than one
-# channel has a vertical metal-3 spine with a via at each of its tracks:
-# ports at the right, where they are labelled, inner nets amid their devices.
+# Wiring plan. Devices stand in rows between channels of metal-2 tracks, one
+# track a net (two nets may share one where they keep apart along it). In the
+# feedback cell an NMOS row has its gate contacts on top and its source and
+# drain contacts drop in metal 1 to a channel below it; a PMOS row is the
+# mirror image; gates rise or fall to a gate channel between the rows. In the
+# preamplifier each device turns its contacts or its gates to the channel
+# between the rows, as its nets ask, so that pc lives in that channel alone.
+# Each net that lives in more than one channel has a vertical metal-3 spine
+# with a via at each of its tracks (or at those of the channels it names):
+# ports at the right, where they are labelled, inner nets amid or beside
+# their devices. The drains of high-impedance nodes with little current (pc,
+# g2, pre) carry vias and metal 1 on a tenth or a quarter of their contact
+# columns only, li below, which halves their coupling to the next column.
 #
 # Matching: the feedback pair is one strip D A B B A D (common centroid,
 # dummies shorted to their own drain, so that LVS drops them) in its own
 # guard ring; each 4:1 PMOS mirror is D D O D D, its output amid its diode's
-# fingers; the input device stands in its own ring on wide straps.
+# fingers. In the preamplifier the load and its reference (10:1) are one
+# strip of equal fingers, Mref's two amid Mld's twenty; the input device
+# stands in its own ring on wide straps, the booster Mbp in a well of its own.
 #
 # Every size is in the tables below; all placement follows from them.
 
@@ -669,6 +677,9 @@ proc mos {type key args} {
     mkdev $type w $w l $l nf $nf guard 0 {*}$args
 }
 
+# x amid the gap between two placed devices, a left of b
+proc gapx {a b} {expr {([lindex [boxof $a] 2] + [lindex [boxof $b] 0])/2.0}}
+
 # x of each device from its row's start (gaps: the gap after each, the
 # rule's where empty), and the row's width
 proc offsets {devs gaps} {
@@ -683,22 +694,21 @@ proc offsets {devs gaps} {
 
 # Floor plan, bottom to top:
 #   channel i  the input alone, under the input device
-#   NMOS row   the input device in its own ring at the right, the rest in a
-#              second ring, their tops in line
-#   channel b  under the rest of the NMOS row
+#   NMOS row   the rest of the NMOS in a ring, then the input device in its
+#              own, then Rf and Mcf in a vdd well; their tops in line
+#   channel b  under the rest of the NMOS
 #   channel m  between the rows
 #   PMOS row   the booster Mbp in a well of its own (its body is n3) at the
 #              left; the rest in the vdd well, the load and its reference as
 #              one strip, Mref's two fingers amid Mld's twenty
 #   channel t  above the PMOS row
-#   top row    Rf and Mcf in a vdd well of their own
-#   channel u  vdd, above them
 # Each device turns its contacts or its gates to channel m, as its nets ask,
 # so that pc (the drains of both cascodes and the follower's gate) lives in
 # channel m alone, with no spine, and Mcp stands over Mcn and the follower.
 # The input lives in channel i alone, and pre in channels b and m, far from
 # it: the start-up device, the only one on both nets, stands beside the
-# input device's ring with its in contact nearest the ring.
+# input device's ring with its in contact nearest the ring. vbp and ib rise
+# from Rf and Mcf on spines at the right, beyond the PMOS row.
 proc draw_preamp {} {
     global size rule dev
     newcell preamp
@@ -711,11 +721,13 @@ proc draw_preamp {} {
     set n18 sky130_fd_pr__nfet_01v8
     set p18 sky130_fd_pr__pfet_01v8
     # gate contacts in one row (the generator interleaves them under
-    # l = 0.26); Mcn's pitch stretched to the input device's, so that they fit
+    # l = 0.26, and they would meet the contacts' straps)
     set Min [mos $n18 pa,Min {*}$up min_allc 0]
-    # pc's contact columns (the generator's odd, "source" ones) carry vias
-    # and metal 1 only on their channel-m tenth, li below: less metal beside
-    # the neighbouring columns, for a node whose current is small
+    # Mcn's pitch stretched to the input device's, so that one row of gate
+    # contacts fits at l = 0.15. pc's contact columns (the generator's odd,
+    # "source" ones) carry vias and metal 1 only on their channel-m tenth, li
+    # below: less metal beside the neighbouring columns, for a node whose
+    # current is small
     set Mcn [mos ${n18}_lvt pa,Mcn {*}$up min_allc 0 min_effl 0.25 viasrc -10]
     set Mnd [mos $n18 pa,Mnd {*}$up]
     dict with size(pa,Mbpd) {}
@@ -862,8 +874,8 @@ proc draw_preamp {} {
     rseries Rf t m vbp ib
     checkstraps
 
-    # ports: vss, vdd and ib on spines at the right; the input on its own
-    # track, pre on its spine beside the follower
+    # ports: vss, vdd and ib on spines at the right, beside vbp's; the input
+    # on its own track, pre on its spine beside the follower
     set right -1e9
     foreach r $rings {set right [expr {max($right, [lindex $r 2])}]}
     set right [expr {$right + 1.0}]
@@ -873,7 +885,6 @@ proc draw_preamp {} {
         vdd/m [expr {$right + 2*$rule(spitch)}] ib/m/t [expr {$right + 3*$rule(spitch)}]]
     # the spines between channels b and m stand in the gaps beside the
     # follower and the cascode, not over them, clear of pc
-    proc gapx {a b} {expr {([lindex [boxof $a] 2] + [lindex [boxof $b] 0])/2.0}}
     lappend spines pre [gapx Mfs Mfol] vss/b/m [gapx Mnd Mfs] vdd/b/m [gapx Mbn Mstart]
     foreach spec {g2/b/m g4} {lappend spines $spec auto}
     array set sx [finish $spines 0.01]
