@@ -177,3 +177,27 @@ ss_cold) and `Mbn` 60 um: 74.6 deg on the schematic.
 `Mcf`, the load gate's filter capacitor, was drawn as a plain pfet_01v8 of
 30/20 um for about 5 pF. At a V_SG of 0.79 V it was barely inverted and gave
 1.5 pF. It is now a pfet_01v8_lvt of 20/20 um, inverted, about 2.6 pF.
+
+## 18. Drawn input device shorted to its source
+
+At L = 0.25 um Magic's generator puts the gate contacts of a multi-finger
+device alternately above and below the diffusion, so half of the input
+device's gate contacts landed under its source and drain straps and shorted
+`n1` to vss: LVS found 12 nets against 13. The input device is now drawn with
+one row of gate contacts (`min_allc 0`).
+
+## 19. Wiring on the drawn core
+
+The first drawing put 70 fF of wiring on `pc` against a 10 fF estimate, and
+2.4 fF between `in` and `pre` inside the preamplifier. The second adds to C_f
+in the main cell but not in the ten copies, which broke the pole-zero match
+and cost about 13 % of the gain at tt with the first preamplifier drawn in
+(`signoff sim signoff/holvane.toml pulse --corner tt`, 52.7 against
+60.7 mV/fC on the schematic). In the present drawing `pc` lives on one short
+track in the channel between the rows (31.4 fF), `in` on its own track under
+the input device, and the coupling between `in` and `pre` is 0.04 fF.
+Other slips on the way: the poly resistor's implant reaches 0.46 um beyond
+the generated cell, so a guard ring at 0.4 um gave 377 poly.9 errors; metal-3
+runs off the 5 nm grid rounded their via enclosures unevenly; a dummy gate on
+vss kept the pair's dummies as devices in LVS; and vbp beside ib coupled
+11.4 fF until an empty track was put between them.
