@@ -233,3 +233,49 @@ The review of these changes reported the following findings.
      - the model must clip ``pre`` at the ceiling of the block run; the
        rate limit goes into the datasheet
      - pending: model, datasheet
+
+4. Review of the channel at the crossings
+-----------------------------------------
+
+A review of the first channel read its netlists and waveforms and ran it
+outside CI at the crossings that the specification's ranges allow. It found
+the corners not closed. Its six cases, what was done, and what covers each
+now are listed in the following table. The two worst crossings are corners of
+the project's own configuration: ff_hot_lv_high (ff, 70 C, 1.62 V, passives
+high) and ss_hot_lv_low (ss, 70 C, 1.62 V, passives low), so every row runs
+there too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - peaking time 34.95 ns at ff_hot_lv_high; 5 ns of the spread from
+       temperature at fixed passives
+     - serious
+     - the shaper amplifier added 4.5 to 8 ns: its loop crossed over at 38
+       to 68 MHz. A smaller Miller capacitor with a nulling resistor takes
+       it to 160 to 320 MHz (failure 13); the preamplifier is faster
+       (failure 16)
+     - row tpeak at five corners; ``make crossings``
+   * - X5
+     - devices at the edge: the shaper mirror ``M4`` in triode at ff_hot,
+       ``Mbnl`` 35 mV, ``Mpsr`` and the feedback tails short of margin
+     - serious
+     - the shaper mirror and output device share one V_SG (failure 14);
+       ``Mcn`` lvt lifts ``Mbnl`` to 135 mV
+     - bench margin (tools/margin.tcl, devices by their nets, so it reads
+       the extracted core too); rows margin_* at every corner
+   * - X6
+     - ENC 1052 e at ss_hot_lv_low, 45 % of the noise power from the PMOS
+       booster path
+     - serious
+     - the booster takes its gate from the load's own gate and its body from
+       its source, so the load keeps its margin at every corner and the
+       booster's noise no longer reaches ``pc`` amplified (failure 15)
+     - row enc at five corners, on the extracted core; ``make noise-budget``

@@ -17,6 +17,8 @@ set crossings {
     tt_hot_high     {tt, 70 C, 1.8 V, passives high}
     tt_hot_low      {tt, 70 C, 1.8 V, passives low}
     ff_cold_hv_low  {ff, -30 C, 1.98 V, passives low}
+    fs_cold_lv_high {fs, -30 C, 1.62 V, passives high}
+    fs_cold_lv_low  {fs, -30 C, 1.62 V, passives low}
 }
 
 # bench, its parameters, and the figures taken with the specification's
