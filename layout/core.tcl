@@ -57,7 +57,7 @@ set size(pa,Mpn)    {w 10 l 2 nf 1}      ;# vbn branch (lvt)
 set size(pa,Mnd)    {w 2 l 1 nf 2}       ;# vbn diode, W=4
 set size(pa,Mfol)   {w 10 l 0.6 nf 6}    ;# follower, native 3.3 V, W=60
 set size(pa,Mfs)    {w 2 l 1 nf 7}       ;# follower sink, W=14
-set size(pa,Mcf)    {w 20 l 20 nf 1}     ;# vbp filter capacitor (pfet lvt)
+set size(pa,Mcf)    {w 20 l 1 nf 20}     ;# vbp filter capacitor (pfet lvt), short fingers: low channel resistance
 set size(pa,Mstart) {w 0.42 l 4 nf 1}    ;# start-up assist
 # Rf, 0.35 um wide, an even number of equal segments in series (each segment
 # adds a contact head of about 590 ohm, some 2 % of the resistor here)
@@ -869,7 +869,7 @@ proc draw_preamp {} {
 
     # Rf and Mcf: terminals and gate up to channel m; Mcf's source and
     # drain tied in li to the ring's bottom side
-    gates Mcf m {vbp}
+    gates Mcf m [same [dict get $size(pa,Mcf) nf] vbp]
     tieli Mcf [lindex $rings end]
     rseries Rf t m vbp ib
     checkstraps

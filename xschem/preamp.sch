@@ -266,9 +266,9 @@ C {lab_pin.sym} 1460 910 0 0 {name=l_Mfs_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 880 0 0 {name=l_Mfs_B sig_type=std_logic lab=vss}
 T {follower sink, seven 2/1 fingers against Mnd's two: ~47 uA} 1500 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1100 0 0 {name=Mcf
-L=20
-W=20
-nf=1
+L=1
+W=400
+nf=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -281,7 +281,7 @@ C {lab_pin.sym} 420 1130 0 0 {name=l_Mcf_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 1100 0 1 {name=l_Mcf_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 420 1070 0 0 {name=l_Mcf_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 1100 0 0 {name=l_Mcf_B sig_type=std_logic lab=vdd}
-T {MOS capacitor of the load's gate filter; lvt, so inverted at every corner: ~2.6 pF, with Mld's ~2 pF gate} 460 1080 0 0 0.2 0.2 {}
+T {MOS capacitor of the load's gate filter; lvt, so inverted at every corner: ~2.6 pF, with Mld's ~2 pF gate; 20 fingers of 20/1 keep its channel resistance, whose noise .noise does not see, ~400 times under one 20/20 device} 460 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 920 1100 0 0 {name=Rf
 L=540
 model=res_high_po_0p35
