@@ -279,3 +279,74 @@ there too.
        its source, so the load keeps its margin at every corner and the
        booster's noise no longer reaches ``pc`` amplified (failure 15)
      - row enc at five corners, on the extracted core; ``make noise-budget``
+
+5. Changes of this round, and their review
+------------------------------------------
+
+The changes to the plan made for the cases of section 4 were reviewed by a
+reviewer with no part in them, who read only the specification and a
+description of the changes with the changed cells' netlists, and worked
+cases with the kit's models in ngspice. The changes are listed first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 74 20
+
+   * - No.
+     - Change and reason
+     - Covered by
+   * - B1
+     - The PMOS cascode's booster ``Mbp`` takes its gate from the load's
+       own gate ``vbp`` and its body from its source ``n3``; the replica
+       branch is removed. The load keeps V_SD = Vov + ~0.1 V at every
+       corner, so its gds no longer amplifies the booster's noise (X6).
+     - rows enc, booster_p_pm, margin_preamp
+   * - B2
+     - The shaper amplifier's Miller capacitor is 5 x 5 um in series with an
+       8 kohm nulling resistor, and its mirror and output device share one
+       V_SG (X1, X5).
+     - rows tpeak, shaper_pm, margin_shaper_amp
+
+The review of B1 and B2 reported the following findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or finding
+     - Covered by
+   * - G1
+     - the shaper loop's margin at ss_cold is 39.5 to 48 deg, crossover 450
+       to 530 MHz, on a bench with R1 = 30 kohm and a 4.7 um C2
+     - serious as reported
+     - not reproduced on the real network: with the real R1 (about
+       18 kohm), C2, buffer and wire loads the shaper loop bench gives
+       66.8 deg at ss_cold (crossover 323 MHz) and at least 70.6 deg at the
+       crossings; the larger R1 of the case raises the feedback factor
+     - row shaper_pm at five corners; ``make crossings``
+   * - G2
+     - the load filter ``Mcf`` (20/20 um, source and drain tied) has a
+       distributed channel resistance whose thermal noise .noise does not
+       see: about 300 e in quadrature at ss_hot_lv_low by an RC ladder
+     - minor
+     - ``Mcf`` is 20 fingers of 20/1 um, the same area with about 400 times
+       less channel resistance
+     - row enc (the ladder case itself was not kept as a bench)
+   * - G3
+     - the netlists carry no junction areas
+     - minor as reported
+     - not a fault of the circuit: the description given to the reviewer
+       left the area expressions out of its listing; the simulated netlists
+       carry the kit symbols' areas
+     - every row
+   * - G4
+     - at fs, -30 C, 1.62 V the PMOS cascode leaves saturation at the top of
+       an 8 fC hit and gain compresses by about 5 %
+     - minor
+     - held in part: the linearity bench gives 1.79 % at fs, -30 C, 1.62 V,
+       passives high, 10 nA (1.61 % with passives low), under 2 % but with
+       little margin. Both skewed crossings are in the crossings run
+     - ``make crossings`` (fs_cold_lv_high, fs_cold_lv_low)
