@@ -185,7 +185,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 920 660 0 0 {name=Cf model=cap_mim_m3_1 W=4.85
 C {lab_pin.sym} 920 630 0 0 {name=l_Cf_c0 sig_type=std_logic lab=out}
 C {lab_pin.sym} 920 690 0 0 {name=l_Cf_c1 sig_type=std_logic lab=in}
 T {C_f, one 50 fF MIM unit} 980 640 0 0 0.2 0.2 {}
-C {capa.sym} 400 940 0 0 {name=Cw_out m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 400 910 0 0 {name=l_Cw_out_p sig_type=std_logic lab=out}
-C {lab_pin.sym} 400 970 0 0 {name=l_Cw_out_m sig_type=std_logic lab=vss}
-T {estimated wire load} 430 920 0 0 0.2 0.2 {}
