@@ -6,9 +6,9 @@
 * saturation included. Their capacitors are C_d of the CR differentiator.
 
 * passive sizes, shared with the shaper loop bench
-.param r1_length = 19.4
-.param r2_length = 271
-.param c2_side   = 4.16
+.param r1_length = 17.4
+.param r2_length = 272
+.param c2_side   = 3.95
 
 .subckt shaper pre sh vref_fb vref_sh vbt ib vdd vss
 
