@@ -173,7 +173,12 @@ proc ::margin::deck {header netlist channel found} {
             lappend lines ".param $name=$value"
         }
     }
-    lappend lines ".include \"$channel\"" ".control" "op" {*}[controlLines $found] ".endc" ".end"
+    lappend lines ".include \"$channel\""
+    # a row that sets the range drives the straps
+    if {[info exists ::env(SIGNOFF_RANGE)]} {
+        lappend lines ".include \"[file join [file dirname $channel] range.inc]\""
+    }
+    lappend lines ".control" "op" {*}[controlLines $found] ".endc" ".end"
     join $lines \n
 }
 
