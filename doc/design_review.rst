@@ -263,6 +263,30 @@ there too.
        it to 160 to 320 MHz (failure 13); the preamplifier is faster
        (failure 16)
      - row tpeak at five corners; ``make crossings``
+   * - X2
+     - recovery fails in ranges 2 and 3 (2.41 % at tt and 4.57 % at ff_hot
+       in range 3); ``pre`` rings after every hit
+     - serious
+     - open: the feedback cell's mirror poles sit near g_f/C_f. The faster
+       preamplifier brought range 3 to 1.45 % at tt, but ff_hot still gives
+       2.88 % on the extracted core; the cell's redesign is in progress
+     - row recovery_ranges (pending); ``pre_undershoot_pct`` printed by
+       the recovery benches
+   * - X3
+     - the range switches are weak at ss_cold: range 3 gives 3.26 times
+       the tail instead of 4
+     - serious
+     - open: listed in signoff/pending as range_switches
+     - pending
+   * - X4
+     - the feedback saturates at a quarter of its tail, and the baseline
+       moves about 2.2 mV per nA in every range
+     - serious
+     - measured per range and corner by ``make modes`` (doc/modes.md):
+       the largest leakage with gain, INL and recovery met, the feedback's
+       capacity and the baseline shift. No design change yet: it follows
+       the range switches (X3)
+     - ``make modes``; rows gain, inl, recovery at 10 nA
    * - X5
      - devices at the edge: the shaper mirror ``M4`` in triode at ff_hot,
        ``Mbnl`` 35 mV, ``Mpsr`` and the feedback tails short of margin
