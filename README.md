@@ -2,7 +2,8 @@
 
 Holvane is an open SKY130 analog readout channel for silicon strip detectors.
 It turns the electron charge of a 5 pF n-on-p strip into a CR-RC pulse that
-peaks 28 to 29 ns after the hit, linear to 8 fC, and drives a 2 pF ADC input.
+peaks about 24 ns after the hit (19.6 to 30.1 ns over the corners and
+crossings), linear to 8 fC, and drives a 2 pF ADC input.
 Its preamplifier is a single regulated-cascode gain stage whose feedback is a
 current-controlled transconductor in parallel with a 50 fF MIM capacitor. The
 shaper's pole-zero network is ten copies of that same feedback cell driven
@@ -26,8 +27,8 @@ The blocks, their ports and their files are listed in the following table.
 
 | block | ports | file |
 |---|---|---|
-| preamp | in pre ib vdd vss | xschem/preamp.sch |
-| feedback | in out vref vbt vdd vss | xschem/feedback.sch |
+| preamp | in pre ib vdd vss | xschem/preamp.sch, drawn in layout/core.tcl |
+| feedback | in out vref vbt vdd vss | xschem/feedback.sch, drawn in layout/core.tcl |
 | shaper_amp | inm out vref ib vdd vss | xschem/shaper_amp.sch |
 | buffer | in out ib vdd vss | xschem/buffer.sch |
 | bias | iref rng0 rng1 ipre ish ibuf vbt vref_fb vref_sh vdd vss | xschem/bias.sch |
@@ -77,18 +78,78 @@ at 25 to 51 MHz with 2 pF and 9 to 17 MHz with 10 pF. The input impedance misses
 node carries about 0.2 pF; it gates nothing. What is not built yet, and why,
 is in `signoff/pending`, which CI prints.
 
-## 3. Use
+## 3. Range modes
+
+The range pins scale every feedback tail, the main cell's and the ten
+copies', and so g_f, the reset time and the leakage the channel absorbs.
+The table in doc/modes.md gives, for each range at each corner, the largest
+leakage with gain, INL and recovery met, the feedback's capacity (the input
+current it absorbs) and the shift of the output baseline per nA of leakage.
+It is written by `make modes` from `signoff sim` runs on the extracted core.
+
+## 4. Noise budget
+
+The noise budget shares the output noise of the noise bench out by
+contributor. It is printed by `make noise-budget` on the schematic netlists,
+because the extracted core renumbers its devices; the ENC row itself runs
+on the extracted core. The following table gives each contributor's part
+of the ENC (5 pF, 10 nA) and its share of the noise power, at typical and at
+the worst crossing (ss, 70 C, 1.62 V, passives low).
+
+| contributor | tt (e) | tt (%) | ss_hot_lv_low (e) | ss_hot_lv_low (%) |
+|---|---|---|---|---|
+| input device, white | 520 | 55.7 | 624 | 58.3 |
+| input device, 1/f | 315 | 20.4 | 326 | 15.9 |
+| load and its gate filter | 222 | 10.1 | 272 | 11.1 |
+| boosters | 198 | 8.0 | 250 | 9.4 |
+| bias | 95 | 1.9 | 115 | 2.0 |
+| shaper amplifier | 82 | 1.4 | 100 | 1.5 |
+| feedback cell and copies | 71 | 1.0 | 60 | 0.5 |
+| shaper resistors | 59 | 0.7 | 64 | 0.6 |
+| other preamplifier devices | 43 | 0.4 | 52 | 0.4 |
+| leakage shot noise | 37 | 0.3 | 35 | 0.2 |
+| buffer | 13 | 0.03 | 14 | 0.03 |
+| total | 697 | | 817 | |
+
+## 5. Drawn core
+
+The preamplifier and the feedback transconductor are drawn by one Tcl script
+for Magic, layout/core.tcl, from Magic's SKY130 device generators, and
+wired by that script alone. The feedback pair is a common-centroid strip
+D A B B A D with shorted dummies in its own guard ring, each 4:1 PMOS mirror
+is D D O D D with its output among its diode's fingers, and the input device
+stands in its own guard ring on wide straps. signoff/core.toml checks both
+cells (zero DRC errors in KLayout's and Magic's decks, LVS against the xschem
+netlists) and holds the row core_pm on the extracted core alone. The drawn
+cells carry no estimated wire loads, and every row of signoff/holvane.toml
+simulates their extracted netlists (capacitance only). doc/core_layout.png
+is the layout, rendered by layout/render.py from the GDS that signoff writes
+(`make layout-png`). The cells' areas, from `signoff run signoff/core.toml`,
+are given in the following table.
+
+| cell | area (um2) |
+|---|---|
+| preamp | 5923 |
+| feedback | 1131 |
+
+## 6. Use
 
 ```
-make sim      # the channel at typical: gain, peaking time, power and ENC
-make test     # tcltest cases, then signoff run on every configuration
+make              # netlists, the drawn core, the booster probe copy
+make sim          # the channel at typical: gain, peaking time, power and ENC
+make test         # tcltest cases, then signoff run on every configuration
+make crossings    # outside CI: each block's shortest bench at the crossings
+make modes        # outside CI: the range modes table
+make noise-budget # outside CI: ENC by contributor, schematic
+make layout-png   # the layout picture
 ```
 
-`make` alone writes the xschem netlists into `build/netlist/`. The
-configurations are run whole by `make test`, and `.ci/run` installs what it
-needs and then runs `make` and `make test`.
+`make` writes the xschem netlists into `build/netlist/` and the layout into
+`build/layout/` (build output, never committed). The configurations are run
+whole by `make test`, and `.ci/run` installs what it needs and then runs
+`make` and `make test`.
 
-## 4. Tools
+## 7. Tools
 
 The project needs the following tools on the PATH.
 
@@ -96,20 +157,23 @@ The project needs the following tools on the PATH.
 |---|---|
 | ngspice 45 | every simulation |
 | xschem | netlists of the leaf cells |
+| magic, netgen, klayout | the drawn core, its DRC, LVS and extraction (through signoff) |
 | tclsh 8.6 with tcltest and tcllib | measurement code and its tests |
-| make, patch | build, and the planted faults |
+| make, patch, awk | build, and the planted faults |
 | signoff | the project's sign-off; only its last line SIGNOFF PASS is signed off |
 
-The SKY130 kit (sky130A) must be under `$PDK_ROOT`.
+The SKY130 kit (sky130A) must be under `$PDK_ROOT`. The layout picture needs
+KLayout's Python module in `$PYTHON_EXE`.
 
-## 5. Folders
+## 8. Folders
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells, schematics and symbols |
 | spice/ | upper levels, hand-written SPICE |
+| layout/ | the Magic script of the drawn core and its picture's renderer |
 | benches/ | ngspice decks, one a bench, sharing common.inc |
-| tools/ | measurement code (ENC, INL, loop gain), Tcl |
+| tools/ | measurement code (ENC, noise budget, INL, loop gain, margins, crossings, modes), Tcl |
 | tests/ | tcltest cases; tests/faults/ holds the planted faults |
-| signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review and design failures |
+| signoff/ | configurations, locked limits and the pending list |
+| doc/ | design review, design failures, crossings, modes, layout picture |
