@@ -28,12 +28,7 @@ namespace eval ::budget {
 # device noise totals, one a device, from `print all` in the noise2 plot.
 # The input device is split into its flicker generator and the rest.
 proc ::budget::readTotals {path} {
-    if {![file isfile $path]} {
-        ::measure::fail "$path: no such file"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [::measure::readText $path] \n]
     set totals [dict create]
     set grand ""
     set inputFlicker ""

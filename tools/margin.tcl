@@ -13,12 +13,7 @@ namespace eval ::margin {}
 # the list: instance lines give a cell's paths in the channel, device lines
 # a saturated device as cell, label, drain, gate, source
 proc ::margin::readList {path} {
-    if {![file isfile $path]} {
-        ::measure::fail "$path: no such file"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [::measure::readText $path] \n]
     set instances [dict create]
     set devices {}
     foreach line $lines {
@@ -56,12 +51,7 @@ proc ::margin::readList {path} {
 
 # MOS instances of each subcircuit: cell -> list of {name drain gate source model}
 proc ::margin::readNetlist {path} {
-    if {![file isfile $path]} {
-        ::measure::fail "$path: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [::measure::readText $path]
     # join continuation lines
     regsub -all {\n\+} $text { } text
     set cells [dict create]

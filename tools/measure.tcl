@@ -29,8 +29,8 @@ proc ::measure::number {text where} {
     return $value
 }
 
-# data lines as rows of doubles
-proc ::measure::readTable {path columns} {
+# a whole text file
+proc ::measure::readText {path} {
     if {[catch {
         set channel [open $path r]
         set text [read $channel]
@@ -38,6 +38,12 @@ proc ::measure::readTable {path columns} {
     } message]} {
         fail "cannot read $path: $message"
     }
+    return $text
+}
+
+# data lines as rows of doubles
+proc ::measure::readTable {path columns} {
+    set text [readText $path]
     set rows {}
     set lineNumber 0
     foreach line [split $text \n] {
