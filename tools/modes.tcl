@@ -8,8 +8,8 @@
 
 set config signoff/holvane.toml
 set output [expr {$argc ? [lindex $argv 0] : "doc/modes.md"}]
-
-set corners {tt ss_cold ff_hot ff_hot_lv_high ss_hot_lv_low}
+set corners [expr {$argc > 1 ? [lrange $argv 1 end]
+                   : {tt ss_cold ff_hot ff_hot_lv_high ss_hot_lv_low}}]
 set ranges {0 1 2 3}
 set steps {10n 20n 30n 40n 50n 60n 80n 100n 120n 140n}
 
@@ -33,9 +33,9 @@ proc simulate {config bench corner parameters} {
     foreach parameter $parameters {
         lappend command --at $parameter
     }
-    if {[catch {exec {*}$command 2>@1} text]} {
-        error "[join $command]: $text"
-    }
+    # signoff sim exits non-zero when a row is missed, which a sweep past
+    # the capacity does on purpose: only a run that prints nothing fails
+    catch {exec {*}$command 2>@1} text
     set runs [dict create]
     foreach line [split $text \n] {
         if {[regexp "^$bench $corner (\[^:\]*): (.*)$" $line -> header body]} {
@@ -76,15 +76,20 @@ foreach corner $corners {
         set capacityNa [figureOf $capacity none capacity_na "capacity $corner"]
         set baseline [figureOf $capacity none baseline_mv_na "capacity $corner"]
 
-        set met [dict create]
-        set failedBy {}
+        # the steps up to the first one past the capacity
+        set rangeSteps {}
         foreach step $steps {
+            lappend rangeSteps $step
+            if {[nanoamps $step] > $capacityNa} break
+        }
+        set met [dict create]
+        foreach step $rangeSteps {
             dict set met $step 1
         }
         foreach {bench fixed name low high} $checks {
             set runs [simulate $config $bench $corner \
-                [list {*}$fixed range=$range ileak=[join $steps ,]]]
-            foreach step $steps {
+                [list {*}$fixed range=$range ileak=[join $rangeSteps ,]]]
+            foreach step $rangeSteps {
                 set value [figureOf $runs $step $name "$bench $corner"]
                 if {($low ne "-" && $value < $low) || ($high ne "-" && $value > $high)} {
                     dict lappend failures $corner/$range/$step $name
@@ -94,7 +99,7 @@ foreach corner $corners {
         }
         set largest 0
         set limitedBy "all steps met"
-        foreach step $steps {
+        foreach step $rangeSteps {
             if {![dict get $met $step]} {
                 set limitedBy "at [nanoamps $step] nA: [join [dict get $failures $corner/$range/$step] {, }]"
                 break
@@ -112,10 +117,11 @@ puts $channel "# Range modes
 The range pins scale every feedback tail, the main cell's and the ten
 copies', by 1, 2, 3 and 4. The table was written by `make modes`
 (tools/modes.tcl) from `signoff sim` runs of signoff/holvane.toml at each of
-its corners. The largest leakage is the last of the steps
+the corners listed in it. The largest leakage is the last of the steps
 [join [lmap step $steps {nanoamps $step}] {, }] nA at which the gain at 4 fC
 (45 to 80 mV/fC), the INL over 0.5 to 8 fC (at most 2 %) and the recovery
-after 8 fC (at most 2 %) all hold, with every smaller step holding too. The
+after 8 fC (at most 2 %) all hold, with every smaller step holding too; the
+sweep stops at the first step above the capacity. The
 largest average input current is the DC input current that moves `pre`
 150 mV from its idle level, 97 % of the feedback's limit (benches/capacity.sp);
 leakage and the mean current of the hits share it. The baseline shift is that
