@@ -38,45 +38,61 @@ The blocks, their ports and their files are listed in the following table.
 ## 2. Results
 
 The table gives every row of the specification and of the project's own
-configuration, with the worst figure over the three corners (tt 1.8 V 27 C;
-ss 1.62 V -30 C with resistors and capacitors high; ff 1.98 V 70 C with them
-low) and over the mismatch samples where a row has them. All figures come
-from one run of `signoff run signoff/holvane.toml`, made by `.ci/run` in a
-clean clone of commit 2756faf, on the schematic netlists (xschem,
-with kit junction areas and estimated wire loads), simulated in ngspice. No
-layout exists yet, so no figure is from an extracted layout. ENC is an
-estimate from .noise.
+configuration, with the worst figure over the five corners and over the
+mismatch samples where a row has them. The corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -30 C, resistors and capacitors high), ff_hot (ff,
+1.98 V, 70 C, them low), and two crossings of the project's own:
+ff_hot_lv_high (ff, 1.62 V, 70 C, passives high, the latest peak) and
+ss_hot_lv_low (ss, 1.62 V, 70 C, passives low, the most noise). All figures
+come from one run of `signoff run signoff/holvane.toml`, made by `.ci/run`
+in a clean clone of commit 9e56c97. The preamplifier and the feedback cell
+(the main cell and its ten copies) are their extracted layouts (capacitance
+only); the shaper amplifier, buffer and bias cell are xschem netlists with
+kit junction areas and estimated wire loads. signoff labels the rows "on the
+schematic" because those three cells are not drawn. ENC is an estimate from
+.noise. Every figure is untrimmed.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_tt (gain, tt) | 45 to 80 mV/fC | 58.95 mV/fC | tt | met |
-| gain at 4 fC | 45 to 80 mV/fC | 54.67 mV/fC | ss_cold, 10 nA | met |
-| inl, 0.5 to 8 fC | <= 2 % FS | 0.21 % | ss_cold, 10 nA | met |
-| enc, 5 pF, 10 nA | <= 900 e | 841 e | ff_hot | met |
-| tpeak | 18 to 32 ns | 28.85 ns | ss_cold, 10 nA | met |
-| recovery, 8 fC, 10 nA | <= 2 % | 0.24 % | ff_hot | met |
-| pm, 2 and 10 pF | >= 70 deg | 81.6 deg | ss_cold, 2 pF | met |
-| power | <= 1.2 mW | 1.077 mW | tt | met |
-| shaper_pm | >= 60 deg | 106.3 deg | ff_hot | met |
-| startup, hit at 100 us | 45 to 80 mV/fC | 54.96 mV/fC | ss_cold, 0 nA | met |
+| function_tt (gain, tt) | 45 to 80 mV/fC | 65.26 mV/fC | tt | met |
+| gain at 4 fC | 45 to 80 mV/fC | 56.31 mV/fC (highest 66.63) | ff_hot_lv_high, 0 nA | met |
+| inl, 0.5 to 8 fC | <= 2 % FS | 0.32 % | ss_hot_lv_low, 10 nA | met |
+| enc, 5 pF, 10 nA | <= 900 e | 799 e | ss_hot_lv_low | met |
+| tpeak | 18 to 32 ns | 30.05 ns (least 23.15) | ff_hot_lv_high | met |
+| recovery, 8 fC, 10 nA | <= 2 % | 0.10 % | ff_hot | met |
+| pm, 2 and 10 pF | >= 70 deg | 73.97 deg | ss_cold, 2 pF | met |
+| power | <= 1.2 mW | 1.127 mW | tt | met |
+| shaper_pm | >= 60 deg | 74.76 deg | ss_cold | met |
+| startup, hit at 100 us | 45 to 80 mV/fC | 56.52 mV/fC | ff_hot_lv_high, 10 nA | met |
 | model | <= 3 % | not built | | pending |
-| gain_mismatch, 20 samples | 45 to 80 mV/fC | 58.22 mV/fC | tt | met |
-| recovery_mismatch, 20 samples | <= 2 % | 1.01 % | tt | met |
-| zin at 25 MHz (stretch) | <= 500 ohm | 1290 ohm | ff_hot | missed, stretch |
-| gain_sigma (stretch) | <= 0.02 | 0.0068 | tt | met, stretch |
-| inl_range3_mismatch (project) | <= 2 % FS | 0.18 % | tt, 8 samples | met |
-| booster_n_pm (project) | >= 60 deg | 87.5 deg | ss_cold | met |
-| booster_p_pm (project) | >= 60 deg | 90.8 deg | ff_hot | met |
-| leakage (project) | 9.5 to 10.5 nA | 10.003 nA | ss_cold | met |
+| gain_mismatch, 20 samples | 45 to 80 mV/fC | 64.91 to 66.17 mV/fC | tt | met |
+| recovery_mismatch, 20 samples | <= 2 % | 1.25 % | tt, sample 7 | met |
+| zin at 25 MHz (stretch) | <= 500 ohm | 1226 ohm | ss_hot_lv_low | missed, stretch |
+| gain_sigma (stretch) | <= 0.02 | 0.0048 | tt | met, stretch |
+| inl_range3_mismatch (project) | <= 2 % FS | 0.10 % | tt, 8 samples | met |
+| booster_n_pm (project) | >= 60 deg | 80.10 deg | ss_cold | met |
+| booster_p_pm (project) | >= 60 deg | 71.39 deg | ff_hot | met |
+| leakage (project) | 9.5 to 10.5 nA | 10.003 nA | every corner | met |
 | reference_headroom (project) | >= 0.3 V | 0.82 V | ss_cold | met |
+| margin (project, every range) | >= 50 mV | -69.9 mV | ff_hot_lv_high | missed, pending |
+| recovery_ranges (project) | <= 2 % | 2.88 % | ff_hot, range 3 | missed, pending |
 
-The power row is judged at typical only, as the specification states it.
-Across the 20 mismatch samples at typical the power reaches 1.127 mW, and at
-ff_hot it is 1.175 mW. The preamplifier's open-loop gain (in to pre, loaded
-as in the loop) is 82 to 86 dB, with no peaking, and its loop crosses over
-at 25 to 51 MHz with 2 pF and 9 to 17 MHz with 10 pF. The input impedance misses its stretch limit because the cascode
-node carries about 0.2 pF; it gates nothing. What is not built yet, and why,
-is in `signoff/pending`, which CI prints.
+The drawn core's own configuration, signoff/core.toml, passes DRC, LVS,
+extraction and its layout fault (commit 9e56c97, same run). Its row core_pm
+is met on the extracted preamplifier and feedback at every corner, but its
+bench biases them from the bias cell, which is not drawn, so signoff holds
+the row open. The margin row misses on two cells that are being redone: the
+vref_sh source `Mpsr` of the bias cell (3 mV at ss_cold, 70 mV into triode
+at ff_hot_lv_high) and the feedback tails in ranges 2 and 3 (down to -37 mV
+at ff_hot). In range 0 every other device keeps at least 73 mV. Recovery in
+range 3 misses at ff_hot because the feedback cell's mirror poles sit near
+g_f/C_f: `pre` undershoots by about a third of its step after every hit.
+The crossings that the specification's ranges allow, and two skewed ones,
+are in doc/crossings.md (`make crossings`): every figure there is within
+its limit, with peaking times from 19.65 to 30.05 ns and ENC up to 799 e.
+The range modes were measured at tt only (doc/modes.md); the other corners
+were not run. What is not met or not built, and why, is in
+`signoff/pending`, which CI prints.
 
 ## 3. Range modes
 
