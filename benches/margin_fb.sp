@@ -42,7 +42,7 @@ foreach cell xfb xsh.xcopy0
 end
 
 * bias, devices always on
-foreach dev mn0 mn0c mnpre mnprec mn1 mncn mnsd mnt
+foreach dev mn0 mn0c mnpre mnprec mn1 mncn mnt
   let m = 1000*(abs(@m.xdut.xbias.x{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
   echo "margin xbias.{$dev} $&m mV"
   let worst_bias = (m + worst_bias - abs(m - worst_bias))/2
@@ -50,7 +50,7 @@ end
 let m = 1000*(abs(@m.xdut.xbias.xmfbr.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmfbr.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 echo "margin xbias.mfbr $&m mV"
 let worst_bias = (m + worst_bias - abs(m - worst_bias))/2
-foreach dev mp0 mpcn mpsh mpbuf mpfb mpsd mpsr mpt0
+foreach dev mp0 mpcn mpsh mpbuf mpfb mpsr mpt0
   let m = 1000*(abs(@m.xdut.xbias.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   echo "margin xbias.{$dev} $&m mV"
   let worst_bias = (m + worst_bias - abs(m - worst_bias))/2

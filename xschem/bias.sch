@@ -230,26 +230,9 @@ C {lab_pin.sym} 400 630 0 0 {name=l_Rfb_P sig_type=std_logic lab=nfb}
 C {lab_pin.sym} 400 690 0 0 {name=l_Rfb_M sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 660 0 1 {name=l_Rfb_B sig_type=std_logic lab=vss}
 T {70 kohm: with the density step the tail node sits ~0.2 V up} 460 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 660 0 0 {name=Mnsd
-L=4
-W=0.8
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1 m=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 940 630 0 0 {name=l_Mnsd_D sig_type=std_logic lab=psr}
-C {lab_pin.sym} 900 660 0 1 {name=l_Mnsd_G sig_type=std_logic lab=iref}
-C {lab_pin.sym} 940 690 0 0 {name=l_Mnsd_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 940 660 0 0 {name=l_Mnsd_B sig_type=std_logic lab=vss}
-T {1 uA, a tenth of the reference by W/L, into the vref_sh diode} 980 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 660 0 0 {name=Mpsd
-L=1
-W=8
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 660 0 0 {name=Mpsr
+L=2
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -259,67 +242,50 @@ mult=1 m=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 690 0 0 {name=l_Mpsd_D sig_type=std_logic lab=psr}
-C {lab_pin.sym} 1420 660 0 1 {name=l_Mpsd_G sig_type=std_logic lab=psr}
-C {lab_pin.sym} 1460 630 0 0 {name=l_Mpsd_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1460 660 0 0 {name=l_Mpsd_B sig_type=std_logic lab=vdd}
-T {vref_sh diode, at a low current density} 1500 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 660 0 0 {name=Mpsr
-L=1
-W=8
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=5 m=5
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1980 690 0 0 {name=l_Mpsr_D sig_type=std_logic lab=vsh_raw}
-C {lab_pin.sym} 1940 660 0 1 {name=l_Mpsr_G sig_type=std_logic lab=psr}
-C {lab_pin.sym} 1980 630 0 0 {name=l_Mpsr_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1980 660 0 0 {name=l_Mpsr_B sig_type=std_logic lab=vdd}
-T {5 units of Mpsd, 5 uA into Rsh; W/L 40 keeps V_DSAT low enough for its V_DS at 1.62 V with Rsh high} 2020 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 880 0 0 {name=Rsh
+C {lab_pin.sym} 940 690 0 0 {name=l_Mpsr_D sig_type=std_logic lab=vsh_raw}
+C {lab_pin.sym} 900 660 0 1 {name=l_Mpsr_G sig_type=std_logic lab=p0}
+C {lab_pin.sym} 940 630 0 0 {name=l_Mpsr_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 660 0 0 {name=l_Mpsr_B sig_type=std_logic lab=vdd}
+T {5 uA into Rsh} 980 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 660 0 0 {name=Rsh
 W=0.35
 L=258.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 400 850 0 0 {name=l_Rsh_P sig_type=std_logic lab=vsh_raw}
-C {lab_pin.sym} 400 910 0 0 {name=l_Rsh_M sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 880 0 1 {name=l_Rsh_B sig_type=std_logic lab=vss}
-T {240 kohm: vref_sh ~1.25 V from vss} 460 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 920 880 0 0 {name=Rffb
+C {lab_pin.sym} 1440 630 0 0 {name=l_Rsh_P sig_type=std_logic lab=vsh_raw}
+C {lab_pin.sym} 1440 690 0 0 {name=l_Rsh_M sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 660 0 1 {name=l_Rsh_B sig_type=std_logic lab=vss}
+T {240 kohm: vref_sh ~1.25 V from vss} 1500 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1960 660 0 0 {name=Rffb
 W=0.35
 L=215
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 920 850 0 0 {name=l_Rffb_P sig_type=std_logic lab=vfb_raw}
-C {lab_pin.sym} 920 910 0 0 {name=l_Rffb_M sig_type=std_logic lab=vref_fb}
-C {lab_pin.sym} 900 880 0 1 {name=l_Rffb_B sig_type=std_logic lab=vss}
-T {200 kohm filter, 0.2 us with Cfb} 980 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 880 0 0 {name=Cfb model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1440 850 0 0 {name=l_Cfb_c0 sig_type=std_logic lab=vref_fb}
-C {lab_pin.sym} 1440 910 0 0 {name=l_Cfb_c1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1960 630 0 0 {name=l_Rffb_P sig_type=std_logic lab=vfb_raw}
+C {lab_pin.sym} 1960 690 0 0 {name=l_Rffb_M sig_type=std_logic lab=vref_fb}
+C {lab_pin.sym} 1940 660 0 1 {name=l_Rffb_B sig_type=std_logic lab=vss}
+T {200 kohm filter, 0.2 us with Cfb} 2020 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 880 0 0 {name=Cfb model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 850 0 0 {name=l_Cfb_c0 sig_type=std_logic lab=vref_fb}
+C {lab_pin.sym} 400 910 0 0 {name=l_Cfb_c1 sig_type=std_logic lab=vss}
+T {1 pF} 460 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 920 880 0 0 {name=Rfsh
+W=0.35
+L=215
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 920 850 0 0 {name=l_Rfsh_P sig_type=std_logic lab=vsh_raw}
+C {lab_pin.sym} 920 910 0 0 {name=l_Rfsh_M sig_type=std_logic lab=vref_sh}
+C {lab_pin.sym} 900 880 0 1 {name=l_Rfsh_B sig_type=std_logic lab=vss}
+T {200 kohm filter, 0.2 us with Csh} 980 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 880 0 0 {name=Csh model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1440 850 0 0 {name=l_Csh_c0 sig_type=std_logic lab=vref_sh}
+C {lab_pin.sym} 1440 910 0 0 {name=l_Csh_c1 sig_type=std_logic lab=vss}
 T {1 pF} 1500 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1960 880 0 0 {name=Rfsh
-W=0.35
-L=215
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1960 850 0 0 {name=l_Rfsh_P sig_type=std_logic lab=vsh_raw}
-C {lab_pin.sym} 1960 910 0 0 {name=l_Rfsh_M sig_type=std_logic lab=vref_sh}
-C {lab_pin.sym} 1940 880 0 1 {name=l_Rfsh_B sig_type=std_logic lab=vss}
-T {200 kohm filter, 0.2 us with Csh} 2020 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1100 0 0 {name=Csh model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 1070 0 0 {name=l_Csh_c0 sig_type=std_logic lab=vref_sh}
-C {lab_pin.sym} 400 1130 0 0 {name=l_Csh_c1 sig_type=std_logic lab=vss}
-T {1 pF} 460 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1100 0 0 {name=Mpt0
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 880 0 0 {name=Mpt0
 L=4
 W=0.8
 nf=1
@@ -331,12 +297,12 @@ mult=1 m=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 940 1130 0 0 {name=l_Mpt0_D sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 900 1100 0 1 {name=l_Mpt0_G sig_type=std_logic lab=p0}
-C {lab_pin.sym} 940 1070 0 0 {name=l_Mpt0_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 940 1100 0 0 {name=l_Mpt0_B sig_type=std_logic lab=vdd}
-T {range 0: one reference unit, ~0.55 uA} 980 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1100 0 0 {name=Mpt1
+C {lab_pin.sym} 1980 910 0 0 {name=l_Mpt0_D sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1940 880 0 1 {name=l_Mpt0_G sig_type=std_logic lab=p0}
+C {lab_pin.sym} 1980 850 0 0 {name=l_Mpt0_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 880 0 0 {name=l_Mpt0_B sig_type=std_logic lab=vdd}
+T {range 0: one reference unit, ~0.55 uA} 2020 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1100 0 0 {name=Mpt1
 L=4
 W=0.8
 nf=1
@@ -348,12 +314,12 @@ mult=1 m=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 1130 0 0 {name=l_Mpt1_D sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 1420 1100 0 1 {name=l_Mpt1_G sig_type=std_logic lab=g1}
-C {lab_pin.sym} 1460 1070 0 0 {name=l_Mpt1_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1460 1100 0 0 {name=l_Mpt1_B sig_type=std_logic lab=vdd}
-T {one more unit when rng0 is high; switched at its gate, so no switch carries its current} 1500 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 1100 0 0 {name=Mpt2
+C {lab_pin.sym} 420 1130 0 0 {name=l_Mpt1_D sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 380 1100 0 1 {name=l_Mpt1_G sig_type=std_logic lab=g1}
+C {lab_pin.sym} 420 1070 0 0 {name=l_Mpt1_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 1100 0 0 {name=l_Mpt1_B sig_type=std_logic lab=vdd}
+T {one more unit when rng0 is high; switched at its gate, so no switch carries its current} 460 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1100 0 0 {name=Mpt2
 L=4
 W=0.8
 nf=1
@@ -365,12 +331,12 @@ mult=2 m=2
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1980 1130 0 0 {name=l_Mpt2_D sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 1940 1100 0 1 {name=l_Mpt2_G sig_type=std_logic lab=g2}
-C {lab_pin.sym} 1980 1070 0 0 {name=l_Mpt2_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1980 1100 0 0 {name=l_Mpt2_B sig_type=std_logic lab=vdd}
-T {two more units, as two fingers, when rng1 is high} 2020 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1320 0 0 {name=Mi0p
+C {lab_pin.sym} 940 1130 0 0 {name=l_Mpt2_D sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 900 1100 0 1 {name=l_Mpt2_G sig_type=std_logic lab=g2}
+C {lab_pin.sym} 940 1070 0 0 {name=l_Mpt2_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 1100 0 0 {name=l_Mpt2_B sig_type=std_logic lab=vdd}
+T {two more units when rng1 is high} 980 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1100 0 0 {name=Mi0p
 L=0.5
 W=1
 nf=1
@@ -382,12 +348,12 @@ mult=1 m=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 1350 0 0 {name=l_Mi0p_D sig_type=std_logic lab=rng0b}
-C {lab_pin.sym} 380 1320 0 1 {name=l_Mi0p_G sig_type=std_logic lab=rng0}
-C {lab_pin.sym} 420 1290 0 0 {name=l_Mi0p_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 1320 0 0 {name=l_Mi0p_B sig_type=std_logic lab=vdd}
-T {inverter of the static strap rng0} 460 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 1320 0 0 {name=Mi0n
+C {lab_pin.sym} 1460 1130 0 0 {name=l_Mi0p_D sig_type=std_logic lab=rng0b}
+C {lab_pin.sym} 1420 1100 0 1 {name=l_Mi0p_G sig_type=std_logic lab=rng0}
+C {lab_pin.sym} 1460 1070 0 0 {name=l_Mi0p_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 1100 0 0 {name=l_Mi0p_B sig_type=std_logic lab=vdd}
+T {inverter of the static strap rng0} 1500 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 1100 0 0 {name=Mi0n
 L=0.5
 W=0.5
 nf=1
@@ -399,11 +365,11 @@ mult=1 m=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 1290 0 0 {name=l_Mi0n_D sig_type=std_logic lab=rng0b}
-C {lab_pin.sym} 900 1320 0 1 {name=l_Mi0n_G sig_type=std_logic lab=rng0}
-C {lab_pin.sym} 940 1350 0 0 {name=l_Mi0n_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 940 1320 0 0 {name=l_Mi0n_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1320 0 0 {name=Ms1p
+C {lab_pin.sym} 1980 1070 0 0 {name=l_Mi0n_D sig_type=std_logic lab=rng0b}
+C {lab_pin.sym} 1940 1100 0 1 {name=l_Mi0n_G sig_type=std_logic lab=rng0}
+C {lab_pin.sym} 1980 1130 0 0 {name=l_Mi0n_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 1100 0 0 {name=l_Mi0n_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1320 0 0 {name=Ms1p
 L=0.5
 W=1
 nf=1
@@ -415,12 +381,12 @@ mult=1 m=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 1350 0 0 {name=l_Ms1p_D sig_type=std_logic lab=g1}
-C {lab_pin.sym} 1420 1320 0 1 {name=l_Ms1p_G sig_type=std_logic lab=rng0b}
-C {lab_pin.sym} 1460 1290 0 0 {name=l_Ms1p_S sig_type=std_logic lab=p0}
-C {lab_pin.sym} 1460 1320 0 0 {name=l_Ms1p_B sig_type=std_logic lab=vdd}
-T {pass gate from p0 to g1; it carries no DC current, so a weak V_GS only slows the settling} 1500 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1960 1320 0 0 {name=Ms1n
+C {lab_pin.sym} 420 1350 0 0 {name=l_Ms1p_D sig_type=std_logic lab=g1}
+C {lab_pin.sym} 380 1320 0 1 {name=l_Ms1p_G sig_type=std_logic lab=rng0b}
+C {lab_pin.sym} 420 1290 0 0 {name=l_Ms1p_S sig_type=std_logic lab=p0}
+C {lab_pin.sym} 420 1320 0 0 {name=l_Ms1p_B sig_type=std_logic lab=vdd}
+T {pass gate from p0 to g1; it carries no DC current, so a weak V_GS only slows the settling} 460 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 1320 0 0 {name=Ms1n
 L=0.5
 W=1
 nf=1
@@ -432,11 +398,11 @@ mult=1 m=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1980 1290 0 0 {name=l_Ms1n_D sig_type=std_logic lab=g1}
-C {lab_pin.sym} 1940 1320 0 1 {name=l_Ms1n_G sig_type=std_logic lab=rng0}
-C {lab_pin.sym} 1980 1350 0 0 {name=l_Ms1n_S sig_type=std_logic lab=p0}
-C {lab_pin.sym} 1980 1320 0 0 {name=l_Ms1n_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1540 0 0 {name=Mu1
+C {lab_pin.sym} 940 1290 0 0 {name=l_Ms1n_D sig_type=std_logic lab=g1}
+C {lab_pin.sym} 900 1320 0 1 {name=l_Ms1n_G sig_type=std_logic lab=rng0}
+C {lab_pin.sym} 940 1350 0 0 {name=l_Ms1n_S sig_type=std_logic lab=p0}
+C {lab_pin.sym} 940 1320 0 0 {name=l_Ms1n_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1320 0 0 {name=Mu1
 L=0.5
 W=1
 nf=1
@@ -448,12 +414,12 @@ mult=1 m=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 1570 0 0 {name=l_Mu1_D sig_type=std_logic lab=g1}
-C {lab_pin.sym} 380 1540 0 1 {name=l_Mu1_G sig_type=std_logic lab=rng0}
-C {lab_pin.sym} 420 1510 0 0 {name=l_Mu1_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 1540 0 0 {name=l_Mu1_B sig_type=std_logic lab=vdd}
-T {holds g1 at vdd, Mpt1 off, while rng0 is low} 460 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 920 1540 0 0 {name=Mi1p
+C {lab_pin.sym} 1460 1350 0 0 {name=l_Mu1_D sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1420 1320 0 1 {name=l_Mu1_G sig_type=std_logic lab=rng0}
+C {lab_pin.sym} 1460 1290 0 0 {name=l_Mu1_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 1320 0 0 {name=l_Mu1_B sig_type=std_logic lab=vdd}
+T {holds g1 at vdd, Mpt1 off, while rng0 is low} 1500 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 1320 0 0 {name=Mi1p
 L=0.5
 W=1
 nf=1
@@ -465,12 +431,12 @@ mult=1 m=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 1570 0 0 {name=l_Mi1p_D sig_type=std_logic lab=rng1b}
-C {lab_pin.sym} 900 1540 0 1 {name=l_Mi1p_G sig_type=std_logic lab=rng1}
-C {lab_pin.sym} 940 1510 0 0 {name=l_Mi1p_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 940 1540 0 0 {name=l_Mi1p_B sig_type=std_logic lab=vdd}
-T {inverter of the static strap rng1} 980 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1540 0 0 {name=Mi1n
+C {lab_pin.sym} 1980 1350 0 0 {name=l_Mi1p_D sig_type=std_logic lab=rng1b}
+C {lab_pin.sym} 1940 1320 0 1 {name=l_Mi1p_G sig_type=std_logic lab=rng1}
+C {lab_pin.sym} 1980 1290 0 0 {name=l_Mi1p_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 1320 0 0 {name=l_Mi1p_B sig_type=std_logic lab=vdd}
+T {inverter of the static strap rng1} 2020 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1540 0 0 {name=Mi1n
 L=0.5
 W=0.5
 nf=1
@@ -482,11 +448,11 @@ mult=1 m=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 1510 0 0 {name=l_Mi1n_D sig_type=std_logic lab=rng1b}
-C {lab_pin.sym} 1420 1540 0 1 {name=l_Mi1n_G sig_type=std_logic lab=rng1}
-C {lab_pin.sym} 1460 1570 0 0 {name=l_Mi1n_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1460 1540 0 0 {name=l_Mi1n_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1960 1540 0 0 {name=Ms2p
+C {lab_pin.sym} 420 1510 0 0 {name=l_Mi1n_D sig_type=std_logic lab=rng1b}
+C {lab_pin.sym} 380 1540 0 1 {name=l_Mi1n_G sig_type=std_logic lab=rng1}
+C {lab_pin.sym} 420 1570 0 0 {name=l_Mi1n_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1540 0 0 {name=l_Mi1n_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 920 1540 0 0 {name=Ms2p
 L=0.5
 W=1
 nf=1
@@ -498,12 +464,12 @@ mult=1 m=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1980 1570 0 0 {name=l_Ms2p_D sig_type=std_logic lab=g2}
-C {lab_pin.sym} 1940 1540 0 1 {name=l_Ms2p_G sig_type=std_logic lab=rng1b}
-C {lab_pin.sym} 1980 1510 0 0 {name=l_Ms2p_S sig_type=std_logic lab=p0}
-C {lab_pin.sym} 1980 1540 0 0 {name=l_Ms2p_B sig_type=std_logic lab=vdd}
-T {pass gate from p0 to g2; it carries no DC current, so a weak V_GS only slows the settling} 2020 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1760 0 0 {name=Ms2n
+C {lab_pin.sym} 940 1570 0 0 {name=l_Ms2p_D sig_type=std_logic lab=g2}
+C {lab_pin.sym} 900 1540 0 1 {name=l_Ms2p_G sig_type=std_logic lab=rng1b}
+C {lab_pin.sym} 940 1510 0 0 {name=l_Ms2p_S sig_type=std_logic lab=p0}
+C {lab_pin.sym} 940 1540 0 0 {name=l_Ms2p_B sig_type=std_logic lab=vdd}
+T {pass gate from p0 to g2; it carries no DC current, so a weak V_GS only slows the settling} 980 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1540 0 0 {name=Ms2n
 L=0.5
 W=1
 nf=1
@@ -515,11 +481,11 @@ mult=1 m=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 1730 0 0 {name=l_Ms2n_D sig_type=std_logic lab=g2}
-C {lab_pin.sym} 380 1760 0 1 {name=l_Ms2n_G sig_type=std_logic lab=rng1}
-C {lab_pin.sym} 420 1790 0 0 {name=l_Ms2n_S sig_type=std_logic lab=p0}
-C {lab_pin.sym} 420 1760 0 0 {name=l_Ms2n_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 920 1760 0 0 {name=Mu2
+C {lab_pin.sym} 1460 1510 0 0 {name=l_Ms2n_D sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1420 1540 0 1 {name=l_Ms2n_G sig_type=std_logic lab=rng1}
+C {lab_pin.sym} 1460 1570 0 0 {name=l_Ms2n_S sig_type=std_logic lab=p0}
+C {lab_pin.sym} 1460 1540 0 0 {name=l_Ms2n_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 1540 0 0 {name=Mu2
 L=0.5
 W=1
 nf=1
@@ -531,12 +497,12 @@ mult=1 m=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 1790 0 0 {name=l_Mu2_D sig_type=std_logic lab=g2}
-C {lab_pin.sym} 900 1760 0 1 {name=l_Mu2_G sig_type=std_logic lab=rng1}
-C {lab_pin.sym} 940 1730 0 0 {name=l_Mu2_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 940 1760 0 0 {name=l_Mu2_B sig_type=std_logic lab=vdd}
-T {holds g2 at vdd, Mpt2 off, while rng1 is low} 980 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1760 0 0 {name=Mnt
+C {lab_pin.sym} 1980 1570 0 0 {name=l_Mu2_D sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1940 1540 0 1 {name=l_Mu2_G sig_type=std_logic lab=rng1}
+C {lab_pin.sym} 1980 1510 0 0 {name=l_Mu2_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 1540 0 0 {name=l_Mu2_B sig_type=std_logic lab=vdd}
+T {holds g2 at vdd, Mpt2 off, while rng1 is low} 2020 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1760 0 0 {name=Mnt
 L=3
 W=1
 nf=1
@@ -548,16 +514,16 @@ mult=28 m=28
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 1730 0 0 {name=l_Mnt_D sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 1420 1760 0 1 {name=l_Mnt_G sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 1460 1790 0 0 {name=l_Mnt_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1460 1760 0 0 {name=l_Mnt_B sig_type=std_logic lab=vss}
-T {tail reference: 28 units of the feedback tail unit; the tails and boost sinks of the feedback cells are multiples of it} 1500 1740 0 0 0.2 0.2 {}
-C {capa.sym} 1960 1760 0 0 {name=Cw_vbt m=1 value=30f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1960 1730 0 0 {name=l_Cw_vbt_p sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 1960 1790 0 0 {name=l_Cw_vbt_m sig_type=std_logic lab=vss}
-T {estimated wire load, to 11 tails} 1990 1740 0 0 0.2 0.2 {}
-C {capa.sym} 400 1980 0 0 {name=Cw_fb m=1 value=30f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 400 1950 0 0 {name=l_Cw_fb_p sig_type=std_logic lab=vref_fb}
-C {lab_pin.sym} 400 2010 0 0 {name=l_Cw_fb_m sig_type=std_logic lab=vss}
-T {estimated wire load, to 11 pairs} 430 1960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1730 0 0 {name=l_Mnt_D sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 380 1760 0 1 {name=l_Mnt_G sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 420 1790 0 0 {name=l_Mnt_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1760 0 0 {name=l_Mnt_B sig_type=std_logic lab=vss}
+T {tail reference: 28 units of the feedback tail unit; the tails and boost sinks of the feedback cells are multiples of it} 460 1740 0 0 0.2 0.2 {}
+C {capa.sym} 920 1760 0 0 {name=Cw_vbt m=1 value=30f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 920 1730 0 0 {name=l_Cw_vbt_p sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 920 1790 0 0 {name=l_Cw_vbt_m sig_type=std_logic lab=vss}
+T {estimated wire load, to 11 tails} 950 1740 0 0 0.2 0.2 {}
+C {capa.sym} 1440 1760 0 0 {name=Cw_fb m=1 value=30f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1440 1730 0 0 {name=l_Cw_fb_p sig_type=std_logic lab=vref_fb}
+C {lab_pin.sym} 1440 1790 0 0 {name=l_Cw_fb_m sig_type=std_logic lab=vss}
+T {estimated wire load, to 11 pairs} 1470 1740 0 0 0.2 0.2 {}

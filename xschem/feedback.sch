@@ -78,7 +78,7 @@ C {lab_pin.sym} 1980 -30 0 0 {name=l_Mca_D sig_type=std_logic lab=da}
 C {lab_pin.sym} 1940 0 0 1 {name=l_Mca_G sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1980 30 0 0 {name=l_Mca_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 0 0 0 {name=l_Mca_B sig_type=std_logic lab=vss}
-T {standing current of 16 tail units through Mda: the gm of da rises fivefold, and its pole to ~5 g_f/C_f at every range} 2020 -20 0 0 0.2 0.2 {}
+T {standing current of two tails (16 units) through Mda: the gm of da rises about fivefold, and its pole to ~5 g_f/C_f at every range} 2020 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=Mcb
 L=3
 W=1
@@ -180,7 +180,7 @@ C {lab_pin.sym} 940 410 0 0 {name=l_Mnd_D sig_type=std_logic lab=nb}
 C {lab_pin.sym} 900 440 0 1 {name=l_Mnd_G sig_type=std_logic lab=nb}
 C {lab_pin.sym} 940 470 0 0 {name=l_Mnd_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 440 0 0 {name=l_Mnd_B sig_type=std_logic lab=vss}
-T {NMOS mirror 1:1; the quarter of Mcb holds its gm near 6 g_f; plain nfet for its A_VT} 980 420 0 0 0.2 0.2 {}
+T {NMOS mirror 1:1; the quarter of Mcb holds its gm near 5 g_f; plain nfet for its A_VT} 980 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 440 0 0 {name=Mno
 L=2
 W=2
