@@ -103,8 +103,8 @@ C {lab_pin.sym} 420 220 0 0 {name=l_Mn1_B sig_type=std_logic lab=vss}
 T {10 uA into the PMOS reference; not cascoded, so the bias has no zero-current state} 460 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 220 0 0 {name=Mp0
 L=2
-W=8
-nf=1
+W=32
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -117,10 +117,10 @@ C {lab_pin.sym} 940 250 0 0 {name=l_Mp0_D sig_type=std_logic lab=p0}
 C {lab_pin.sym} 900 220 0 1 {name=l_Mp0_G sig_type=std_logic lab=p0}
 C {lab_pin.sym} 940 190 0 0 {name=l_Mp0_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 220 0 0 {name=l_Mp0_B sig_type=std_logic lab=vdd}
-T {PMOS reference, lvt for headroom at 1.62 V} 980 200 0 0 0.2 0.2 {}
+T {PMOS reference, lvt for headroom at 1.62 V; W 32 so that V_DSAT of the bank stays near 0.19 V at ff, 70 C, and Mpsr keeps its margin} 980 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 220 0 0 {name=Mpcn
 L=2
-W=1.6
+W=6.4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -154,8 +154,8 @@ C {lab_pin.sym} 1980 220 0 0 {name=l_Mncn_B sig_type=std_logic lab=vss}
 T {cascode gate bias, V_GS + ~0.2 V: the mirrors keep ~0.2 V of V_DS} 2020 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 440 0 0 {name=Mpsh
 L=2
-W=8
-nf=1
+W=32
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -171,8 +171,8 @@ C {lab_pin.sym} 420 440 0 0 {name=l_Mpsh_B sig_type=std_logic lab=vdd}
 T {10 uA to the shaper amplifier} 460 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 440 0 0 {name=Mpbuf
 L=2
-W=8
-nf=1
+W=32
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -188,7 +188,7 @@ C {lab_pin.sym} 940 440 0 0 {name=l_Mpbuf_B sig_type=std_logic lab=vdd}
 T {10 uA to the buffer} 980 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 440 0 0 {name=Mpfb
 L=2
-W=1.6
+W=6.4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -232,8 +232,8 @@ C {lab_pin.sym} 380 660 0 1 {name=l_Rfb_B sig_type=std_logic lab=vss}
 T {70 kohm: with the density step the tail node sits ~0.2 V up} 460 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 660 0 0 {name=Mpsr
 L=2
-W=4
-nf=1
+W=16
+nf=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -249,14 +249,14 @@ C {lab_pin.sym} 940 660 0 0 {name=l_Mpsr_B sig_type=std_logic lab=vdd}
 T {5 uA into Rsh} 980 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 660 0 0 {name=Rsh
 W=0.35
-L=258.5
+L=218
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1440 630 0 0 {name=l_Rsh_P sig_type=std_logic lab=vsh_raw}
 C {lab_pin.sym} 1440 690 0 0 {name=l_Rsh_M sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 660 0 1 {name=l_Rsh_B sig_type=std_logic lab=vss}
-T {240 kohm: vref_sh ~1.25 V from vss} 1500 640 0 0 0.2 0.2 {}
+T {~205 kohm: vref_sh ~1.1 V from vss, 1.3 V with passives high, so that the shaper output device keeps 50 mV at 1.62 V} 1500 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1960 660 0 0 {name=Rffb
 W=0.35
 L=215
@@ -287,7 +287,7 @@ C {lab_pin.sym} 1440 910 0 0 {name=l_Csh_c1 sig_type=std_logic lab=vss}
 T {1 pF} 1500 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 880 0 0 {name=Mpt0
 L=4
-W=0.8
+W=3.2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -304,7 +304,7 @@ C {lab_pin.sym} 1980 880 0 0 {name=l_Mpt0_B sig_type=std_logic lab=vdd}
 T {range 0: one reference unit, ~0.55 uA} 2020 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1100 0 0 {name=Mpt1
 L=4
-W=0.8
+W=3.2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -321,7 +321,7 @@ C {lab_pin.sym} 420 1100 0 0 {name=l_Mpt1_B sig_type=std_logic lab=vdd}
 T {one more unit when rng0 is high; switched at its gate, so no switch carries its current} 460 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1100 0 0 {name=Mpt2
 L=4
-W=0.8
+W=3.2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -70,7 +70,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=16 m=16
+mult=8 m=8
 model=nfet_01v8
 spiceprefix=X
 }
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1980 -30 0 0 {name=l_Mca_D sig_type=std_logic lab=da}
 C {lab_pin.sym} 1940 0 0 1 {name=l_Mca_G sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1980 30 0 0 {name=l_Mca_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 0 0 0 {name=l_Mca_B sig_type=std_logic lab=vss}
-T {standing current of two tails (16 units) through Mda: the gm of da rises about fivefold, and its pole to ~5 g_f/C_f at every range} 2020 -20 0 0 0.2 0.2 {}
+T {standing current of one tail (8 units) through Mda: the gm of da rises about threefold, and its pole to ~3 g_f/C_f at every range; two tails gave 3 times the offset (doc/failures.md)} 2020 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=Mcb
 L=3
 W=1
@@ -87,7 +87,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=16 m=16
+mult=8 m=8
 model=nfet_01v8
 spiceprefix=X
 }

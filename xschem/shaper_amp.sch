@@ -13,7 +13,7 @@ C {iopin.sym} 0 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 0 200 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mref
 L=1
-W=2
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -27,10 +27,10 @@ C {lab_pin.sym} 420 -30 0 0 {name=l_Mref_D sig_type=std_logic lab=ib}
 C {lab_pin.sym} 380 0 0 1 {name=l_Mref_G sig_type=std_logic lab=ib}
 C {lab_pin.sym} 420 30 0 0 {name=l_Mref_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l_Mref_B sig_type=std_logic lab=vss}
-T {takes the 10 uA bias} 460 -20 0 0 0.2 0.2 {}
+T {takes the 10 uA bias; W 4 with the tail and sink doubled alike, so V_DSAT of the tail is lower at ss, 70 C} 460 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 0 0 0 {name=Mt
 L=1
-W=4
+W=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -44,7 +44,7 @@ C {lab_pin.sym} 940 -30 0 0 {name=l_Mt_D sig_type=std_logic lab=tail}
 C {lab_pin.sym} 900 0 0 1 {name=l_Mt_G sig_type=std_logic lab=ib}
 C {lab_pin.sym} 940 30 0 0 {name=l_Mt_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 0 0 0 {name=l_Mt_B sig_type=std_logic lab=vss}
-T {tail, 2x ib, ~20 uA} 980 -20 0 0 0.2 0.2 {}
+T {tail, 2x ib, ~20 uA; 8 squares keep 50 mV of V_DS margin with vref_sh at ~1 V} 980 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=M1
 L=0.3
 W=10
@@ -132,8 +132,8 @@ C {lab_pin.sym} 420 440 0 0 {name=l_M6_B sig_type=std_logic lab=vdd}
 T {output stage, 108 squares at ~6x the current of M4: close to M3's V_SG, so the pair sees no systematic offset} 460 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 440 0 0 {name=M7
 L=1
-W=11
-nf=1
+W=22
+nf=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -147,10 +147,10 @@ C {lab_pin.sym} 900 440 0 1 {name=l_M7_G sig_type=std_logic lab=ib}
 C {lab_pin.sym} 940 470 0 0 {name=l_M7_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 440 0 0 {name=l_M7_B sig_type=std_logic lab=vss}
 T {class-A sink, ~63 uA: gm of M6 for 65 deg with the smaller Miller capacitor} 980 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 440 0 0 {name=Cc model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 440 0 0 {name=Cc model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1440 410 0 0 {name=l_Cc_c0 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1440 470 0 0 {name=l_Cc_c1 sig_type=std_logic lab=z}
-T {Miller capacitor ~55 fF: loop crossover 180 to 320 MHz, so the amplifier adds little to the peaking time} 1500 420 0 0 0.2 0.2 {}
+T {Miller capacitor ~70 fF: loop crossover 150 to 300 MHz, so the amplifier adds little to the peaking time} 1500 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1920 440 0 0 {name=Rz
 W=0.35
 L=9
