@@ -65,7 +65,7 @@ crossings: all
 	tclsh tools/crossings.tcl doc/crossings.md
 
 modes: all
-	tclsh tools/modes.tcl doc/modes.md $(MODES_CORNERS)
+	tclsh tools/modes.tcl $(MODES_FLAGS) doc/modes.md $(MODES_CORNERS)
 
 noise-budget: all
 	@for corner in tt ss_hot_lv_low; do \

@@ -33,6 +33,9 @@ set runs {
     boostn     {}                        {pm_deg {60 -}}
     boostp     {}                        {pm_deg {60 -}}
     linearity  {ileak=10n}               {inl_pct {- 2}}
+    recovery_range {qin=8f ileak=10n range=3} {recovery_pct {- 2}}
+    margin     {ileak=0 range=3}         {margin_mv {50 -}}
+    tail       {}                        {tail_ratio1 {1.9 2.1} tail_ratio2 {2.85 3.15} tail_ratio3 {3.8 4.2}}
 }
 
 proc simulate {config bench corner parameters} {

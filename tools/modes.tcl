@@ -6,7 +6,15 @@
 # last step of the leakage list at which gain, INL and recovery all meet the
 # specification's limits, every smaller step meeting them too.
 
+# Usage: tclsh tools/modes.tcl [--schematic] [OUTPUT [CORNER ...]]
+# --schematic simulates every cell's schematic instead of the drawn ones.
 set config signoff/holvane.toml
+set schematic 0
+if {[lindex $argv 0] eq "--schematic"} {
+    set schematic 1
+    set argv [lrange $argv 1 end]
+    set argc [llength $argv]
+}
 set output [expr {$argc ? [lindex $argv 0] : "doc/modes.md"}]
 set corners [expr {$argc > 1 ? [lrange $argv 1 end]
                    : {tt ss_cold ff_hot ff_hot_lv_high ss_hot_lv_low}}]
@@ -29,7 +37,11 @@ proc nanoamps {text} {
 
 # figures of every printed run, as a dict: leakage text -> figure dict
 proc simulate {config bench corner parameters} {
+    global schematic
     set command [list signoff sim $config $bench --corner $corner --samples 0]
+    if {$schematic} {
+        lappend command --schematic
+    }
     foreach parameter $parameters {
         lappend command --at $parameter
     }
@@ -117,7 +129,7 @@ puts $channel "# Range modes
 The range pins scale every feedback tail, the main cell's and the ten
 copies', by 1, 2, 3 and 4. The table was written by `make modes`
 (tools/modes.tcl) from `signoff sim` runs of signoff/holvane.toml at each of
-the corners listed in it. The largest leakage is the last of the steps
+the corners listed in it, [expr {$schematic ? "on the schematic of every cell" : "on the drawn cells' extracted netlists (capacitance only) and the schematic of the others"}]. The largest leakage is the last of the steps
 [join [lmap step $steps {nanoamps $step}] {, }] nA at which the gain at 4 fC
 (45 to 80 mV/fC), the INL over 0.5 to 8 fC (at most 2 %) and the recovery
 after 8 fC (at most 2 %) all hold, with every smaller step holding too; the

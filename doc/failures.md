@@ -201,3 +201,68 @@ the generated cell, so a guard ring at 0.4 um gave 377 poly.9 errors; metal-3
 runs off the 5 nm grid rounded their via enclosures unevenly; a dummy gate on
 vss kept the pair's dummies as devices in LVS; and vbp beside ib coupled
 11.4 fF until an empty track was put between them.
+
+## 20. Feedback mirror poles at the loop's own speed
+
+The feedback cell's mirror diodes (`Mda`, `Mdb`, 32 um2 each, plus the
+outputs' gates) put poles at about 0.8 g_f/C_f, so the loop
+1/(sC_f + Y_f(s)) had complex poles in every range: `pre` undershot by
+about 30 % of its step after each hit, and the recovery after 8 fC reached
+2.88 % in range 3 at ff_hot on the extracted core (limit 2 %). The ten copies
+do not cancel it exactly. In a weak-inversion mirror the pole is I/(n U_T C),
+and C is set by the area that the main-to-copy match needs, so the fix is
+current, not size: each diode now carries one extra tail current (`Mca`,
+`Mcb`, sinks at vbt, 8 units), which raises its gm about threefold in every
+range; the quarter of it that each mirror passes cancels at the output. The
+pair and mirrors were resized at the same time (pair 2 x 2/2, diodes 4 x 4/1.5
+and 4 x 2/2). `signoff sim signoff/holvane.toml recovery_range --schematic`:
+worst 0.84 % (range 1, ff_hot_lv_high), `pre` undershoot at most about 11 %.
+
+## 21. A standing current twice too large
+
+The first cut of the fix above ran two tails through each diode (16 units).
+Recovery was best (worst 0.50 %, `pre` undershoot 7 %), but the sinks' and
+the mirrors' mismatch appears at the output as an offset current that grows
+with the standing current: over 20 mismatch samples at tt
+(`signoff sim signoff/holvane.toml recovery --schematic --samples 20`) `pre`
+idled with a spread of sigma 30 mV against 10 mV for the old cell, and `out`
+with sigma 40 mV, 103 mV in range 3 (`linearity_range3 --samples 8`). One
+tail is the compromise kept: sigma 20 mV at `pre`, 33 mV at `out` in range 0,
+recovery_mismatch worst 1.17 % (old cell 0.81 %).
+
+## 22. Range switches with their sources at vbt
+
+The range sources were switched by NMOS pass devices in their drains, whose
+sources sat at vbt (about 0.75 V): at 1.62 V and -30 C their overdrive was
+too small, and range 3 gave 3.26 times the tail instead of 4. The switches
+now act on the sources' gates: a CMOS pass gate joins the gate to p0, a pfet
+holds it at vdd when the strap is low, so an on source has exactly the
+bank's V_GS. benches/tail.sp (rows tail_range1 to tail_range3): 1.99, 2.98
+and 3.97 to 4.01 at every corner (schematic).
+
+## 23. The vref_sh source in triode at low supply
+
+`Mpsr` (5 uA into `Rsh` for vref_sh) had 3 mV of margin at ss_cold and was
+70 mV into triode at ff, 70 C, 1.62 V, passives high: there vref_sh rose to
+1.36 V with the resistor, and the bank's V_DSAT was 0.33 V (W/L = 2 at
+4.4 uA). The PMOS bank is now four times wider at the same length (V_DSAT
+0.19 V), and `Rsh` 218 um instead of 258.5 um puts vref_sh near 1.1 V
+typical. With the bank alone the shaper amplifier's output device then had
+-2 mV at that corner in range 3, since `sh` sits above vref_sh by the copies'
+offset; the shorter `Rsh` gives it 79 mV.
+
+## 24. The shaper amplifier's tail after vref_sh came down
+
+With vref_sh 0.12 V lower, the shaper amplifier's tail (`Mt`, 4/1 at 20 uA)
+had 48 mV of margin at ss, 70 C, 1.62 V, passives low. Its reference diode,
+tail and output sink are now all twice as wide (W 4, 8 and 22 um), which
+keeps every current and lowers V_DSAT: 59 mV worst over the margin row
+(`signoff sim signoff/holvane.toml margin --schematic`).
+
+## 25. Shaper amplifier phase margin with the new bias
+
+The wider PMOS bank and the lower vref_sh raised the shaper amplifier's DC
+gain from 47.7 to 53 dB at ss_cold and its loop crossover to 340 MHz; the
+shaper_pm row fell from 74.9 to 64.6 deg (limit 60). The Miller capacitor is
+5.6 x 5.6 um instead of 5 x 5: 69.9 deg at ss_cold
+(`signoff sim signoff/holvane.toml shloop --schematic`).
