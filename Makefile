@@ -9,7 +9,7 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN     := feedback preamp
+DRAWN     := feedback preamp bias
 
 .PHONY: all netlists probe layout layout-png sim test tcltest signoff crossings noise-budget modes clean
 

@@ -2,7 +2,7 @@
 * parameters set by the rows: cdet
 *
 * The drawn preamp and feedback (extracted, under signoff), biased by the
-* schematic bias cell. `pre` carries its next stage as in the channel: ten
+* drawn bias cell. `pre` carries its next stage as in the channel: ten
 * feedback copies into node x, whose MIMs are C_d, then the kit resistor R1.
 * The shaper amplifier is not in this configuration: R1 returns to vref_sh,
 * the quiet reference that the bias cell makes and that the amplifier's
@@ -44,10 +44,12 @@ xcopy9 x pre vref_fb vbt vdd 0 feedback
 xr1 x vref_sh 0 sky130_fd_pr__res_high_po W=0.35 L={r1_length}
 
 * estimated wire loads of the parts not drawn: in to the pad, pre to the
-* copies, and x
+* copies, x, and vbt and vref_fb from the bias cell to the eleven cells
 cwire_in  in  0 50f
 cwire_pre pre 0 20f
 cwire_x   x   0 40f
+cwire_vbt vbt     0 30f
+cwire_fb  vref_fb 0 30f
 
 * probe: series voltage from the return side, shunt current into the gate
 vprobe in ing dc 0 ac 1

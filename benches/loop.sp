@@ -14,6 +14,8 @@ xbuf  sh out ibuf vdd 0 buffer
 cwire_in  in  0 50f
 cwire_pre pre 0 20f
 cwire_sh  sh  0 15f
+cwire_vbt vbt     0 30f
+cwire_fb  vref_fb 0 30f
 
 * probe: series voltage from the return side, shunt current into the gate
 vprobe in ing dc 0 ac 1

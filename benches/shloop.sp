@@ -10,6 +10,8 @@ xpre  in pre ipre vdd 0 preamp
 xfb   in pre vref_fb vbt vdd 0 feedback
 cwire_in  in  0 50f
 cwire_pre pre 0 20f
+cwire_vbt vbt     0 30f
+cwire_fb  vref_fb 0 30f
 
 * the shaper as in shaper.spice, loop opened at the amplifier's output
 xcopy0 x pre vref_fb vbt vdd 0 feedback

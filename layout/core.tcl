@@ -1,19 +1,22 @@
 # ----------------------------------------------------------------------------
-# core.tcl  layout of the Holvane core: feedback transconductor and preamplifier
+# core.tcl  layout of the Holvane core: feedback transconductor, preamplifier
+#           and bias
 # ----------------------------------------------------------------------------
 # Run by `make layout` in Magic's batch mode from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# It writes build/layout/feedback.mag and preamp.mag with their generated
-# device cells. Devices come from Magic's SKY130 generators; this script only
-# places them in rows and wires them.
+# It writes build/layout/feedback.mag, preamp.mag and bias.mag with their
+# generated device cells. Devices come from Magic's SKY130 generators; this
+# script only places them in rows and wires them.
 #
 # Wiring plan. Devices stand in rows between channels of metal-2 tracks, one
 # track a net (two nets may share one where they keep apart along it). In the
-# feedback cell an NMOS row has its gate contacts on top and its source and
-# drain contacts drop in metal 1 to a channel below it; a PMOS row is the
-# mirror image; gates rise or fall to a gate channel between the rows. In the
-# preamplifier each device turns its contacts or its gates to the channel
-# between the rows, as its nets ask, so that pc lives in that channel alone.
+# feedback and bias cells an NMOS row has its gate contacts on top and its
+# source and drain contacts drop in metal 1 to a channel below it; a PMOS row
+# is the mirror image; gates rise or fall to a gate channel between the rows,
+# and a strip under the NMOS row turns its gates up to the lowest track of
+# that row's channel. In the preamplifier each device turns its contacts or
+# its gates to the channel between the rows, as its nets ask, so that pc
+# lives in that channel alone.
 # Each net that lives in more than one channel has a vertical metal-3 spine
 # with a via at each of its tracks (or at those of the channels it names):
 # ports at the right, where they are labelled, inner nets amid or beside
@@ -23,8 +26,16 @@
 #
 # Matching: the feedback pair is one strip D A B B A D (common centroid,
 # dummies shorted to their own drain, so that LVS drops them) in its own
-# guard ring; each 4:1 PMOS mirror is D D O D D, its output amid its diode's
-# fingers. In the preamplifier the load and its reference (10:1) are one
+# guard ring; the tail and the standing-current sinks Mca and Mcb (one gate,
+# vbt) are two like strips of drains T A B B A T, each drain column shared by
+# two fingers, so that Mca and Mcb interleave about one centre with the tail;
+# each 4:1 PMOS mirror is D D O D D, its output amid its diode's fingers; the
+# NMOS mirror shares one source. In the bias cell Mnt's 28 units are one
+# strip; the PMOS bank on p0 (all L=2) is one row with Mp0 amid its outputs;
+# the range sources are one strip 2 0 1 2 (Mpt2 either side of Mpt0 and
+# Mpt1); Mnpre's two fingers stand either side of Mn0 and Mn1, which share a
+# source; the resistors are series segments of the generator's 0.35 um
+# resistor. In the preamplifier the load and its reference (10:1) are one
 # strip of equal fingers, Mref's two amid Mld's twenty; the input device
 # stands in its own ring on wide straps, the booster Mbp in a well of its own.
 #
@@ -34,12 +45,14 @@
 # sizes: w per finger (um), l (um), fingers. The schematics give W in total.
 # ----------------------------------------------------------------------------
 # feedback (xschem/feedback.sch)
-set size(fb,pair) {w 2 l 2 nf 2}   ;# Ma, Mb: W=4 each, two fingers each, ABBA
-set size(fb,Mt)   {w 1 l 8 nf 1}   ;# tail
-set size(fb,Md)   {w 4 l 2 nf 4}   ;# Mda, Mdb: PMOS mirror diodes, 4 fingers
-set size(fb,Mo)   {w 4 l 2 nf 1}   ;# Moa, Mob: mirror outputs, 1 finger, 4:1
-set size(fb,Mn)   {w 4 l 2 nf 1}   ;# Mnd, Mno: NMOS mirror, one shared diffusion
-set size(fb,Mnc)  {w 2 l 0.5 nf 1} ;# output cascode
+set size(fb,pair) {w 2 l 2 nf 2}   ;# Ma, Mb: W=2, m=2 each: two fingers each, ABBA
+set size(fb,vbt)  {w 1 l 3 nf 8}   ;# Mt, Mca, Mcb: 8 units each of Mnt's W=1 L=3
+set size(fb,Mda)  {w 4 l 1.5 nf 4} ;# Mda: PMOS mirror diode, 4 fingers
+set size(fb,Moa)  {w 4 l 1.5 nf 1} ;# Moa: its output, 1 finger, 4:1
+set size(fb,Mdb)  {w 2 l 2 nf 4}   ;# Mdb: PMOS mirror diode, 4 fingers
+set size(fb,Mob)  {w 2 l 2 nf 1}   ;# Mob: its output, 1 finger, 4:1
+set size(fb,Mn)   {w 2 l 2 nf 1}   ;# Mnd, Mno: NMOS mirror, one shared diffusion
+set size(fb,Mnc)  {w 2.5 l 0.5 nf 4} ;# output cascode, W=10 (lvt) in four fingers
 set size(fb,Cf)   {w 4.85 l 4.85}  ;# C_f, one 50 fF MIM unit
 
 # preamp (xschem/preamp.sch)
@@ -62,6 +75,26 @@ set size(pa,Mstart) {w 0.42 l 4 nf 1}    ;# start-up assist
 # Rf, 0.35 um wide, an even number of equal segments in series (each segment
 # adds a contact head of about 590 ohm, some 2 % of the resistor here)
 set size(pa,Rf)     {l 22.5 nx 24}       ;# L=540
+
+# bias (xschem/bias.sch)
+set size(bi,Mnt)    {w 1 l 3 nf 28}   ;# vbt reference: 28 units of the feedback tail's unit, one strip
+set size(bi,Mn0)    {w 4 l 2 nf 1}    ;# Mn0, Mn1: iref mirror, one shared diffusion
+set size(bi,Mnpre)  {w 5 l 2 nf 2}    ;# W=10: one finger either side of Mn0 and Mn1
+set size(bi,Mn0c)   {w 4 l 1 nf 1}    ;# cascode of Mn0
+set size(bi,Mnprec) {w 5 l 1 nf 2}    ;# cascode of Mnpre, W=10
+set size(bi,Mncn)   {w 0.5 l 8 nf 1}  ;# cascode gate bias diode
+set size(bi,Mfbr)   {w 5 l 0.5 nf 4}  ;# vref_fb replica, W=20 (lvt) in four fingers
+set size(bi,Msw)    {w 1 l 0.5 nf 1}  ;# pass gates Ms1n Ms2n Ms1p Ms2p, holds Mu1 Mu2, inverter PMOS Mi0p Mi1p
+set size(bi,Minv)   {w 0.5 l 0.5 nf 1} ;# inverter NMOS Mi0n Mi1n
+set size(bi,Mp0)    {w 8 l 2 nf 4}    ;# PMOS reference, W=32 (lvt); Mpsh and Mpbuf alike
+set size(bi,Mpsr)   {w 8 l 2 nf 2}    ;# vref_sh source, W=16 (lvt)
+set size(bi,Mpcn)   {w 6.4 l 2 nf 1}  ;# Mpcn, Mpfb: W=6.4 (lvt), 2 uA each
+set size(bi,Mpt)    {w 3.2 l 4 nf 4}  ;# Mpt0, Mpt1, Mpt2 (1:1:2, lvt): one strip 2 0 1 2
+# resistors, 0.35 um wide, an even number of equal segments in series
+set size(bi,Rfb)    {l 18.75 nx 4}    ;# L=75
+set size(bi,Rsh)    {l 21.8 nx 10}    ;# L=218
+set size(bi,Rf)     {l 21.5 nx 10}    ;# Rffb, Rfsh: L=215 each
+set size(bi,C)      {w 22 l 22}       ;# Cfb, Csh: 1 pF MIMs
 
 # ----------------------------------------------------------------------------
 # drawing rules used by the wiring (um)
@@ -558,94 +591,132 @@ proc newcell {name} {
 # ----------------------------------------------------------------------------
 # feedback: in out vref vbt vdd vss
 # ----------------------------------------------------------------------------
+# Floor plan, bottom to top:
+#   channel v  vbt, under the lower strip of vbt units
+#   the vbt units (Mt, Mca, Mcb) as two strips of twelve, gates outwards,
+#              mirrored about channel s, which takes both strips' contacts
+#   channel n  row 1's sources and drains above, the upper strip's gates
+#              (vbt, the lowest track) below
+#   row 1      the pair in its own ring; the NMOS mirror and the cascode
+#   channel g  the NMOS gates, then the PMOS gates
+#   PMOS row   Mdb D D O D D, then Mda D D O D D, in one well
+#   channel p  the PMOS sources and drains
+# Spines at the right for the ports, `in` last against C_f's bottom plate;
+# the inner nets that change channel (nb, db, da, tail) amid their devices.
 proc draw_feedback {} {
     global size rule dev
     newcell feedback
+    set n18 sky130_fd_pr__nfet_01v8
+    set p18 sky130_fd_pr__pfet_01v8
 
     dict with size(fb,pair) {}
     # pair strip, ABBA between two dummies: fingers D A B B A D
-    set pair [mkdev sky130_fd_pr__nfet_01v8_lvt w $w l $l nf [expr {2*$nf+2}] guard 0 topc 1 botc 0]
     if {$nf != 2} {error "the ABBA strip is written for two fingers a device"}
-    dict with size(fb,Mt) {}
-    set mt [mkdev sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 0 topc 1 botc 0]
+    set pair [mkdev ${n18}_lvt w $w l $l nf [expr {2*$nf+2}] guard 0 topc 1 botc 0]
+    # the vbt units: each strip's drains T A B B A T (tail, da, db), each
+    # drain column shared by two fingers, the sources on vss between
+    dict with size(fb,vbt) {}
+    if {$nf != 8} {error "the vbt strips are written for eight units a device"}
+    set pat {tail da db db da tail}
+    set su [mkdev $n18 w $w l $l nf 12 guard 0 topc 1 botc 0]
+    set sl [mkdev $n18 w $w l $l nf 12 guard 0 topc 0 botc 1]
     dict with size(fb,Mn) {}
     if {$nf != 1} {error "the NMOS mirror's shared diffusion is written for one finger a device"}
-    set mn [mkdev sky130_fd_pr__nfet_01v8_lvt w $w l $l nf [expr {2*$nf}] guard 0 topc 1 botc 0]
-    dict with size(fb,Mnc) {}
-    set mnc [mkdev sky130_fd_pr__nfet_01v8 w $w l $l nf $nf guard 0 topc 1 botc 0]
-    dict with size(fb,Md) {}
-    if {$nf % 2} {error "the mirror diodes are split in two halves: nf must be even"}
-    set md [mkdev sky130_fd_pr__pfet_01v8 w $w l $l nf [expr {$nf/2}] guard 0 topc 0 botc 1]
-    dict with size(fb,Mo) {}
-    set mo [mkdev sky130_fd_pr__pfet_01v8 w $w l $l nf $nf guard 0 topc 0 botc 1]
+    set mn [mkdev $n18 w $w l $l nf 2 guard 0 topc 1 botc 0]
+    set mnc [mos ${n18}_lvt fb,Mnc topc 1 botc 0]
+    # each PMOS mirror: its diode in two halves of two fingers, its output's
+    # one finger between them
+    foreach {d o} {Mda Moa Mdb Mob} {
+        if {[dict get $size(fb,$d) nf] != 4 || [dict get $size(fb,$o) nf] != 1} {
+            error "the PMOS mirrors are written as D D O D D"
+        }
+    }
+    dict with size(fb,Mda) {}
+    set mda [mkdev $p18 w $w l $l nf 2 guard 0 topc 0 botc 1]
+    set moa [mos $p18 fb,Moa topc 0 botc 1]
+    dict with size(fb,Mdb) {}
+    set mdb [mkdev $p18 w $w l $l nf 2 guard 0 topc 0 botc 1]
+    set mob [mos $p18 fb,Mob topc 0 botc 1]
     dict with size(fb,Cf) {}
     set cf [mkdev sky130_fd_pr__cap_mim_m3_1 w $w l $l]
 
-    # NMOS channel: sources and drains of the NMOS row
-    set nch {vss tail da db nb nc in}
-    set ngate {out vref vbt nb}
-    set pgate {da db}
-    set pch {in nb db da vdd}
     set ringspan [expr {$rule(ringin)+$rule(ringw)}]
+    set x0 [expr {$ringspan + 0.6}]
 
-    # NMOS row: bottom of the device boxes
-    set ny [expr {([llength $nch]-1)*$rule(pitch) + $rule(track)/2.0 + $rule(chgap) + $ringspan}]
-    channel n [expr {$ny - $ringspan - $rule(chgap)}] -1 $nch
-    set x [expr {$ringspan + 0.6}]
+    # the two strips of vbt units about channel s, in one ring
+    channel v 0.5 1 {vbt}
+    set yl [expr {[chanend v] + $rule(chgap) + $ringspan}]
+    put Mvl $sl $x0 $yl
+    channel s [expr {$yl + [height $sl] + $rule(chgap) + $rule(track)/2.0}] 1 {vss tail da db}
+    put Mvu $su $x0 [expr {[chanend s] + $rule(chgap)}]
+    set sbox [unionbox {Mvl Mvu}]
+
+    # channel n and row 1
+    set nch {vss tail da db nb nc in vbt}
+    set ntop [expr {[lindex $sbox 3] + $ringspan + $rule(chgap) + $rule(track)/2.0 \
+        + ([llength $nch]-1)*$rule(pitch)}]
+    channel n $ntop -1 $nch
+    set ny [expr {$ntop + $rule(track)/2.0 + $rule(chgap) + $ringspan}]
+    set x $x0
     put Mp $pair $x $ny
     set x [expr {$x + [width $pair] + 2*$ringspan + $rule(gap)}]
-    put Mt $mt $x $ny
-    set x [expr {$x + [width $mt] + $rule(gap)}]
     put Mn $mn $x $ny
     set x [expr {$x + [width $mn] + $rule(gap)}]
     put Mnc $mnc $x $ny
-    set nright [expr {$x + [width $mnc]}]
+    set mbox [unionbox {Mn Mnc}]
 
-    set nrows [unionbox {Mp Mt Mn Mnc}]
-    set gy [expr {[lindex $nrows 3] + $ringspan + $rule(chgap)}]
-    channel g $gy 1 [concat $ngate $pgate]
+    set nrows [unionbox {Mp Mn Mnc}]
+    channel g [expr {[lindex $nrows 3] + $ringspan + $rule(chgap)}] 1 {out vref vbt nb db da}
 
-    # PMOS row: top of the device boxes
-    set gtop [chanend g]
-    set ph [expr {max([height $md], [height $mo])}]
-    set py [expr {$gtop + $rule(chgap) + $ringspan + 0.18}]
-    set x [expr {$ringspan + 0.6 + 0.18}]
-    foreach n {MdbL Mob MdbR MdaL Moa MdaR} d [list $md $mo $md $md $mo $md] {
+    # PMOS row: tops in line, contacts up
+    set ph [expr {max([height $mda], [height $mdb])}]
+    set py [expr {[chanend g] + $rule(chgap) + $ringspan + 0.18}]
+    set x [expr {$x0 + 0.18}]
+    foreach n {MdbL Mob MdbR MdaL Moa MdaR} d [list $mdb $mob $mdb $mda $moa $mda] {
         put $n $d $x [expr {$py + $ph - [height $d]}]
         set x [expr {$x + [width $d] + $rule(gap)}]
     }
     set prows [unionbox {MdbL Mob MdbR MdaL Moa MdaR}]
-    channel p [expr {[lindex $prows 3] + $ringspan + 0.18 + $rule(chgap)}] 1 $pch
+    channel p [expr {[lindex $prows 3] + $ringspan + 0.18 + $rule(chgap)}] 1 {in nb db da vdd}
 
-    # guard rings: the pair alone, the other NMOS, the PMOS mirrors in one well
+    # guard rings: the vbt strips, the pair alone, the mirror and the
+    # cascode, the PMOS mirrors in one well
+    ring $sbox p s vss
     ring [boxof Mp] p n vss
-    ring [unionbox {Mt Mn Mnc}] p n vss
+    ring $mbox p n vss
     ring $prows n p vdd
 
+    # vbt strips: both alike, so that each contact column of both reaches
+    # the same track
+    set cs {vss}
+    foreach net $pat {lappend cs $net vss}
+    foreach n {Mvl Mvu} {sd $n s $cs}
+    gates Mvl v [same 12 vbt]
+    gates Mvu n [same 12 vbt]
     # pair: contacts da | tail db tail | da around the dummies' da ends
     sd Mp n {da da tail db tail da da}
     gates Mp g {- out vref vref out -}
     tie Mp 0 0
     tie Mp 5 6
-    fingers Mt fb,Mt n g vbt tail vss
     sd Mn n {nb vss nc}
     gates Mn g {nb nb}
-    fingers Mnc fb,Mnc n g vbt in nc
-    foreach n {MdbL MdbR} {fingers $n fb,Md p g db vdd db 2}
-    foreach n {MdaL MdaR} {fingers $n fb,Md p g da vdd da 2}
-    fingers Mob fb,Mo p g db vdd nb
-    fingers Moa fb,Mo p g da vdd in
+    fingers Mnc fb,Mnc n g vbt nc in
+    foreach n {MdbL MdbR} {fingers $n fb,Mdb p g db vdd db 2}
+    foreach n {MdaL MdaR} {fingers $n fb,Mda p g da vdd da 2}
+    fingers Mob fb,Mob p g db vdd nb
+    fingers Moa fb,Moa p g da vdd in
+    checkstraps
 
-    # port spines right of both rows, `in` last against the MIM's bottom
-    # plate; the mirror nets' spines amid their devices
-    set right [expr {max($nright, [lindex $prows 2]) + $ringspan + 1.0}]
+    # port spines right of row 1 and the PMOS row, `in` last against the
+    # MIM's bottom plate; the inner nets' spines amid their devices
+    set right [expr {max([lindex $mbox 2], [lindex $prows 2]) + $ringspan + 1.0}]
     set spines {}
     set k 0
     foreach net {vss vbt vref out vdd in} {
         lappend spines $net [expr {$right + $k*$rule(spitch)}]
         incr k
     }
-    foreach net {nb db da} {lappend spines $net auto}
+    foreach net {nb db da tail} {lappend spines $net auto}
     array set sx [finish $spines]
 
     # C_f: bottom plate (metal 3) on the `in` spine, top plate (metal 4)
@@ -895,6 +966,232 @@ proc draw_preamp {} {
     pin vss 5 $sx(vss/m) [tracky m vss]
 }
 
+# ----------------------------------------------------------------------------
+# bias: iref rng0 rng1 ipre ish ibuf vbt vref_fb vref_sh vdd vss
+# ----------------------------------------------------------------------------
+# Floor plan, bottom to top:
+#   passives   the four resistors as series segments in a vss ring (their
+#              body is the substrate), both terminals of each on top; then
+#              the two MIMs
+#   channel t  the resistors' terminals and the MIMs' plates below, Mnt's
+#              sources and drains (vbt, vss: the top tracks) above
+#   Mnt        its 28 units in one strip, gates up, in a ring
+#   channel n  row 2's sources and drains above, Mnt's gates (vbt, the
+#              lowest track) below
+#   row 2      the other NMOS in a ring: the cascode bias diode, the
+#              reference mirrors side by side (Mnpre's two fingers either
+#              side of Mn0 and Mn1, their cascodes beside), the vref_fb
+#              replica, the range straps' inverters and pass gates
+#   channel m  the NMOS gates, the straps' nets (gates of both), the PMOS gates
+#   PMOS row   the bank on p0, all L=2, with Mp0 amid its outputs; the range
+#              sources in one strip, 2 0 1 2; the straps' PMOS; one well
+#   channel p  the PMOS sources and drains
+# Each MIM's plates rise to channel t on short spines of their own; the ports'
+# spines stand at the right, the inner nets' amid their devices.
+proc draw_bias {} {
+    global size rule dev
+    newcell bias
+    set n18 sky130_fd_pr__nfet_01v8
+    set p18 sky130_fd_pr__pfet_01v8
+    set ringspan [expr {$rule(ringin)+$rule(ringw)}]
+    set up {topc 1 botc 0}         ;# NMOS: gates up, contacts down
+    set dn {topc 0 botc 1}         ;# PMOS: gates down, contacts up
+
+    # NMOS
+    set Mnt [mos $n18 bi,Mnt {*}$up]
+    dict with size(bi,Mn0) {}
+    if {$nf != 1} {error "Mn0 and Mn1 share a diffusion written for one finger each"}
+    set Mn01 [mkdev $n18 w $w l $l nf 2 guard 0 {*}$up]
+    dict with size(bi,Mnpre) {}
+    if {$nf != 2} {error "Mnpre is written as two fingers either side of Mn0 and Mn1"}
+    set Mnpre [mkdev $n18 w $w l $l nf 1 guard 0 {*}$up]
+    set Mn0c [mos $n18 bi,Mn0c {*}$up]
+    set Mnprec [mos $n18 bi,Mnprec {*}$up]
+    set Mncn [mos $n18 bi,Mncn {*}$up]
+    set Mfbr [mos ${n18}_lvt bi,Mfbr {*}$up]
+    set Msn [mos $n18 bi,Msw {*}$up]
+    set Mvn [mos $n18 bi,Minv {*}$up]
+    # PMOS: Mpsh and Mpbuf are Mp0's size, Mpfb is Mpcn's
+    set Mp0 [mos ${p18}_lvt bi,Mp0 {*}$dn]
+    set Mpsr [mos ${p18}_lvt bi,Mpsr {*}$dn]
+    set Mpcn [mos ${p18}_lvt bi,Mpcn {*}$dn]
+    dict with size(bi,Mpt) {}
+    if {$nf != 4} {error "the range sources are written as one strip of four units"}
+    set Mpt [mos ${p18}_lvt bi,Mpt {*}$dn]
+    # an inverter's PMOS and the hold device of its strap share vdd
+    dict with size(bi,Msw) {}
+    set Mpi [mkdev $p18 w $w l $l nf 2 guard 0 {*}$dn]
+    set Msp [mos $p18 bi,Msw {*}$dn]
+    # passives
+    foreach r {Rfb Rsh Rf} {
+        dict with size(bi,$r) {}
+        set res($r) [mkdev sky130_fd_pr__res_high_po_0p35 l $l nx $nx guard 0]
+    }
+    dict with size(bi,C) {}
+    set cap [mkdev sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+
+    # passives: resistors in their ring, tops in line (the implant reaches
+    # 0.46 um past a resistor's cell: the ring stands off by rgap more)
+    set rgap 0.7
+    set x0 [expr {$ringspan + 0.6}]
+    set rh 0
+    foreach r {Rfb Rsh Rf} {set rh [expr {max($rh, [height $res($r)])}]}
+    set rtop [expr {0.6 + $ringspan + $rgap + $rh}]
+    set x [expr {$x0 + $rgap}]
+    foreach n {Rfb Rsh Rfsh Rffb} r {Rfb Rsh Rf Rf} {
+        put $n $res($r) $x [expr {$rtop - [height $res($r)]}]
+        set x [expr {$x + [width $res($r)] + 1.0}]
+    }
+    lassign [unionbox {Rfb Rsh Rfsh Rffb}] a b c e
+    set rbox [list [expr {$a-$rgap}] [expr {$b-$rgap}] [expr {$c+$rgap}] [expr {$e+$rgap}]]
+    set x [expr {[lindex $rbox 2] + $ringspan + 1.0}]
+    set ctop [expr {[lindex $rbox 3] + $ringspan}]
+    foreach n {Cfb Csh} {
+        put $n $cap $x [expr {$ctop - [height $cap]}]
+        set x [expr {$x + [width $cap] + 1.5}]
+    }
+
+    # channel t and Mnt
+    # (a MIM keeps 1.34 um from unrelated metal 3: the via pads of its top
+    # plate, on the lowest tracks, stand 1.6 um above its cell)
+    set tch {vbt vss nfb vsh_raw vfb_raw vref_fb vref_sh}
+    set ttop [expr {$ctop + 1.6 + ([llength $tch]-1)*$rule(pitch)}]
+    channel t $ttop -1 $tch
+    put Mnt $Mnt $x0 [expr {$ttop + $rule(track)/2.0 + $rule(chgap) + $ringspan}]
+
+    # channel n and row 2
+    set nch {vss vcn n0 iref p0 npre ipre nfb vfb_raw rng0b g1 rng1b g2 vbt}
+    set ntop [expr {[lindex [boxof Mnt] 3] + $ringspan + $rule(chgap) + $rule(track)/2.0 \
+        + ([llength $nch]-1)*$rule(pitch)}]
+    channel n $ntop -1 $nch
+    set ny [expr {$ntop + $rule(track)/2.0 + $rule(chgap) + $ringspan}]
+    set nnames {Mncn Mn0c MnpreL Mn01 MnpreR Mnprec Mfbr Mi0n Ms1n Mi1n Ms2n}
+    set ndevs [list $Mncn $Mn0c $Mnpre $Mn01 $Mnpre $Mnprec $Mfbr $Mvn $Msn $Mvn $Msn]
+    set x $x0
+    foreach n $nnames d $ndevs {
+        put $n $d $x $ny
+        set x [expr {$x + [width $d] + $rule(gap)}]
+    }
+    set nbox [unionbox $nnames]
+
+    # channel m and the PMOS row, tops in line
+    channel m [expr {[lindex $nbox 3] + $ringspan + $rule(chgap)}] 1 \
+        {vcn iref vfb_raw rng0 rng1 rng0b rng1b g1 g2 p0}
+    set pnames {Mpsh Mpcn Mpsr Mp0 Mpfb Mpbuf Mpt Mpi0 Ms1p Mpi1 Ms2p}
+    set pdevs [list $Mp0 $Mpcn $Mpsr $Mp0 $Mpcn $Mp0 $Mpt $Mpi $Msp $Mpi $Msp]
+    set ph 0
+    foreach d $pdevs {set ph [expr {max($ph, [height $d])}]}
+    set py [expr {[chanend m] + $rule(chgap) + $ringspan + 0.18}]
+    set x [expr {$x0 + 0.18}]
+    foreach n $pnames d $pdevs {
+        put $n $d $x [expr {$py + $ph - [height $d]}]
+        set x [expr {$x + [width $d] + $rule(gap)}]
+    }
+    set pbox [unionbox $pnames]
+    channel p [expr {[lindex $pbox 3] + $ringspan + 0.18 + $rule(chgap)}] 1 \
+        {p0 vcn ish ibuf vfb_raw vsh_raw vbt rng0b g1 rng1b g2 vdd}
+
+    # guard rings
+    ring $rbox p t vss
+    ring [boxof Mnt] p t vss
+    ring $nbox p n vss
+    ring $pbox n p vdd
+
+    # Mnt: a diode of 28 units
+    dict with size(bi,Mnt) {}
+    sd Mnt t [alt $nf vss vbt]
+    gates Mnt n [same $nf vbt]
+    # row 2
+    fingers Mncn bi,Mncn n m vcn vss vcn
+    fingers Mn0c bi,Mn0c n m vcn n0 iref
+    sd MnpreL n {vss npre}; gates MnpreL m {iref}
+    sd Mn01 n {n0 vss p0}; gates Mn01 m {iref iref}
+    sd MnpreR n {npre vss}; gates MnpreR m {iref}
+    fingers Mnprec bi,Mnprec n m vcn npre ipre
+    fingers Mfbr bi,Mfbr n m vfb_raw nfb vfb_raw
+    sd Mi0n n {vss rng0b}; gates Mi0n m {rng0}
+    sd Ms1n n {p0 g1}; gates Ms1n m {rng0}
+    sd Mi1n n {vss rng1b}; gates Mi1n m {rng1}
+    sd Ms2n n {p0 g2}; gates Ms2n m {rng1}
+    # PMOS row
+    fingers Mpsh bi,Mp0 p m p0 vdd ish
+    fingers Mpcn bi,Mpcn p m p0 vdd vcn
+    fingers Mpsr bi,Mpsr p m p0 vdd vsh_raw
+    fingers Mp0 bi,Mp0 p m p0 vdd p0
+    fingers Mpfb bi,Mpcn p m p0 vdd vfb_raw
+    fingers Mpbuf bi,Mp0 p m p0 vdd ibuf
+    sd Mpt p [alt 4 vdd vbt]; gates Mpt m {g2 p0 g1 g2}
+    sd Mpi0 p {rng0b vdd g1}; gates Mpi0 m {rng0 rng0}
+    sd Ms1p p {p0 g1}; gates Ms1p m {rng0b}
+    sd Mpi1 p {rng1b vdd g2}; gates Mpi1 m {rng1 rng1}
+    sd Ms2p p {p0 g2}; gates Ms2p m {rng1b}
+    # resistors, both terminals up to channel t
+    rseries Rfb t t nfb vss
+    rseries Rsh t t vsh_raw vss
+    rseries Rfsh t t vsh_raw vref_sh
+    rseries Rffb t t vfb_raw vref_fb
+    checkstraps
+
+    # ports' spines at the right of row 2 and the PMOS row; each MIM's
+    # plates on spines of their own over it (bottom plate to vss, top plate
+    # to its reference), clear of its bottom plate's metal-4 tap at its right
+    set right [expr {max([lindex $nbox 2], [lindex $pbox 2]) + $ringspan + 1.0}]
+    set spines {}
+    set k 0
+    set ports {iref rng0 rng1 ipre ish ibuf vbt vref_fb vref_sh vdd vss}
+    foreach net {vss vdd vbt iref rng0 rng1 ipre ish ibuf vref_fb vref_sh} {
+        lappend spines $net [expr {$right + $k*$rule(spitch)}]
+        incr k
+    }
+    foreach n {Cfb Csh} net {vref_fb vref_sh} {
+        lassign [boxof $n] cx1
+        set mx($n,vss) [expr {$cx1 + 1.0}]
+        set mx($n,top) [expr {$cx1 + 1.0 + 2*$rule(spitch)}]
+        lappend spines vss/t $mx($n,vss) $net/t $mx($n,top)
+    }
+    foreach net {vcn p0 vfb_raw nfb vsh_raw g1 g2 rng0b rng1b} {lappend spines $net auto}
+    array set sx [finish $spines]
+
+    foreach n {Cfb Csh} net {vref_fb vref_sh} {
+        # bottom plate: the vss spine down to its metal 3
+        set bot [mimbot $n]
+        set yv [tracky t vss]
+        rect m3 [expr {$mx($n,vss)-0.2}] [expr {[lindex $bot 3]-0.5}] [expr {$mx($n,vss)+0.2}] $yv
+        # top plate: metal 4 from the plate up to a via on its spine
+        lassign [mimtop $n] tx1 ty1 tx2 ty2
+        set yt [tracky t $net]
+        set xt $mx($n,top)
+        via3 $xt $yt
+        rect m4 [expr {$xt-0.3}] [expr {$ty2-1.0}] [expr {$xt+0.3}] [expr {$yt+0.26}]
+    }
+
+    foreach net $ports {
+        set idx [expr {[lsearch $ports $net] + 1}]
+        foreach ch {n m p t} {
+            if {[hastrack $ch $net]} break
+        }
+        pin $net $idx $sx($net) [tracky $ch $net]
+    }
+}
+
+# the MIM's bottom plate: its largest metal-3 rectangle, placed
+proc mimbot {name} {
+    global dev
+    lassign [dict get $dev($name) origin] ox oy
+    set d [dict get $dev($name) src]
+    set best {}; set area 0
+    foreach {layer x1 y1 x2 y2} [dict get $d rects] {
+        if {$layer ne "metal3"} continue
+        set a [expr {($x2-$x1)*($y2-$y1)}]
+        if {$a > $area} {
+            set area $a
+            set best [list [expr {$x1+$ox}] [expr {$y1+$oy}] [expr {$x2+$ox}] [expr {$y2+$oy}]]
+        }
+    }
+    if {$best eq ""} {error "$name: no bottom plate"}
+    return $best
+}
+
 # the MIM's top-plate metal 4 (the largest metal-4 rectangle), placed
 proc mimtop {name} {
     global dev
@@ -915,7 +1212,7 @@ snap internal
 file delete -force build/layout
 file mkdir build/layout
 cd build/layout
-if {[catch {draw_feedback; draw_preamp} err]} {
+if {[catch {draw_feedback; draw_preamp; draw_bias} err]} {
     puts stderr "core.tcl: $err\n$::errorInfo"
     exit 1
 }

@@ -17,4 +17,8 @@ xbuf sh out ibuf vdd vss buffer
 cwire_in  in  vss 50f
 cwire_pre pre vss 20f
 cwire_sh  sh  vss 15f
+* from the drawn bias cell: vbt to the eleven feedback tails, vref_fb to the
+* eleven pairs
+cwire_vbt vbt     vss 30f
+cwire_fb  vref_fb vss 30f
 .ends holvane

@@ -519,11 +519,3 @@ C {lab_pin.sym} 380 1760 0 1 {name=l_Mnt_G sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 420 1790 0 0 {name=l_Mnt_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1760 0 0 {name=l_Mnt_B sig_type=std_logic lab=vss}
 T {tail reference: 28 units of the feedback tail unit; the tails and boost sinks of the feedback cells are multiples of it} 460 1740 0 0 0.2 0.2 {}
-C {capa.sym} 920 1760 0 0 {name=Cw_vbt m=1 value=30f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 920 1730 0 0 {name=l_Cw_vbt_p sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 920 1790 0 0 {name=l_Cw_vbt_m sig_type=std_logic lab=vss}
-T {estimated wire load, to 11 tails} 950 1740 0 0 0.2 0.2 {}
-C {capa.sym} 1440 1760 0 0 {name=Cw_fb m=1 value=30f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1440 1730 0 0 {name=l_Cw_fb_p sig_type=std_logic lab=vref_fb}
-C {lab_pin.sym} 1440 1790 0 0 {name=l_Cw_fb_m sig_type=std_logic lab=vss}
-T {estimated wire load, to 11 pairs} 1470 1740 0 0 0.2 0.2 {}
