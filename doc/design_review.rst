@@ -267,34 +267,50 @@ there too.
      - recovery fails in ranges 2 and 3 (2.41 % at tt and 4.57 % at ff_hot
        in range 3); ``pre`` rings after every hit
      - serious
-     - open: the feedback cell's mirror poles sit near g_f/C_f. The faster
-       preamplifier brought range 3 to 1.45 % at tt, but ff_hot still gives
-       2.88 % on the extracted core; the cell's redesign is in progress
-     - row recovery_ranges (pending); ``pre_undershoot_pct`` printed by
-       the recovery benches
+     - each mirror diode of the feedback cell carries one more tail
+       current from a sink at vbt, which raises its pole about threefold in
+       every range; the quarters that reach the output cancel (failures 20,
+       21; change C1 below)
+     - row recovery_ranges (ranges 1 to 3, every corner);
+       ``pre_undershoot_pct`` printed by the recovery benches;
+       recovery_range at range 3 in ``make crossings``
    * - X3
      - the range switches are weak at ss_cold: range 3 gives 3.26 times
        the tail instead of 4
      - serious
-     - open: listed in signoff/pending as range_switches
-     - pending
+     - the straps switch the range sources' gates (a CMOS pass gate to p0,
+       a pull-up to vdd), so an on source has the bank's full V_GS
+       (failure 22; change C2 below)
+     - rows tail_range1 to tail_range3 (benches/tail.sp) at every corner;
+       the tail bench in ``make crossings``
    * - X4
      - the feedback saturates at a quarter of its tail, and the baseline
        moves about 2.2 mV per nA in every range
      - serious
      - measured per range and corner by ``make modes`` (doc/modes.md):
        the largest leakage with gain, INL and recovery met, the feedback's
-       capacity and the baseline shift. No design change yet: it follows
-       the range switches (X3)
-     - ``make modes``; rows gain, inl, recovery at 10 nA
+       capacity and the baseline shift. With the tails scaling 1:2:3:4 at
+       every corner (X3) the largest leakage grows with the range at every
+       corner. The baseline moves the same 2.2 mV per nA in every range,
+       since ten copies pass the leakage through R2; it reaches no limit
+       before the feedback's capacity does (the first miss of every range
+       is INL or gain past the capacity), so no DC path for the copies'
+       share was added: it would add a device and its noise at ``x`` for no
+       range gained
+     - ``make modes``; rows gain, inl, recovery at 10 nA, recovery_ranges
    * - X5
      - devices at the edge: the shaper mirror ``M4`` in triode at ff_hot,
        ``Mbnl`` 35 mV, ``Mpsr`` and the feedback tails short of margin
      - serious
      - the shaper mirror and output device share one V_SG (failure 14);
-       ``Mcn`` lvt lifts ``Mbnl`` to 135 mV
+       ``Mcn`` lvt lifts ``Mbnl`` to 135 mV; the PMOS bias bank is four
+       times wider and vref_sh about 0.12 V lower, for ``Mpsr`` and the
+       shaper's output device (failure 23); the shaper amplifier's tail,
+       reference and sink are twice as wide (failure 24); the feedback
+       tails are 8 units of 1/3 um at low density (change C1)
      - bench margin (tools/margin.tcl, devices by their nets, so it reads
-       the extracted core too); rows margin_* at every corner
+       the extracted core too); row margin at every corner, range and
+       leakage; margin at range 3 in ``make crossings``
    * - X6
      - ENC 1052 e at ss_hot_lv_low, 45 % of the noise power from the PMOS
        booster path

@@ -220,10 +220,10 @@ C {lab_pin.sym} 1940 440 0 1 {name=l_Mfbr_G sig_type=std_logic lab=vfb_raw}
 C {lab_pin.sym} 1980 470 0 0 {name=l_Mfbr_S sig_type=std_logic lab=nfb}
 C {lab_pin.sym} 1980 440 0 0 {name=l_Mfbr_B sig_type=std_logic lab=vss}
 T {replica of the feedback pair's V_GS, so vref_fb tracks it over corners} 2020 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 660 0 0 {name=Rfb
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 660 0 0 {name=Rfb
 W=0.35
 L=75
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 630 0 0 {name=l_Rfb_P sig_type=std_logic lab=nfb}
@@ -247,20 +247,20 @@ C {lab_pin.sym} 900 660 0 1 {name=l_Mpsr_G sig_type=std_logic lab=p0}
 C {lab_pin.sym} 940 630 0 0 {name=l_Mpsr_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 660 0 0 {name=l_Mpsr_B sig_type=std_logic lab=vdd}
 T {5 uA into Rsh} 980 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 660 0 0 {name=Rsh
+C {sky130_fd_pr/res_high_po_0p35.sym} 1440 660 0 0 {name=Rsh
 W=0.35
-L=218
-model=res_high_po
+L=210
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1440 630 0 0 {name=l_Rsh_P sig_type=std_logic lab=vsh_raw}
 C {lab_pin.sym} 1440 690 0 0 {name=l_Rsh_M sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 660 0 1 {name=l_Rsh_B sig_type=std_logic lab=vss}
-T {~205 kohm: vref_sh ~1.1 V from vss, 1.3 V with passives high, so that the shaper output device keeps 50 mV at 1.62 V} 1500 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1960 660 0 0 {name=Rffb
+T {~205 kohm (0.35 um high-po, the model Magic extracts; 10 drawn segments add their heads): vref_sh ~1.1 V from vss, 1.3 V with passives high, so that the shaper output device keeps 50 mV at 1.62 V} 1500 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1960 660 0 0 {name=Rffb
 W=0.35
 L=215
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1960 630 0 0 {name=l_Rffb_P sig_type=std_logic lab=vfb_raw}
@@ -271,10 +271,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 880 0 0 {name=Cfb model=cap_mim_m3_1 W=22 
 C {lab_pin.sym} 400 850 0 0 {name=l_Cfb_c0 sig_type=std_logic lab=vref_fb}
 C {lab_pin.sym} 400 910 0 0 {name=l_Cfb_c1 sig_type=std_logic lab=vss}
 T {1 pF} 460 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 920 880 0 0 {name=Rfsh
+C {sky130_fd_pr/res_high_po_0p35.sym} 920 880 0 0 {name=Rfsh
 W=0.35
 L=215
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 920 850 0 0 {name=l_Rfsh_P sig_type=std_logic lab=vsh_raw}
