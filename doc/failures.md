@@ -266,3 +266,21 @@ gain from 47.7 to 53 dB at ss_cold and its loop crossover to 340 MHz; the
 shaper_pm row fell from 74.9 to 64.6 deg (limit 60). The Miller capacitor is
 5.6 x 5.6 um instead of 5 x 5: 69.9 deg at ss_cold
 (`signoff sim signoff/holvane.toml shloop --schematic`).
+
+## 26. A via pad too close to a MIM
+
+The first drawing of the bias cell had one Magic DRC error, capm.11 (a MIM
+keeps 1.34 um from unrelated metal 3): the via pads of the MIMs' top plates
+sat on the lowest tracks of the channel above them, 0.9 um from `Csh`. That
+channel's lowest track now stands 1.6 um above the MIM cells.
+
+## 27. Bias resistors on another model once drawn
+
+The bias schematic gave its four resistors as res_high_po with W = 0.35 um.
+Magic extracts every 0.35 um high-po resistor as res_high_po_0p35, which
+LVS matches, but which simulates higher, and each drawn segment adds its
+contact heads: `Rsh` came to 226.5 kohm against 217.9 kohm, and vref_sh rose
+by 38 to 44 mV over the corners (a DC deck of the bias cell alone, schematic
+against extracted). The schematic now uses res_high_po_0p35, as the
+preamplifier's `Rf` does, and `Rsh` is 210 um so that the drawn cell gives
+the vref_sh the margins were set for.
