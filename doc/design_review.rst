@@ -390,3 +390,144 @@ The review of B1 and B2 reported the following findings.
        passives high, 10 nA (1.61 % with passives low), under 2 % but with
        little margin. Both skewed crossings are in the crossings run
      - ``make crossings`` (fs_cold_lv_high, fs_cold_lv_low)
+
+6. Feedback and bias redone, and their review
+---------------------------------------------
+
+The cases X2, X3 and X5 of section 4 changed the plan of the feedback cell
+and the bias network. A reviewer with no part in the changes read only the
+specification and a description of them (the changed plan, with the three
+changed cells' netlists) and worked cases with the kit's models in ngspice,
+on stand-ins of its own for the blocks the description did not give. The
+changes are listed first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 74 20
+
+   * - No.
+     - Change and reason
+     - Covered by
+   * - C1
+     - Each mirror diode of the feedback cell carries one more tail current
+       from a sink at vbt (``Mca``, ``Mcb``, 8 units); the quarter of it
+       that each mirror passes cancels at the output. The diode poles move
+       to about 3 g_f/C_f in every range (X2; failures 20, 21). Pair
+       2 x 2/2 lvt, tail 8 units of 1/3 um, diodes 4 x 4/1.5 and 4 x 2/2.
+     - rows recovery_ranges, recovery, recovery_mismatch, margin
+   * - C2
+     - The range straps switch the gates of the range sources (CMOS pass
+       gate to p0, pull-up to vdd), not their drains (X3; failure 22).
+     - rows tail_range1 to tail_range3
+   * - C3
+     - The PMOS bias bank is four times wider at the same length, and
+       vref_sh is about 0.12 V lower (``Rsh`` 210 um of 0.35 um high-po),
+       for ``Mpsr`` and the shaper's output device (X5; failures 23, 27).
+     - row margin
+   * - C4
+     - The shaper amplifier's reference, tail and sink are twice as wide,
+       for the tail's margin at the lower vref_sh (failure 24), and its
+       Miller capacitor is 5.6 x 5.6 um (failure 25).
+     - rows margin, shaper_pm
+   * - C5
+     - The bias cell is drawn, with the preamplifier and the feedback cell,
+       in layout/core.tcl; its wire loads to the eleven feedback cells move
+       to the level above.
+     - signoff/core.toml (drc, lvs, pex, core_pm)
+
+The review of C1 to C3 reported the following findings. Its figures are
+from its own stand-in benches; the project's runs that answer them are
+named in the last column, on the extracted core where not said otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or finding
+     - Covered by
+   * - R1
+     - the sinks triple the main cell's offset current (sigma 10.7 nA
+       against 3.7 nA at tt, range 0, 110 cells), and through the ten
+       copies the shaper baseline spreads by sigma 162 mV in range 3 (61 mV
+       for the old cell), on a stand-in with R2 = 400 kohm and an ideal
+       amplifier
+     - high as reported
+     - held in part. The offset grows (failure 21: `pre` idles with sigma
+       20 mV against 10 mV for the old cell, 20 samples at tt, schematic),
+       but on the real channel the output baseline does not spread as
+       reported: range 3 at tt, 20 samples, `out` idles at 0.880 to
+       1.075 V, sigma 41 mV (``signoff sim signoff/holvane.toml
+       linearity_range3 --corner tt --samples 20``), against 38 mV for the
+       old cell (8 samples, schematic); range 0 gives 33 mV against 28 mV
+       (recovery, 20 samples, schematic). The sinks were halved from two
+       tails to one for this (failure 21); dropping them for smaller
+       mirrors, the reviewer's fix, was not tried
+     - rows inl_range3_mismatch, gain_mismatch, recovery_mismatch
+       (mismatch at tt only)
+   * - R2
+     - the sinks double the cell's parallel noise: 263 e against 134 e per
+       cell at range 0, 604 e against 304 e at range 3 (stand-in CR-RC,
+       22 ns)
+     - medium
+     - held: on the channel, 5 pF and 10 nA at ss_hot_lv_low, ENC is
+       806 e in range 0 (the specification's row), 823, 853 and 893 e in
+       ranges 1 to 3 (``signoff sim signoff/holvane.toml noise_range
+       --corner ss_hot_lv_low``). Range 0 meets its row; the other ranges
+       are printed by a stretch row, since a larger tail also buys
+       leakage capacity
+     - row enc; stretch row enc_ranges
+   * - R3
+     - recovery with mismatch in range 0 still exceeds 2 % in 2 of 30
+       stand-in channels (worst 2.46 %), from the main cell's offset
+     - medium
+     - not reproduced on the real channel: 20 samples at tt give at most
+       1.17 % (schematic)
+     - row recovery_mismatch
+   * - R4
+     - the shaper amplifier's loop margin is 40 deg at ss, -30 C, 1.62 V,
+       passives high, on a stand-in network (R1 = 44 kohm, 50 fF load)
+     - medium as reported
+     - not reproduced on the real network, as G1 was not: the shaper loop
+       bench, with the real R1 (about 18 kohm), C2, buffer and copies,
+       gives 69.9 deg at ss_cold (schematic)
+     - row shaper_pm; shloop in ``make crossings``
+   * - R5
+     - the pair is not degenerated, while the specification describes the
+       feedback transconductor as a degenerated differential pair
+     - low to medium
+     - open: the cell's pair is a plain weak-inversion pair, as the cell
+       before it was. A series diode in each source would scale with the
+       tail but needs about one V_GS more under vref_fb than the
+       preamplifier's output level gives; a triode device between two split
+       tails keeps the headroom but needs a gate bias that follows the tail
+       in every range, which was not designed in this round. Listed in
+       signoff/pending as feedback_degeneration
+     - pending
+   * - R6
+     - the range-0 tail spreads from 149 to 182 nA over the corners and
+       crossings, not 160 to 170 nA: the range sources (L = 4 um) and the
+       bank's diode (L = 2 um) differ in length
+     - low
+     - held: the longer length gives the range units their match. The
+       tail bench prints the tail at every corner and crossing, and the
+       ratios stay within 1 % of 2, 3 and 4
+     - rows tail_range1 to tail_range3; tail in ``make crossings``
+   * - R7
+     - vref_sh falls to 0.935 V at ss, -30 C, 1.62 V, passives low, where
+       the shaper amplifier's tail keeps 52 mV
+     - low
+     - held: that crossing (ss_cold_lv_low) runs the margin bench at
+       range 3 in ``make crossings``
+     - ``make crossings`` (doc/crossings.md)
+
+The reviewer found no fault in the range switching and start-up (supply
+ramp and strap edges at ss, -30 C and ff, 70 C: every range reaches its
+tail and vbt settles within 1.4 us), in the damping of range 3 at ff, 70 C
+(`pre` undershoot 7 % against 35 % for the old cell), in the copies' output
+devices with ``x`` from 1.0 to 1.35 V at 1.62 V, or in ``Mpsr`` at ff,
+70 C, 1.62 V, passives high. It did not work the preamplifier, the buffer,
+layout parasitics, mismatch in ranges 1 and 2 or at 1.98 V, or more than 30
+channels a case.

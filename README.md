@@ -31,7 +31,7 @@ The blocks, their ports and their files are listed in the following table.
 | feedback | in out vref vbt vdd vss | xschem/feedback.sch, drawn in layout/core.tcl |
 | shaper_amp | inm out vref ib vdd vss | xschem/shaper_amp.sch |
 | buffer | in out ib vdd vss | xschem/buffer.sch |
-| bias | iref rng0 rng1 ipre ish ibuf vbt vref_fb vref_sh vdd vss | xschem/bias.sch |
+| bias | iref rng0 rng1 ipre ish ibuf vbt vref_fb vref_sh vdd vss | xschem/bias.sch, drawn in layout/core.tcl |
 | shaper | pre sh vref_fb vref_sh vbt ib vdd vss | spice/shaper.spice |
 | holvane | in out iref rng0 rng1 vdd vss | spice/holvane.spice |
 
@@ -129,24 +129,33 @@ the worst crossing (ss, 70 C, 1.62 V, passives low).
 
 ## 5. Drawn core
 
-The preamplifier and the feedback transconductor are drawn by one Tcl script
-for Magic, layout/core.tcl, from Magic's SKY130 device generators, and
-wired by that script alone. The feedback pair is a common-centroid strip
-D A B B A D with shorted dummies in its own guard ring, each 4:1 PMOS mirror
-is D D O D D with its output among its diode's fingers, and the input device
-stands in its own guard ring on wide straps. signoff/core.toml checks both
-cells (zero DRC errors in KLayout's and Magic's decks, LVS against the xschem
-netlists) and holds the row core_pm on the extracted core alone. The drawn
-cells carry no estimated wire loads, and every row of signoff/holvane.toml
-simulates their extracted netlists (capacitance only). doc/core_layout.png
-is the layout, rendered by layout/render.py from the GDS that signoff writes
-(`make layout-png`). The cells' areas, from `signoff run signoff/core.toml`,
-are given in the following table.
+The preamplifier, the feedback transconductor and the bias network are drawn
+by one Tcl script for Magic, layout/core.tcl, from Magic's SKY130 device
+generators, and wired by that script alone. In the feedback cell the pair is
+a common-centroid strip D A B B A D with shorted dummies in its own guard
+ring; the tail and the two standing-current sinks are two facing strips of
+twelve fingers in which the sinks interleave about one centre with the tail;
+each 4:1 PMOS mirror is D D O D D with its output among its diode's fingers.
+In the preamplifier the input device stands in its own guard ring on wide
+straps. In the bias cell the PMOS bank is one row of equal length with its
+diode amid its outputs, the range sources (1:1:2) share one strip, the tail
+reference's 28 units stand in one strip, and the resistors are series
+segments in a vss ring beside the two filter MIMs. signoff/core.toml checks
+the three cells (zero DRC errors in KLayout's and Magic's decks, LVS against
+the xschem netlists), holds the row core_pm on the drawn core alone, and
+plants the layout fault pair_drain_on_da. The drawn cells carry no estimated
+wire loads, and every row of signoff/holvane.toml simulates their extracted
+netlists (capacitance only). doc/core_layout.png is the layout, rendered by
+layout/render.py from the GDS that signoff writes (`make layout-png`). The
+cells' areas and wiring capacitance, from `signoff run signoff/core.toml`
+(SIGNOFF PASS, core_pm 72.70 deg at ss_cold, 2 pF, worst), are given in the
+following table.
 
-| cell | area (um2) |
-|---|---|
-| preamp | 5923 |
-| feedback | 1131 |
+| cell | area (um2) | wiring (fF) |
+|---|---|---|
+| preamp | 5923 | 657 |
+| feedback | 1422 | 135 |
+| bias | 7438 | 491 |
 
 ## 6. Use
 
