@@ -270,7 +270,7 @@ there too.
      - each mirror diode of the feedback cell carries one more tail
        current from a sink at vbt, which raises its pole about threefold in
        every range; the quarters that reach the output cancel (failures 20,
-       21; change C1 below)
+       21; change D1 in section 6)
      - row recovery_ranges (ranges 1 to 3, every corner);
        ``pre_undershoot_pct`` printed by the recovery benches;
        recovery_range at range 3 in ``make crossings``
@@ -280,24 +280,25 @@ there too.
      - serious
      - the straps switch the range sources' gates (a CMOS pass gate to p0,
        a pull-up to vdd), so an on source has the bank's full V_GS
-       (failure 22; change C2 below)
+       (failure 22; change D2 in section 6)
      - rows tail_range1 to tail_range3 (benches/tail.sp) at every corner;
        the tail bench in ``make crossings``
    * - X4
      - the feedback saturates at a quarter of its tail, and the baseline
        moves about 2.2 mV per nA in every range
      - serious
-     - measured per range and corner by ``make modes`` (doc/modes.md):
-       the largest leakage with gain, INL and recovery met, the feedback's
-       capacity and the baseline shift. With the tails scaling 1:2:3:4 at
-       every corner (X3) the largest leakage grows with the range at every
-       corner. The baseline moves the same 2.2 mV per nA in every range,
-       since ten copies pass the leakage through R2; it reaches no limit
-       before the feedback's capacity does (the first miss of every range
-       is INL or gain past the capacity), so no DC path for the copies'
-       share was added: it would add a device and its noise at ``x`` for no
-       range gained
-     - ``make modes``; rows gain, inl, recovery at 10 nA, recovery_ranges
+     - open. Measured per range and corner by ``make modes``
+       (doc/modes.md, schematic, commit 634d844): with the tails scaling
+       1:2:3:4 at every corner (X3) the capacity grows with the range
+       everywhere (40 to 179 nA), but the largest leakage with gain, INL
+       and recovery met does not: 30, 40, 40 and 30 nA at ss_hot_lv_low,
+       40, 80, 80, 80 nA at ff_hot, and 100 nA in range 3 against 120 nA in
+       range 2 at tt. INL is the first miss: the ten copies pass the
+       leakage through R2, so `out` moves 1.9 to 2.6 mV per nA towards the
+       bottom of its swing, which is lowest at ss_hot_lv_low. A DC path for
+       the copies' share of the leakage, or a higher output baseline, is
+       the design change still to make (failure 29)
+     - ``make modes``; signoff/pending range_modes
    * - X5
      - devices at the edge: the shaper mirror ``M4`` in triode at ff_hot,
        ``Mbnl`` 35 mV, ``Mpsr`` and the feedback tails short of margin
@@ -307,7 +308,7 @@ there too.
        times wider and vref_sh about 0.12 V lower, for ``Mpsr`` and the
        shaper's output device (failure 23); the shaper amplifier's tail,
        reference and sink are twice as wide (failure 24); the feedback
-       tails are 8 units of 1/3 um at low density (change C1)
+       tails are 8 units of 1/3 um at low density (change D1)
      - bench margin (tools/margin.tcl, devices by their nets, so it reads
        the extracted core too); row margin at every corner, range and
        leakage; margin at range 3 in ``make crossings``
@@ -386,10 +387,13 @@ The review of B1 and B2 reported the following findings.
      - at fs, -30 C, 1.62 V the PMOS cascode leaves saturation at the top of
        an 8 fC hit and gain compresses by about 5 %
      - minor
-     - held in part: the linearity bench gives 1.79 % at fs, -30 C, 1.62 V,
-       passives high, 10 nA (1.61 % with passives low), under 2 % but with
-       little margin. Both skewed crossings are in the crossings run
-     - ``make crossings`` (fs_cold_lv_high, fs_cold_lv_low)
+     - held: the linearity bench gave 1.79 % at fs, -30 C, 1.62 V,
+       passives high, 10 nA (1.61 % with passives low) in the first round;
+       after the changes of section 6 it gives 1.69 % with passives high
+       and 2.06 % with passives low, a miss: `pre` itself compresses by
+       5.5 % between 0.5 and 8 fC there (a probe of the linearity run).
+       Listed in signoff/pending as inl_fs_cold_lv_low (failure 28)
+     - ``make crossings`` (fs_cold_lv_high, fs_cold_lv_low); pending
 
 6. Feedback and bias redone, and their review
 ---------------------------------------------
@@ -408,34 +412,34 @@ changes are listed first.
    * - No.
      - Change and reason
      - Covered by
-   * - C1
+   * - D1
      - Each mirror diode of the feedback cell carries one more tail current
        from a sink at vbt (``Mca``, ``Mcb``, 8 units); the quarter of it
        that each mirror passes cancels at the output. The diode poles move
        to about 3 g_f/C_f in every range (X2; failures 20, 21). Pair
        2 x 2/2 lvt, tail 8 units of 1/3 um, diodes 4 x 4/1.5 and 4 x 2/2.
      - rows recovery_ranges, recovery, recovery_mismatch, margin
-   * - C2
+   * - D2
      - The range straps switch the gates of the range sources (CMOS pass
        gate to p0, pull-up to vdd), not their drains (X3; failure 22).
      - rows tail_range1 to tail_range3
-   * - C3
+   * - D3
      - The PMOS bias bank is four times wider at the same length, and
        vref_sh is about 0.12 V lower (``Rsh`` 210 um of 0.35 um high-po),
        for ``Mpsr`` and the shaper's output device (X5; failures 23, 27).
      - row margin
-   * - C4
+   * - D4
      - The shaper amplifier's reference, tail and sink are twice as wide,
        for the tail's margin at the lower vref_sh (failure 24), and its
        Miller capacitor is 5.6 x 5.6 um (failure 25).
      - rows margin, shaper_pm
-   * - C5
+   * - D5
      - The bias cell is drawn, with the preamplifier and the feedback cell,
        in layout/core.tcl; its wire loads to the eleven feedback cells move
        to the level above.
      - signoff/core.toml (drc, lvs, pex, core_pm)
 
-The review of C1 to C3 reported the following findings. Its figures are
+The review of D1 to D3 reported the following findings. Its figures are
 from its own stand-in benches; the project's runs that answer them are
 named in the last column, on the extracted core where not said otherwise.
 
@@ -448,11 +452,11 @@ named in the last column, on the extracted core where not said otherwise.
      - Severity
      - Fix or finding
      - Covered by
-   * - R1
+   * - H1
      - the sinks triple the main cell's offset current (sigma 10.7 nA
        against 3.7 nA at tt, range 0, 110 cells), and through the ten
        copies the shaper baseline spreads by sigma 162 mV in range 3 (61 mV
-       for the old cell), on a stand-in with R2 = 400 kohm and an ideal
+       for the old cell), on a stand-in with H2 = 400 kohm and an ideal
        amplifier
      - high as reported
      - held in part. The offset grows (failure 21: `pre` idles with sigma
@@ -467,7 +471,7 @@ named in the last column, on the extracted core where not said otherwise.
        mirrors, the reviewer's fix, was not tried
      - rows inl_range3_mismatch, gain_mismatch, recovery_mismatch
        (mismatch at tt only)
-   * - R2
+   * - H2
      - the sinks double the cell's parallel noise: 263 e against 134 e per
        cell at range 0, 604 e against 304 e at range 3 (stand-in CR-RC,
        22 ns)
@@ -479,22 +483,25 @@ named in the last column, on the extracted core where not said otherwise.
        are printed by a stretch row, since a larger tail also buys
        leakage capacity
      - row enc; stretch row enc_ranges
-   * - R3
+   * - H3
      - recovery with mismatch in range 0 still exceeds 2 % in 2 of 30
        stand-in channels (worst 2.46 %), from the main cell's offset
      - medium
      - not reproduced on the real channel: 20 samples at tt give at most
        1.17 % (schematic)
      - row recovery_mismatch
-   * - R4
+   * - H4
      - the shaper amplifier's loop margin is 40 deg at ss, -30 C, 1.62 V,
-       passives high, on a stand-in network (R1 = 44 kohm, 50 fF load)
+       passives high, on a stand-in network (H1 = 44 kohm, 50 fF load)
      - medium as reported
-     - not reproduced on the real network, as G1 was not: the shaper loop
-       bench, with the real R1 (about 18 kohm), C2, buffer and copies,
-       gives 69.9 deg at ss_cold (schematic)
+     - held in part: on the real network the shaper loop bench gave
+       65.9 deg at ss_cold and 63.8 deg at fs, -30 C, 1.62 V, passives
+       high, not 40 deg, but the nulling resistor was indeed too long: with
+       ``Rz`` 6 um instead of 9 um it gives 91 deg at ss_cold (schematic,
+       ``signoff sim signoff/holvane.toml shloop``); the amplifier's input
+       pair is lvt as well (H7)
      - row shaper_pm; shloop in ``make crossings``
-   * - R5
+   * - H5
      - the pair is not degenerated, while the specification describes the
        feedback transconductor as a degenerated differential pair
      - low to medium
@@ -506,7 +513,7 @@ named in the last column, on the extracted core where not said otherwise.
        in every range, which was not designed in this round. Listed in
        signoff/pending as feedback_degeneration
      - pending
-   * - R6
+   * - H6
      - the range-0 tail spreads from 149 to 182 nA over the corners and
        crossings, not 160 to 170 nA: the range sources (L = 4 um) and the
        bank's diode (L = 2 um) differ in length
@@ -515,13 +522,15 @@ named in the last column, on the extracted core where not said otherwise.
        tail bench prints the tail at every corner and crossing, and the
        ratios stay within 1 % of 2, 3 and 4
      - rows tail_range1 to tail_range3; tail in ``make crossings``
-   * - R7
+   * - H7
      - vref_sh falls to 0.935 V at ss, -30 C, 1.62 V, passives low, where
        the shaper amplifier's tail keeps 52 mV
      - low
-     - held: that crossing (ss_cold_lv_low) runs the margin bench at
-       range 3 in ``make crossings``
-     - ``make crossings`` (doc/crossings.md)
+     - held: the crossings run found 43.6 mV on that tail at range 3.
+       The amplifier's input pair is now lvt, which gives the tail 135 mV
+       there (``signoff sim signoff/crossings/crossings.toml margin
+       --corner ss_cold_lv_low``, schematic amplifier)
+     - margin at range 3 in ``make crossings`` (doc/crossings.md)
 
 The reviewer found no fault in the range switching and start-up (supply
 ramp and strap edges at ss, -30 C and ff, 70 C: every range reaches its

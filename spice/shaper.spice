@@ -8,7 +8,7 @@
 * passive sizes, shared with the shaper loop bench
 .param r1_length = 17.4
 .param r2_length = 272
-.param c2_side   = 3.95
+.param c2_side   = 3.75
 
 .subckt shaper pre sh vref_fb vref_sh vbt ib vdd vss
 

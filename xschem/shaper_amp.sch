@@ -45,7 +45,7 @@ C {lab_pin.sym} 900 0 0 1 {name=l_Mt_G sig_type=std_logic lab=ib}
 C {lab_pin.sym} 940 30 0 0 {name=l_Mt_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 0 0 0 {name=l_Mt_B sig_type=std_logic lab=vss}
 T {tail, 2x ib, ~20 uA; 8 squares keep 50 mV of V_DS margin with vref_sh at ~1 V} 980 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=M1
 L=0.3
 W=10
 nf=2
@@ -54,15 +54,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1 m=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1460 -30 0 0 {name=l_M1_D sig_type=std_logic lab=a}
 C {lab_pin.sym} 1420 0 0 1 {name=l_M1_G sig_type=std_logic lab=inm}
 C {lab_pin.sym} 1460 30 0 0 {name=l_M1_S sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1460 0 0 0 {name=l_M1_B sig_type=std_logic lab=vss}
-T {input pair, weak inversion, gm ~0.23 mS} 1500 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=M2
+T {input pair, weak inversion, gm ~0.23 mS; lvt, so that the tail keeps 50 mV with vref_sh at 0.94 V (ss, -30 C, 1.62 V, passives low)} 1500 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 220 0 0 {name=M2
 L=0.3
 W=10
 nf=2
@@ -71,7 +71,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1 m=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 420 190 0 0 {name=l_M2_D sig_type=std_logic lab=b}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 1440 470 0 0 {name=l_Cc_c1 sig_type=std_logic lab=z}
 T {Miller capacitor ~70 fF: loop crossover 150 to 300 MHz, so the amplifier adds little to the peaking time} 1500 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1920 440 0 0 {name=Rz
 W=0.35
-L=9
+L=6
 model=res_high_po
 spiceprefix=X
 mult=1}

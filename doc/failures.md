@@ -265,7 +265,11 @@ The wider PMOS bank and the lower vref_sh raised the shaper amplifier's DC
 gain from 47.7 to 53 dB at ss_cold and its loop crossover to 340 MHz; the
 shaper_pm row fell from 74.9 to 64.6 deg (limit 60). The Miller capacitor is
 5.6 x 5.6 um instead of 5 x 5: 69.9 deg at ss_cold
-(`signoff sim signoff/holvane.toml shloop --schematic`).
+(`signoff sim signoff/holvane.toml shloop --schematic`). With the input pair
+made lvt (for its tail at 0.94 V of vref_sh) it fell to 65.9 deg, and
+63.8 deg at fs, -30 C, 1.62 V, passives high; the review (finding H4) showed
+the nulling resistor too long, its zero below the crossover. `Rz` is 6 um
+instead of 9 um: 91 deg at ss_cold.
 
 ## 26. A via pad too close to a MIM
 
@@ -284,3 +288,27 @@ by 38 to 44 mV over the corners (a DC deck of the bias cell alone, schematic
 against extracted). The schematic now uses res_high_po_0p35, as the
 preamplifier's `Rf` does, and `Rsh` is 210 um so that the drawn cell gives
 the vref_sh the margins were set for.
+
+## 28. INL at the fast-slow cold crossing
+
+After the feedback and bias changes of this round, and C2 at 3.75 um to
+centre the peaking time (24.25 to 30.95 ns over the corners), the INL at
+fs, -30 C, 1.62 V, passives low is 2.06 % against 2 % (1.98 % with C2 at
+3.95 um; 1.61 % in the first round). A probe of that linearity run gives
+`pre` 21.6 mV/fC at 0.5 fC and 20.4 mV/fC at 8 fC, `sh` 82.2 and
+76.4 mV/fC: most of the compression is in the preamplifier, whose PMOS
+cascode nears triode at the top of an 8 fC step at that crossing (review
+finding G4). Not mended yet; listed in signoff/pending.
+
+## 29. Range modes limited by the output baseline
+
+The modes run after the redesign (doc/modes.md, schematic, commit 634d844)
+gives each range its capacity (40 to 179 nA, growing with the range at
+every corner), but the largest leakage with the rows met does not grow at
+every corner: at ss_hot_lv_low it is 30, 40, 40 and 30 nA. INL misses
+first, because the ten copies pass ten times the leakage through R2 and
+`out` moves 1.9 to 2.6 mV per nA towards the bottom of its swing; the lower
+vref_sh of failure 23 took 0.1 V from that swing at ss_hot_lv_low. Not
+mended yet: it needs a DC path for the copies' share of the leakage or a
+higher output baseline, which the top of the swing at ff, 70 C, 1.62 V,
+passives high does not leave room for as the bias now is.
