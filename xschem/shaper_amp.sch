@@ -160,7 +160,7 @@ mult=1}
 C {lab_pin.sym} 1920 410 0 0 {name=l_Rz_P sig_type=std_logic lab=z}
 C {lab_pin.sym} 1920 470 0 0 {name=l_Rz_M sig_type=std_logic lab=out}
 C {lab_pin.sym} 1900 440 0 1 {name=l_Rz_B sig_type=std_logic lab=vss}
-T {nulling resistor ~8 kohm: its zero takes the output pole, +6 deg} 1980 420 0 0 0.2 0.2 {}
+T {nulling resistor ~5.7 kohm: its zero sits above the loop crossover (9 um put it below, review finding H4)} 1980 420 0 0 0.2 0.2 {}
 C {capa.sym} 400 720 0 0 {name=Cw_out m=1 value=10f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 400 690 0 0 {name=l_Cw_out_p sig_type=std_logic lab=out}
 C {lab_pin.sym} 400 750 0 0 {name=l_Cw_out_m sig_type=std_logic lab=vss}
