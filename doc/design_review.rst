@@ -488,7 +488,8 @@ named in the last column, on the extracted core where not said otherwise.
        stand-in channels (worst 2.46 %), from the main cell's offset
      - medium
      - not reproduced on the real channel: 20 samples at tt give at most
-       1.17 % (schematic)
+       1.17 % with the schematic and 1.63 % with the extracted core and the
+       final shaper (the CI run of commit 3642199)
      - row recovery_mismatch
    * - H4
      - the shaper amplifier's loop margin is 40 deg at ss, -30 C, 1.62 V,

@@ -2,8 +2,7 @@
 
 Holvane is an open SKY130 analog readout channel for silicon strip detectors.
 It turns the electron charge of a 5 pF n-on-p strip into a CR-RC pulse that
-peaks about 24 ns after the hit (19.6 to 30.1 ns over the corners and
-crossings), linear to 8 fC, and drives a 2 pF ADC input.
+peaks about 25 ns after the hit (24.3 to 31.0 ns over the five corners), linear to 8 fC, and drives a 2 pF ADC input.
 Its preamplifier is a single regulated-cascode gain stage whose feedback is a
 current-controlled transconductor in parallel with a 50 fF MIM capacitor. The
 shaper's pole-zero network is ten copies of that same feedback cell driven
@@ -45,63 +44,68 @@ ss_cold (ss, 1.62 V, -30 C, resistors and capacitors high), ff_hot (ff,
 ff_hot_lv_high (ff, 1.62 V, 70 C, passives high, the latest peak) and
 ss_hot_lv_low (ss, 1.62 V, 70 C, passives low, the most noise). All figures
 come from one run of `signoff run signoff/holvane.toml`, made by `.ci/run`
-in a clean clone of commit 9e56c97. The preamplifier and the feedback cell
-(the main cell and its ten copies) are their extracted layouts (capacitance
-only); the shaper amplifier, buffer and bias cell are xschem netlists with
-kit junction areas and estimated wire loads. signoff labels the rows "on the
-schematic" because those three cells are not drawn. ENC is an estimate from
-.noise. Every figure is untrimmed.
+with an empty HOME in a clean clone of commit 3642199 (1447 s, with
+`make crossings` running beside it). The preamplifier, the feedback cell
+(the main cell and its ten copies) and the bias cell are their extracted
+layouts (capacitance only); the shaper amplifier and the buffer are xschem
+netlists with kit junction areas and estimated wire loads, which is why
+signoff labels the rows "on the schematic". ENC is an estimate from .noise.
+Every figure is untrimmed.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_tt (gain, tt) | 45 to 80 mV/fC | 65.26 mV/fC | tt | met |
-| gain at 4 fC | 45 to 80 mV/fC | 56.31 mV/fC (highest 66.63) | ff_hot_lv_high, 0 nA | met |
-| inl, 0.5 to 8 fC | <= 2 % FS | 0.32 % | ss_hot_lv_low, 10 nA | met |
-| enc, 5 pF, 10 nA | <= 900 e | 799 e | ss_hot_lv_low | met |
-| tpeak | 18 to 32 ns | 30.05 ns (least 23.15) | ff_hot_lv_high | met |
-| recovery, 8 fC, 10 nA | <= 2 % | 0.10 % | ff_hot | met |
-| pm, 2 and 10 pF | >= 70 deg | 73.97 deg | ss_cold, 2 pF | met |
-| power | <= 1.2 mW | 1.127 mW | tt | met |
-| shaper_pm | >= 60 deg | 74.76 deg | ss_cold | met |
-| startup, hit at 100 us | 45 to 80 mV/fC | 56.52 mV/fC | ff_hot_lv_high, 10 nA | met |
+| function_tt (gain, tt) | 45 to 80 mV/fC | 65.23 mV/fC | tt | met |
+| gain at 4 fC | 45 to 80 mV/fC | 56.51 mV/fC (highest 66.09) | ff_hot_lv_high, 0 nA | met |
+| inl, 0.5 to 8 fC | <= 2 % FS | 0.44 % | ss_hot_lv_low, 10 nA | met |
+| enc, 5 pF, 10 nA | <= 900 e | 813 e | ss_hot_lv_low | met |
+| tpeak | 18 to 32 ns | 30.95 ns (least 24.25) | ff_hot_lv_high | met |
+| recovery, 8 fC, 10 nA | <= 2 % | 0.32 % | ff_hot | met |
+| pm, 2 and 10 pF | >= 70 deg | 72.76 deg | ss_cold, 2 pF | met |
+| power | <= 1.2 mW | 1.115 mW | tt | met |
+| shaper_pm | >= 60 deg | 96.41 deg | ss_cold | met |
+| startup, hit at 100 us | 45 to 80 mV/fC | 56.64 mV/fC | ff_hot_lv_high | met |
 | model | <= 3 % | not built | | pending |
-| gain_mismatch, 20 samples | 45 to 80 mV/fC | 64.91 to 66.17 mV/fC | tt | met |
-| recovery_mismatch, 20 samples | <= 2 % | 1.25 % | tt, sample 7 | met |
-| zin at 25 MHz (stretch) | <= 500 ohm | 1226 ohm | ss_hot_lv_low | missed, stretch |
-| gain_sigma (stretch) | <= 0.02 | 0.0048 | tt | met, stretch |
-| inl_range3_mismatch (project) | <= 2 % FS | 0.10 % | tt, 8 samples | met |
-| booster_n_pm (project) | >= 60 deg | 80.10 deg | ss_cold | met |
-| booster_p_pm (project) | >= 60 deg | 71.39 deg | ff_hot | met |
+| gain_mismatch, 20 samples | 45 to 80 mV/fC | 64.84 to 65.76 mV/fC | tt | met |
+| recovery_mismatch, 20 samples | <= 2 % | 1.63 % | tt, sample 4 | met |
+| zin at 25 MHz (stretch) | <= 500 ohm | 1274 ohm | ss_hot_lv_low | missed, stretch |
+| gain_sigma (stretch) | <= 0.02 | 0.0043 | tt | met, stretch |
+| inl_range3_mismatch (project) | <= 2 % FS | 0.24 % | tt, 8 samples | met |
+| booster_n_pm (project) | >= 60 deg | 80.76 deg | ss_cold | met |
+| booster_p_pm (project) | >= 60 deg | 71.19 deg | ff_hot | met |
 | leakage (project) | 9.5 to 10.5 nA | 10.003 nA | every corner | met |
 | reference_headroom (project) | >= 0.3 V | 0.82 V | ss_cold | met |
-| margin (project, every range) | >= 50 mV | -69.9 mV | ff_hot_lv_high | missed, pending |
-| recovery_ranges (project) | <= 2 % | 2.88 % | ff_hot, range 3 | missed, pending |
+| margin (project, every range, 0 and 10 nA) | >= 50 mV | 69.1 mV | ss_hot_lv_low, range 3 | met |
+| recovery_ranges (project, ranges 1 to 3) | <= 2 % | 1.21 % | ff_hot, range 1 | met |
+| tail_range1 (project) | 1.9 to 2.1 x | 1.992 x | ff_hot_lv_high | met |
+| tail_range2 (project) | 2.85 to 3.15 x | 2.983 x | ff_hot_lv_high | met |
+| tail_range3 (project) | 3.8 to 4.2 x | 3.974 x (highest 4.014) | ff_hot_lv_high | met |
+| enc_ranges (project, stretch, ranges 1 to 3) | <= 900 e | 893 e | ss_hot_lv_low, range 3 | met, stretch |
 
-The drawn core's own configuration, signoff/core.toml, passes DRC, LVS,
-extraction and its layout fault (commit 9e56c97, same run). Its row core_pm
-is met on the extracted preamplifier and feedback at every corner, but its
-bench biases them from the bias cell, which is not drawn, so signoff holds
-the row open. The margin row misses on two cells that are being redone: the
-vref_sh source `Mpsr` of the bias cell (3 mV at ss_cold, 70 mV into triode
-at ff_hot_lv_high) and the feedback tails in ranges 2 and 3 (down to -37 mV
-at ff_hot). In range 0 every other device keeps at least 73 mV. Recovery in
-range 3 misses at ff_hot because the feedback cell's mirror poles sit near
-g_f/C_f: `pre` undershoots by about a third of its step after every hit.
-The crossings that the specification's ranges allow, and two skewed ones,
-are in doc/crossings.md (`make crossings`): every figure there is within
-its limit, with peaking times from 19.65 to 30.05 ns and ENC up to 799 e.
-The range modes were measured at tt only (doc/modes.md); the other corners
-were not run. What is not met or not built, and why, is in
+The drawn core's own configuration, signoff/core.toml, ends in SIGNOFF PASS
+in the same run: zero DRC errors, LVS match of the three drawn cells, the
+layout fault caught, and core_pm at least 72.70 deg (ss_cold, 2 pF) on the
+fully drawn core. The crossings that the specification's ranges allow, and
+two skewed ones, are in doc/crossings.md (`make crossings`); there INL
+reaches 2.06 % at fs, -30 C, 1.62 V, passives low, a miss that is listed in
+signoff/pending. What is not met or not built, and why, is in
 `signoff/pending`, which CI prints.
 
 ## 3. Range modes
 
 The range pins scale every feedback tail, the main cell's and the ten
-copies', and so g_f, the reset time and the leakage the channel absorbs.
-The table in doc/modes.md gives, for each range at each corner, the largest
+copies', by 1, 2, 3 and 4 (rows tail_range1 to tail_range3, every corner),
+and so g_f, the reset time and the leakage the channel absorbs. The table in
+doc/modes.md gives, for each range at each of the five corners, the largest
 leakage with gain, INL and recovery met, the feedback's capacity (the input
 current it absorbs) and the shift of the output baseline per nA of leakage.
-It is written by `make modes` from `signoff sim` runs on the extracted core.
+It was written by `MODES_FLAGS=--schematic make modes` on the schematic of
+every cell, at commit 634d844: after it the shaper amplifier's input pair
+went lvt, its nulling resistor shorter and C2 smaller (about 4 % more gain),
+and the table was not run again. The capacity grows with the range at every
+corner (40 to 179 nA), but the largest leakage with every row met does not:
+at ss_hot_lv_low it is 30, 40, 40 and 30 nA, because INL misses first as
+`out` moves 1.9 to 2.6 mV per nA towards the bottom of its swing. This is
+listed in signoff/pending (range_modes) and in doc/failures.md (29).
 
 ## 4. Noise budget
 
@@ -114,18 +118,23 @@ the worst crossing (ss, 70 C, 1.62 V, passives low).
 
 | contributor | tt (e) | tt (%) | ss_hot_lv_low (e) | ss_hot_lv_low (%) |
 |---|---|---|---|---|
-| input device, white | 520 | 55.7 | 624 | 58.3 |
-| input device, 1/f | 315 | 20.4 | 326 | 15.9 |
-| load and its gate filter | 222 | 10.1 | 272 | 11.1 |
-| boosters | 198 | 8.0 | 250 | 9.4 |
-| bias | 95 | 1.9 | 115 | 2.0 |
-| shaper amplifier | 82 | 1.4 | 100 | 1.5 |
-| feedback cell and copies | 71 | 1.0 | 60 | 0.5 |
-| shaper resistors | 59 | 0.7 | 64 | 0.6 |
+| input device, white | 514 | 52.0 | 609 | 55.7 |
+| input device, 1/f | 315 | 19.6 | 324 | 15.8 |
+| load and its gate filter | 220 | 9.5 | 266 | 10.6 |
+| boosters | 195 | 7.5 | 244 | 8.9 |
+| feedback cell and copies | 194 | 7.4 | 175 | 4.6 |
+| bias | 95 | 1.8 | 111 | 1.9 |
+| shaper amplifier | 69 | 0.9 | 88 | 1.2 |
+| shaper resistors | 62 | 0.8 | 68 | 0.7 |
 | other preamplifier devices | 43 | 0.4 | 52 | 0.4 |
-| leakage shot noise | 37 | 0.3 | 35 | 0.2 |
-| buffer | 13 | 0.03 | 14 | 0.03 |
-| total | 697 | | 817 | |
+| leakage shot noise | 38 | 0.3 | 35 | 0.2 |
+| buffer | 12 | 0.03 | 14 | 0.03 |
+| total | 713 | | 816 | |
+
+The feedback cell's part rose from 71 e to 194 e at tt with its
+standing-current sinks (review finding H2 in doc/design_review.rst); the
+table was made by `make noise-budget` at commit 3642199 plus nothing but
+documents, on the schematic of every cell.
 
 ## 5. Drawn core
 
@@ -148,7 +157,7 @@ wire loads, and every row of signoff/holvane.toml simulates their extracted
 netlists (capacitance only). doc/core_layout.png is the layout, rendered by
 layout/render.py from the GDS that signoff writes (`make layout-png`). The
 cells' areas and wiring capacitance, from `signoff run signoff/core.toml`
-(SIGNOFF PASS, core_pm 72.70 deg at ss_cold, 2 pF, worst), are given in the
+(the CI run of commit 3642199: SIGNOFF PASS, core_pm 72.70 deg at ss_cold, 2 pF, worst), are given in the
 following table.
 
 | cell | area (um2) | wiring (fF) |
