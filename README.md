@@ -85,9 +85,13 @@ The drawn core's own configuration, signoff/core.toml, ends in SIGNOFF PASS
 in the same run: zero DRC errors, LVS match of the three drawn cells, the
 layout fault caught, and core_pm at least 72.70 deg (ss_cold, 2 pF) on the
 fully drawn core. The crossings that the specification's ranges allow, and
-two skewed ones, are in doc/crossings.md (`make crossings`); there INL
-reaches 2.06 % at fs, -30 C, 1.62 V, passives low, a miss that is listed in
-signoff/pending. What is not met or not built, and why, is in
+two skewed ones, are in doc/crossings.md, written by `make crossings` on the
+circuit of commit 634d844, before the shaper amplifier's last changes (lvt
+input pair, shorter nulling resistor, C2 at 3.75 um); its rerun on the final
+circuit was stopped unfinished. That run found the shaper amplifier's tail
+at 43.6 mV at ss_cold_lv_low, mended by the lvt pair (135 mV, one run), and
+INL at 1.98 % at fs, -30 C, 1.62 V, passives low, which is 2.06 % with the
+final C2 (one run): a miss, listed in signoff/pending. What is not met or not built, and why, is in
 `signoff/pending`, which CI prints.
 
 ## 3. Range modes
