@@ -180,7 +180,7 @@ C {lab_pin.sym} 940 410 0 0 {name=l_Mnd_D sig_type=std_logic lab=nb}
 C {lab_pin.sym} 900 440 0 1 {name=l_Mnd_G sig_type=std_logic lab=nb}
 C {lab_pin.sym} 940 470 0 0 {name=l_Mnd_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 440 0 0 {name=l_Mnd_B sig_type=std_logic lab=vss}
-T {NMOS mirror 1:1; the quarter of Mcb holds its gm near 5 g_f; plain nfet for its A_VT} 980 420 0 0 0.2 0.2 {}
+T {NMOS mirror 1:1; the quarter of Mcb holds its gm near 3 g_f; plain nfet for its A_VT} 980 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 440 0 0 {name=Mno
 L=2
 W=2
@@ -214,7 +214,7 @@ C {lab_pin.sym} 1980 410 0 0 {name=l_Mnc_D sig_type=std_logic lab=in}
 C {lab_pin.sym} 1940 440 0 1 {name=l_Mnc_G sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1980 470 0 0 {name=l_Mnc_S sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1980 440 0 0 {name=l_Mnc_B sig_type=std_logic lab=vss}
-T {cascode at vbt: the copies (out at ~1.3 V) and the main cell (~0.6 V) sink alike; lvt and wide, so that Mno keeps its V_DS margin} 2020 420 0 0 0.2 0.2 {}
+T {cascode at vbt: the copies (drain at x, 1.0 to 1.35 V) and the main cell (~0.6 V) sink alike; lvt and wide, so that Mno keeps its V_DS margin} 2020 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 660 0 0 {name=Cf model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 630 0 0 {name=l_Cf_c0 sig_type=std_logic lab=out}
 C {lab_pin.sym} 400 690 0 0 {name=l_Cf_c1 sig_type=std_logic lab=in}

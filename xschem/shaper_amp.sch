@@ -150,7 +150,7 @@ T {class-A sink, ~63 uA: gm of M6 for 65 deg with the smaller Miller capacitor} 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 440 0 0 {name=Cc model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1440 410 0 0 {name=l_Cc_c0 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1440 470 0 0 {name=l_Cc_c1 sig_type=std_logic lab=z}
-T {Miller capacitor ~70 fF: loop crossover 150 to 300 MHz, so the amplifier adds little to the peaking time} 1500 420 0 0 0.2 0.2 {}
+T {Miller capacitor ~70 fF: loop crossover 100 to 250 MHz, so the amplifier adds little to the peaking time} 1500 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1920 440 0 0 {name=Rz
 W=0.35
 L=6
