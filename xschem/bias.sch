@@ -256,7 +256,7 @@ mult=1}
 C {lab_pin.sym} 1440 630 0 0 {name=l_Rsh_P sig_type=std_logic lab=vsh_raw}
 C {lab_pin.sym} 1440 690 0 0 {name=l_Rsh_M sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 660 0 1 {name=l_Rsh_B sig_type=std_logic lab=vss}
-T {~205 kohm (0.35 um high-po, the model Magic extracts; 10 drawn segments add their heads): vref_sh ~1.1 V from vss, 1.3 V with passives high, so that the shaper output device keeps 50 mV at 1.62 V} 1500 640 0 0 0.2 0.2 {}
+T {~215 kohm with the heads of its 10 drawn segments (0.35 um high-po, the model Magic extracts): vref_sh ~1.1 V from vss, 1.3 V with passives high, so that the shaper output device keeps 50 mV at 1.62 V} 1500 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1960 660 0 0 {name=Rffb
 W=0.35
 L=215
