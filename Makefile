@@ -4,7 +4,7 @@
 
 SHELL     := bash
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS     := preamp feedback shaper_amp buffer bias
+CELLS     := preamp feedback shaper_amp buffer bias blh
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -30,6 +30,7 @@ xc2 sh vg sky130_fd_pr__cap_mim_m3_1 W={c2_side} L={c2_side} MF=1
 cwire_vg vg 0 15f
 cwire_x  x  0 40f
 xamp vg amp_out vref_sh ish vdd 0 shaper_amp
+xblh sh vg vref_sh ish vdd 0 blh
 
 * probe between the amplifier's output (return) and its loads (forward)
 vprobe amp_out sh dc 0 ac 1

@@ -541,3 +541,118 @@ devices with ``x`` from 1.0 to 1.35 V at 1.62 V, or in ``Mpsr`` at ff,
 70 C, 1.62 V, passives high. It did not work the preamplifier, the buffer,
 layout parasitics, mismatch in ranges 1 and 2 or at 1.98 V, or more than 30
 channels a case.
+
+7. The baseline holder, and its review
+--------------------------------------
+
+Case X4 of section 4 (failure 29) changed the plan of the shaper: a DC path
+for the copies' share of the leakage. A reviewer with no part in the change
+read only the specification and a description of it (the changed plan,
+with the netlists of the holder, the shaper, the shaper amplifier and the
+buffer) and worked cases with the kit's models in ngspice, on stand-ins of
+its own for the preamplifier, the copies and the bias network.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 74 20
+
+   * - No.
+     - Change and reason
+     - Covered by
+   * - E1
+     - A baseline holder ``blh`` (xschem/blh.sch) across the shaper's
+       integrator: an OTA senses ``sh`` through 300 kohm and 1 pF against
+       vref_sh, integrates on ``vc`` and drives a degenerated sink from
+       ``vg``, which takes the copies' ten-fold share of the input current
+       before it reaches R2. Without it ``out`` moved -1.9 to -2.6 mV per nA
+       and the range modes ended where the baseline met the bottom of the
+       swing (X4, failures 29, 30). A higher baseline was not open: the
+       top of the swing at ff, 70 C, 1.62 V, passives high has no room.
+     - rows baseline_shift, blh_pm, margin, startup, recovery,
+       recovery_ranges, enc; ``make modes``
+
+The review of E1 reported the following findings. Its figures are from its
+own stand-in benches; the project's runs that answer them are named in the
+last column. The fixes were made after the review and were not reviewed
+again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or finding
+     - Covered by
+   * - J1
+     - the floor was a loop (a replica of the sink, a pull-up and a
+       follower from ``k`` into ``vc``) with 6 to 43 deg of phase margin
+       whenever the copy current is under about 50 nA (6 deg at ss, -30 C,
+       1.62 V, -0.3 uA); a 4 nA step rang at about 140 kHz
+     - medium
+     - mended: the floor is open loop. A follower ``Mch`` (1/110 of its
+       diode) from a fixed two-diode bias charges ``vc`` at power-up and is
+       off above the floor; there is no floor loop left
+     - row blh_pm (the holder's one loop), row startup
+   * - J2
+     - each 8 fC hit pumped the floor while the sink rested on it: the
+       pull-up mirrored the OTA's vref-side diode, so a hit raised the
+       floor; the baseline stood +9 mV (2.2 % of the peak) 1 us after the
+       hit at ss, -30 C, copy current 0
+     - medium
+     - mended: the floor's bias is a fixed current on the 10 uA line
+       (``Mbf``, ``Mpf``, ``Mpfo``), apart from the OTA
+     - rows recovery, startup (one hit at 0 nA)
+   * - J3
+     - start-up: the floor follower overshot (``sh`` +56 to +97 mV, 120 us
+       to settle within 13 mV at ff, 70 C, 1.62 V), and in range 3 at 1.8
+       to 2.4 uA of copy current the OTA slewed at about 14 nA into
+       7.3 pF, 124 to 310 mV off at 100 us
+     - medium
+     - mended in part: the open-loop follower cannot charge ``vc`` above
+       the floor, which sits under every operating point; the OTA's
+       outputs are 1/8 (was 1/16) of the pair on 3.6 pF (was 7.2 pF), four
+       times the slew. At ss, -30 C, range 0, 10 nA ``out`` is 4 mV short
+       of its DC level at 100 us and within 1 mV at 150 us; at range 3,
+       150 nA, 34 mV short at 100 us and settled at 150 us (probe runs of
+       the start-up bench, schematic). The start-up row holds the gain at
+       100 us; the holder's settling is stated, not gated
+     - row startup
+   * - J4
+     - the OTA pair had no headroom with vref_sh at 1.30 V: V_DS - V_DSAT
+       +8 mV at ff, 70 C, passives high, -55 to -64 mV at -30 C; the DC
+       loop gain fell to 15.6 dB and the baseline error to -21 to -37 mV
+     - medium
+     - mended: the OTA's five PMOS are lvt (the reviewer's fix)
+     - row margin (the holder's devices are in benches/margin.tab)
+   * - J5
+     - the floor was 42 to 63 nA, not about 20 nA (the W 4 L 2 : W 1 L 8
+       mirror gives 6.3:1 at tt, not 16:1), so ``sh`` sat 10 to 16 mV
+       above vref_sh at zero copy current
+     - low
+     - mended with J1: the floor is where the sink carries half the
+       floor diodes' current (about 5 to 12 nA); the baseline bench's
+       floor_mv_na gives the first 10 nA
+     - row baseline_shift (baseline bench)
+   * - J6
+     - the holder keeps the mean of ``sh``, not its baseline: 8 fC hits at
+       1 MHz raise the baseline by 17.7 to 19.2 mV (4.0 to 4.7 % of the
+       peak) with a time constant of about 40 us
+     - low
+     - held: it is what a holder of the mean does, and a hit rate near
+       1 MHz is far above a strip's. The model must carry the holder's
+       loop for the pile-up record to match the transistors
+     - pile-up record with the model (not built yet; pending as model)
+
+The reviewer found no fault in the holder's headroom and hold range (84
+operating points over process, passives, supply, temperature and vref_sh,
+copy currents from -0.54 to 3.0 uA: at least 140 mV of margin on the tail,
+sink, outputs and diodes, and at most 5.8 mV of error apart from J4), in the
+active holder's loop (88 to 91 deg, 2.2 to 10.5 kHz), in the shaper
+amplifier's loop with the holder (127 to 129 deg against 126 to 129), in
+single 8 fC and 0.5 fC hits (peak within 0.3 % of an ideal sink's, the
+250 ns recovery +0.07 to +0.34 %), or in noise (19 to 24 e added at 0.1 uA,
+up to 43 e at 2.4 uA, in quadrature, on its stand-in). It did not run
+mismatch, the real preamplifier, copies and bias, the copies' output
+compliance, extracted parasitics or the whole channel's ENC.

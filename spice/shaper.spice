@@ -36,4 +36,8 @@ cwire_vg vg vss 15f
 cwire_x  x  vss 40f
 
 xamp vg sh vref_sh ib vdd vss shaper_amp
+
+* baseline holder: sinks the copies' share of the leakage from vg, so that
+* sh rests at vref_sh whatever the leakage (ten times it would pass R2)
+xblh sh vg vref_sh ib vdd vss blh
 .ends shaper

@@ -16,6 +16,7 @@ namespace eval ::budget {
         feedback        {^xdut\.(xfb|xsh\.xcopy[0-9]+)\.}
         shaper_r        {^xdut\.xsh\.(xr1|xr2)$}
         shaper_amp      {^xdut\.xsh\.xamp\.}
+        holder          {^xdut\.xsh\.xblh\.}
         leakage         {^ddet$}
         buffer          {^xdut\.xbuf\.}
         bias            {^xdut\.xbias\.}

@@ -19,7 +19,7 @@ set output [expr {$argc ? [lindex $argv 0] : "doc/modes.md"}]
 set corners [expr {$argc > 1 ? [lrange $argv 1 end]
                    : {tt ss_cold ff_hot ff_hot_lv_high ss_hot_lv_low}}]
 set ranges {0 1 2 3}
-set steps {10n 20n 30n 40n 50n 60n 80n 100n 120n 140n}
+set steps {10n 20n 30n 40n 50n 60n 80n 100n 120n 140n 160n 180n}
 
 # bench, fixed parameters, figure, min, max
 set checks {
@@ -87,6 +87,7 @@ foreach corner $corners {
         set capacity [simulate $config capacity $corner [list range=$range]]
         set capacityNa [figureOf $capacity none capacity_na "capacity $corner"]
         set baseline [figureOf $capacity none baseline_mv_na "capacity $corner"]
+        set held [figureOf $capacity none baseline40_mv_na "capacity $corner"]
 
         # the steps up to the first one past the capacity
         set rangeSteps {}
@@ -118,8 +119,8 @@ foreach corner $corners {
             }
             set largest [nanoamps $step]
         }
-        lappend rows [format "| %s | %d | %s | %.1f | %.2f | %s |" \
-            $corner $range $largest $capacityNa $baseline $limitedBy]
+        lappend rows [format "| %s | %d | %s | %.1f | %.2f | %.3f | %s |" \
+            $corner $range $largest $capacityNa $baseline $held $limitedBy]
     }
 }
 
@@ -137,10 +138,12 @@ sweep stops at the first step above the capacity. The
 largest average input current is the DC input current that moves `pre`
 150 mV from its idle level, 97 % of the feedback's limit (benches/capacity.sp);
 leakage and the mean current of the hits share it. The baseline shift is that
-of `out` for the first 10 nA of input current.
+of `out` per nA of input current, over the first 10 nA, where the baseline
+holder rests on its floor, and from 10 to 40 nA, where it holds `sh` at
+vref_sh (without the holder, -1.9 to -2.6 mV/nA throughout).
 
-| corner | range | largest leakage (nA) | largest average input current (nA) | baseline shift (mV/nA) | first miss |
-|---|---|---|---|---|---|"
+| corner | range | largest leakage (nA) | largest average input current (nA) | baseline shift, 0 to 10 nA (mV/nA) | baseline shift, 10 to 40 nA (mV/nA) | first miss |
+|---|---|---|---|---|---|---|"
 puts $channel [join $rows \n]
 close $channel
 puts "modes: wrote $output"

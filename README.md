@@ -7,8 +7,10 @@ Its preamplifier is a single regulated-cascode gain stage whose feedback is a
 current-controlled transconductor in parallel with a 50 fF MIM capacitor. The
 shaper's pole-zero network is ten copies of that same feedback cell driven
 from the same node, so the shaper receives ten times the detector current
-whatever the feedback does, saturation included. Every figure below is
-untrimmed; there is no trim.
+whatever the feedback does, saturation included. At DC the copies also pass
+ten times the leakage; a slow baseline holder sinks that share from the
+shaper's input, so the output baseline stays put up to each range's
+capacity. Every figure below is untrimmed; there is no trim.
 
 ## 1. Block diagram
 
@@ -18,7 +20,7 @@ untrimmed; there is no trim.
           |                    |                  |               |   R2 || C2
  in o-----+-[preamp: cascode -> pc -> follower]---+ pre           x--R1--vg--+
  5 pF det.                                                         [shaper_amp]--sh--[buffer]--o out
- 10 nA                                                                               2 pF ADC
+ 10 nA                                                             vg <--[blh]<---sh     2 pF ADC
  iref, rng1:0 --> [bias] --> ipre, ish, ibuf, vbt, vref_fb, vref_sh
 ```
 
@@ -30,6 +32,7 @@ The blocks, their ports and their files are listed in the following table.
 | feedback | in out vref vbt vdd vss | xschem/feedback.sch, drawn in layout/core.tcl |
 | shaper_amp | inm out vref ib vdd vss | xschem/shaper_amp.sch |
 | buffer | in out ib vdd vss | xschem/buffer.sch |
+| blh (baseline holder) | sh vg vref ib vdd vss | xschem/blh.sch |
 | bias | iref rng0 rng1 ipre ish ibuf vbt vref_fb vref_sh vdd vss | xschem/bias.sch, drawn in layout/core.tcl |
 | shaper | pre sh vref_fb vref_sh vbt ib vdd vss | spice/shaper.spice |
 | holvane | in out iref rng0 rng1 vdd vss | spice/holvane.spice |
@@ -43,46 +46,48 @@ ss_cold (ss, 1.62 V, -30 C, resistors and capacitors high), ff_hot (ff,
 1.98 V, 70 C, them low), and two crossings of the project's own:
 ff_hot_lv_high (ff, 1.62 V, 70 C, passives high, the latest peak) and
 ss_hot_lv_low (ss, 1.62 V, 70 C, passives low, the most noise). All figures
-come from one run of `signoff run signoff/holvane.toml`, made by `.ci/run`
-with an empty HOME in a clean clone of commit 3642199 (1447 s, with
-`make crossings` running beside it). The preamplifier, the feedback cell
-(the main cell and its ten copies) and the bias cell are their extracted
-layouts (capacitance only); the shaper amplifier and the buffer are xschem
-netlists with kit junction areas and estimated wire loads, which is why
+come from one run of `signoff run signoff/holvane.toml` on the circuit with
+the baseline holder, in a working copy of the commit that added it (3792 s
+for the rows, with the range modes running beside it). The preamplifier,
+the feedback cell (the main cell and its ten copies) and the bias cell are
+their extracted layouts (capacitance only); the shaper amplifier, the
+baseline holder and the buffer are xschem netlists with kit junction areas and estimated wire loads, which is why
 signoff labels the rows "on the schematic". ENC is an estimate from .noise.
 Every figure is untrimmed.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_tt (gain, tt) | 45 to 80 mV/fC | 65.23 mV/fC | tt | met |
-| gain at 4 fC | 45 to 80 mV/fC | 56.51 mV/fC (highest 66.09) | ff_hot_lv_high, 0 nA | met |
-| inl, 0.5 to 8 fC | <= 2 % FS | 0.44 % | ss_hot_lv_low, 10 nA | met |
-| enc, 5 pF, 10 nA | <= 900 e | 813 e | ss_hot_lv_low | met |
-| tpeak | 18 to 32 ns | 30.95 ns (least 24.25) | ff_hot_lv_high | met |
-| recovery, 8 fC, 10 nA | <= 2 % | 0.32 % | ff_hot | met |
-| pm, 2 and 10 pF | >= 70 deg | 72.76 deg | ss_cold, 2 pF | met |
+| function_tt (gain, tt) | 45 to 80 mV/fC | 65.22 mV/fC | tt | met |
+| gain at 4 fC | 45 to 80 mV/fC | 56.47 mV/fC (highest 66.04) | ff_hot_lv_high, 0 nA | met |
+| inl, 0.5 to 8 fC | <= 2 % FS | 0.38 % | ss_hot_lv_low, 10 nA | met |
+| enc, 5 pF, 10 nA | <= 900 e | 811 e | ss_hot_lv_low | met |
+| tpeak | 18 to 32 ns | 31.05 ns (least 24.35) | ff_hot_lv_high | met |
+| recovery, 8 fC, 10 nA | <= 2 % | 0.41 % | ff_hot | met |
+| pm, 2 and 10 pF | >= 70 deg | 72.75 deg | ss_cold, 2 pF | met |
 | power | <= 1.2 mW | 1.115 mW | tt | met |
-| shaper_pm | >= 60 deg | 96.41 deg | ss_cold | met |
-| startup, hit at 100 us | 45 to 80 mV/fC | 56.64 mV/fC | ff_hot_lv_high | met |
+| shaper_pm | >= 60 deg | 96.90 deg | ss_cold | met |
+| startup, hit at 100 us | 45 to 80 mV/fC | 56.58 mV/fC | ff_hot_lv_high | met |
 | model | <= 3 % | not built | | pending |
-| gain_mismatch, 20 samples | 45 to 80 mV/fC | 64.84 to 65.76 mV/fC | tt | met |
-| recovery_mismatch, 20 samples | <= 2 % | 1.63 % | tt, sample 4 | met |
+| gain_mismatch, 20 samples | 45 to 80 mV/fC | 64.79 to 65.74 mV/fC | tt | met |
+| recovery_mismatch, 20 samples | <= 2 % | 1.68 % | tt, sample 4 | met |
 | zin at 25 MHz (stretch) | <= 500 ohm | 1274 ohm | ss_hot_lv_low | missed, stretch |
-| gain_sigma (stretch) | <= 0.02 | 0.0043 | tt | met, stretch |
-| inl_range3_mismatch (project) | <= 2 % FS | 0.24 % | tt, 8 samples | met |
+| gain_sigma (stretch) | <= 0.02 | 0.0042 | tt | met, stretch |
+| inl_range3_mismatch (project) | <= 2 % FS | 0.17 % | tt, 8 samples | met |
 | booster_n_pm (project) | >= 60 deg | 80.76 deg | ss_cold | met |
 | booster_p_pm (project) | >= 60 deg | 71.19 deg | ff_hot | met |
 | leakage (project) | 9.5 to 10.5 nA | 10.003 nA | every corner | met |
 | reference_headroom (project) | >= 0.3 V | 0.82 V | ss_cold | met |
 | margin (project, every range, 0 and 10 nA) | >= 50 mV | 69.1 mV | ss_hot_lv_low, range 3 | met |
-| recovery_ranges (project, ranges 1 to 3) | <= 2 % | 1.21 % | ff_hot, range 1 | met |
+| recovery_ranges (project, ranges 1 to 3) | <= 2 % | 1.27 % | ff_hot, range 1 | met |
 | tail_range1 (project) | 1.9 to 2.1 x | 1.992 x | ff_hot_lv_high | met |
 | tail_range2 (project) | 2.85 to 3.15 x | 2.983 x | ff_hot_lv_high | met |
 | tail_range3 (project) | 3.8 to 4.2 x | 3.974 x (highest 4.014) | ff_hot_lv_high | met |
-| enc_ranges (project, stretch, ranges 1 to 3) | <= 900 e | 893 e | ss_hot_lv_low, range 3 | met, stretch |
+| enc_ranges (project, stretch, ranges 1 to 3) | <= 900 e | 892 e | ss_hot_lv_low, range 3 | met, stretch |
+| baseline_shift (project, every range, 10 to 40 nA) | -0.3 to 0.3 mV/nA | -0.046 mV/nA (least steep -0.030) | ff_hot_lv_high, range 3 | met |
+| blh_pm (project, 10 and 30 nA) | >= 60 deg | 88.46 deg | ss_cold, 30 nA | met |
 
 The drawn core's own configuration, signoff/core.toml, ends in SIGNOFF PASS
-in the same run: zero DRC errors, LVS match of the three drawn cells, the
+(CI of commit 2f68b44; the holder leaves the drawn cells unchanged): zero DRC errors, LVS match of the three drawn cells, the
 layout fault caught, and core_pm at least 72.70 deg (ss_cold, 2 pF) on the
 fully drawn core. The crossings that the specification's ranges allow, and
 two skewed ones, are in doc/crossings.md, written by `make crossings` on the

@@ -308,7 +308,33 @@ every corner), but the largest leakage with the rows met does not grow at
 every corner: at ss_hot_lv_low it is 30, 40, 40 and 30 nA. INL misses
 first, because the ten copies pass ten times the leakage through R2 and
 `out` moves 1.9 to 2.6 mV per nA towards the bottom of its swing; the lower
-vref_sh of failure 23 took 0.1 V from that swing at ss_hot_lv_low. Not
-mended yet: it needs a DC path for the copies' share of the leakage or a
-higher output baseline, which the top of the swing at ff, 70 C, 1.62 V,
-passives high does not leave room for as the bias now is.
+vref_sh of failure 23 took 0.1 V from that swing at ss_hot_lv_low. A higher
+output baseline was not open: the top of the swing at ff, 70 C, 1.62 V,
+passives high leaves no room for it as the bias now is. Mended by a DC path
+for the copies' share: the baseline holder `blh` (failure 30), a slow gm-C
+loop that sinks that current from `vg` and holds `sh` at vref_sh. From 10 to
+40 nA `out` now moves -0.02 mV/nA (-0.15 at ff_hot_lv_high in range 3;
+capacity bench, schematic), kept as the row baseline_shift.
+
+## 30. Baseline holder: a latched start-up, then noise from its sense input
+
+The first holder was a five-transistor OTA (pair at `sh` and vref_sh, its
+output at the pair's drain) integrating on 7.2 pF and driving a sink from
+`vg`. In the start-up bench at ff, 70 C, 1.62 V, passives high, `sh` started
+below vref_sh, the OTA raised `vc`, and the sink pulled `vg` under vref_sh
+until the shaper amplifier's output went to the rail; with `sh` at 1.6 V the
+pair's tail rose above `vc`, which the pair could then no longer pull down,
+and the channel stayed there (gain 0.66 mV/fC at 100 us). A holder slow
+enough for the pulses (crossover near 3 kHz) also slews `vc` at about
+1 mV/us, far too slow to come up after power-up. The OTA now drives `vc`
+from mirrors at 1/16 of the pair's currents, so a railed `sh` still pulls
+`vc` down, and a floor (a replica of the sink, a small pull-up and a
+follower into `vc`) charges `vc` within microseconds at power-up and is off
+in operation (start-up row met at every corner: 62.0 to 74.2 mV/fC).
+
+The pair's gate then loaded the shaper's output at the shaping frequencies:
+ENC at ss, 70 C, 1.62 V, passives low rose from 817 to 842 e (schematic)
+with every contributor of the preamplifier up by the same 3 %, and came back
+(816 e) when the sense input was fed through 10 Mohm. The pair now senses
+`sh` through 300 kohm and 1 pF (a pole at about 3e6 rad/s, far above the
+holder's crossover): 815.6 e.
