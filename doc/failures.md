@@ -327,10 +327,16 @@ pair's tail rose above `vc`, which the pair could then no longer pull down,
 and the channel stayed there (gain 0.66 mV/fC at 100 us). A holder slow
 enough for the pulses (crossover near 3 kHz) also slews `vc` at about
 1 mV/us, far too slow to come up after power-up. The OTA now drives `vc`
-from mirrors at 1/16 of the pair's currents, so a railed `sh` still pulls
-`vc` down, and a floor (a replica of the sink, a small pull-up and a
-follower into `vc`) charges `vc` within microseconds at power-up and is off
-in operation (start-up row met at every corner: 62.0 to 74.2 mV/fC).
+from mirrors of the pair's currents, so a railed `sh` still pulls `vc`
+down, and a floor charges `vc` within microseconds at power-up. The first
+floor was a loop (a replica of the sink, a pull-up mirrored from the OTA,
+a follower into `vc`); the review of the holder (doc/design_review.rst,
+section 7) found that loop at 6 to 43 deg of margin, each hit pumping it,
+and the follower overshooting, and the OTA pair without headroom at
+vref_sh 1.30 V and -30 C. The floor is now open loop (a small follower from
+a fixed two-diode bias), the OTA's PMOS are lvt, and its outputs are 1/8 of
+the pair on 3.6 pF, for four times the slew (start-up row 56.58 mV/fC at
+worst, ff_hot_lv_high, extracted core).
 
 The pair's gate then loaded the shaper's output at the shaping frequencies:
 ENC at ss, 70 C, 1.62 V, passives low rose from 817 to 842 e (schematic)
