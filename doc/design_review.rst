@@ -296,9 +296,10 @@ there too.
        range 2 at tt. INL is the first miss: the ten copies pass the
        leakage through R2, so `out` moves 1.9 to 2.6 mV per nA towards the
        bottom of its swing, which is lowest at ss_hot_lv_low. A DC path for
-       the copies' share of the leakage, or a higher output baseline, is
-       the design change still to make (failure 29)
-     - ``make modes``; signoff/pending range_modes
+       the copies' share of the leakage, or a higher output baseline, was
+       the design change to make (failure 29). Mended by the baseline
+       holder, change E1 in section 7
+     - ``make modes`` (doc/modes.md); row baseline_shift
    * - X5
      - devices at the edge: the shaper mirror ``M4`` in triode at ff_hot,
        ``Mbnl`` 35 mV, ``Mpsr`` and the feedback tails short of margin

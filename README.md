@@ -106,15 +106,13 @@ copies', by 1, 2, 3 and 4 (rows tail_range1 to tail_range3, every corner),
 and so g_f, the reset time and the leakage the channel absorbs. The table in
 doc/modes.md gives, for each range at each of the five corners, the largest
 leakage with gain, INL and recovery met, the feedback's capacity (the input
-current it absorbs) and the shift of the output baseline per nA of leakage.
-It was written by `MODES_FLAGS=--schematic make modes` on the schematic of
-every cell, at commit 634d844: after it the shaper amplifier's input pair
-went lvt, its nulling resistor shorter and C2 smaller (about 4 % more gain),
-and the table was not run again. The capacity grows with the range at every
-corner (40 to 179 nA), but the largest leakage with every row met does not:
-at ss_hot_lv_low it is 30, 40, 40 and 30 nA, because INL misses first as
-`out` moves 1.9 to 2.6 mV per nA towards the bottom of its swing. This is
-listed in signoff/pending (range_modes) and in doc/failures.md (29).
+current it absorbs) and the shift of the output baseline per nA of input
+current. It was written by `tclsh tools/modes.tcl --schematic doc/modes.md`
+(what `MODES_FLAGS=--schematic make modes` runs) on the schematic of every
+cell, on the circuit of commit 4c648e9, with the baseline holder. The
+largest leakage, ranges 0 to 3: tt 40, 80, 120, 160 nA; ss_cold 30, 80, 120, 160 nA; ff_hot 40, 80, 120, 160 nA; ff_hot_lv_high 30, 60, 120, 160 nA; ss_hot_lv_low 30, 60, 100, 140 nA. It grows with the range at every corner.
+From 10 to 40 nA the baseline moves -0.02 to -0.05 mV per nA (without the
+holder -1.9 to -2.6 mV per nA, failure 29).
 
 ## 4. Noise budget
 
