@@ -12,8 +12,8 @@ C {iopin.sym} 0 120 0 0 {name=p4 lab=vbt}
 C {iopin.sym} 0 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 0 200 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=Ma
-L=2
-W=2
+L=1
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -25,12 +25,12 @@ spiceprefix=X
 }
 C {lab_pin.sym} 420 -30 0 0 {name=l_Ma_D sig_type=std_logic lab=da}
 C {lab_pin.sym} 380 0 0 1 {name=l_Ma_G sig_type=std_logic lab=out}
-C {lab_pin.sym} 420 30 0 0 {name=l_Ma_S sig_type=std_logic lab=tail}
+C {lab_pin.sym} 420 30 0 0 {name=l_Ma_S sig_type=std_logic lab=sa}
 C {lab_pin.sym} 420 0 0 0 {name=l_Ma_B sig_type=std_logic lab=vss}
-T {pair, weak inversion: g_f = I_tail/(8 n U_T); two fingers a side for the common centroid, 8 um2 a side for ~3 mV of offset} 460 -20 0 0 0.2 0.2 {}
+T {pair, weak inversion, each source on its own tail: g_f = I_tail/(8 n U_T F), F = 1 + g_m R_deg/2; W/L 4 at 160 nA a side holds V_GS, and so the tails' margin, at 8 um2 a side, a gate load on pre that the loop margin allows; two fingers a side for the common centroid} 460 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 0 0 0 {name=Mb
-L=2
-W=2
+L=1
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -42,10 +42,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 940 -30 0 0 {name=l_Mb_D sig_type=std_logic lab=db}
 C {lab_pin.sym} 900 0 0 1 {name=l_Mb_G sig_type=std_logic lab=vref}
-C {lab_pin.sym} 940 30 0 0 {name=l_Mb_S sig_type=std_logic lab=tail}
+C {lab_pin.sym} 940 30 0 0 {name=l_Mb_S sig_type=std_logic lab=sb}
 C {lab_pin.sym} 940 0 0 0 {name=l_Mb_B sig_type=std_logic lab=vss}
 T {pair} 980 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=Mt
+C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=Mta
 L=3
 W=1
 nf=1
@@ -57,11 +57,11 @@ mult=8 m=8
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 -30 0 0 {name=l_Mt_D sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1420 0 0 1 {name=l_Mt_G sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 1460 30 0 0 {name=l_Mt_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1460 0 0 0 {name=l_Mt_B sig_type=std_logic lab=vss}
-T {tail, 8 units of Mnt in bias; low density, so V_DSAT stays under 80 mV at range 3} 1500 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1460 -30 0 0 {name=l_Mta_D sig_type=std_logic lab=sa}
+C {lab_pin.sym} 1420 0 0 1 {name=l_Mta_G sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1460 30 0 0 {name=l_Mta_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 0 0 0 {name=l_Mta_B sig_type=std_logic lab=vss}
+T {tail of Ma, 8 units of Mnt in bias; low density, so V_DSAT stays under 80 mV at range 3} 1500 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 0 0 0 {name=Mca
 L=3
 W=1
@@ -176,11 +176,11 @@ mult=1 m=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 410 0 0 {name=l_Mnd_D sig_type=std_logic lab=nb}
+C {lab_pin.sym} 940 410 0 0 {name=l_Mnd_D sig_type=std_logic lab=nd}
 C {lab_pin.sym} 900 440 0 1 {name=l_Mnd_G sig_type=std_logic lab=nb}
 C {lab_pin.sym} 940 470 0 0 {name=l_Mnd_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 440 0 0 {name=l_Mnd_B sig_type=std_logic lab=vss}
-T {NMOS mirror 1:1; the quarter of Mcb holds its gm near 3 g_f; plain nfet for its A_VT} 980 420 0 0 0.2 0.2 {}
+T {NMOS mirror 1:1; the quarter of Mcb holds its gm near 3 g_f; plain nfet for its A_VT; its gate comes from Mndc's drain, so that Mnd stands at Mno's V_DS} 980 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 440 0 0 {name=Mno
 L=2
 W=2
@@ -219,3 +219,47 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 660 0 0 {name=Cf model=cap_mim_m3_1 W=4.85
 C {lab_pin.sym} 400 630 0 0 {name=l_Cf_c0 sig_type=std_logic lab=out}
 C {lab_pin.sym} 400 690 0 0 {name=l_Cf_c1 sig_type=std_logic lab=in}
 T {C_f, one 50 fF MIM unit} 460 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 660 0 0 {name=Mtb
+L=3
+W=1
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=8 m=8
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1460 630 0 0 {name=l_Mtb_D sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1420 660 0 1 {name=l_Mtb_G sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1460 690 0 0 {name=l_Mtb_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 660 0 0 {name=l_Mtb_B sig_type=std_logic lab=vss}
+T {tail of Mb, its twin} 1500 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 920 660 0 0 {name=Rdeg
+W=0.35
+L=880
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 920 630 0 0 {name=l_Rdeg_P sig_type=std_logic lab=sa}
+C {lab_pin.sym} 920 690 0 0 {name=l_Rdeg_M sig_type=std_logic lab=sb}
+C {lab_pin.sym} 900 660 0 1 {name=l_Rdeg_B sig_type=std_logic lab=vss}
+T {F = 2.1 to 2.6 at range 0 over the corners (least at 70 C, passives low), 2.8 to 4.1 at range 3; no current at balance, so no headroom is lost; 0.35 um high-po, the model Magic extracts} 980 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 660 0 0 {name=Mndc
+L=0.5
+W=10
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1 m=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1980 630 0 0 {name=l_Mndc_D sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1940 660 0 1 {name=l_Mndc_G sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1980 690 0 0 {name=l_Mndc_S sig_type=std_logic lab=nd}
+C {lab_pin.sym} 1980 660 0 0 {name=l_Mndc_B sig_type=std_logic lab=vss}
+T {Mnc's twin over the mirror's diode: Mnd's V_DS is then Mno's, where it was a V_GS against 0.15 V, which cost 7 % of the mirror ratio (doc/failures.md)} 2020 640 0 0 0.2 0.2 {}
