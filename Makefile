@@ -10,6 +10,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN     := feedback preamp bias
+JOBS      := 4
 
 .PHONY: all netlists probe layout layout-png sim test tcltest signoff crossings noise-budget modes clean
 
@@ -62,10 +63,10 @@ sim: all
 # outside CI: each block's shortest bench at the crossings, and the noise
 # budget by contributor on the schematic at typical and the worst crossing
 crossings: all
-	tclsh tools/crossings.tcl doc/crossings.md
+	tclsh tools/crossings.tcl --jobs $(JOBS) doc/crossings.md
 
 modes: all
-	tclsh tools/modes.tcl $(MODES_FLAGS) doc/modes.md $(MODES_CORNERS)
+	tclsh tools/modes.tcl --jobs $(JOBS) $(MODES_FLAGS) doc/modes.md $(MODES_CORNERS)
 
 noise-budget: all
 	@for corner in tt ss_hot_lv_low; do \

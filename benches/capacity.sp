@@ -15,13 +15,32 @@ xdut in out iref rng0 rng1 vdd 0 holvane
 
 .control
 save v(out) v(xdut.pre)
-dc iload 0 300n 2n
+dc iload 0 400n 2n
 
-* capacity: pre 150 mV off its idle level, 97 % of a tanh feedback's limit
-meas dc pre_idle find v(xdut.pre) at=0
-let pre_limit = pre_idle + 0.15
-meas dc capacity_amps when v(xdut.pre)=$&pre_limit rise=1
-let capacity_na = capacity_amps*1e9
+* capacity: the input current at which pre's slope per nA has risen ten-fold
+* (the feedback's conductance down to a tenth: 95 % of a tanh pair's limit)
+* or halved (the preamplifier's output at its ceiling), whichever comes first.
+* The degenerated pair reaches the ceiling first in the upper ranges. Found
+* nowhere in the sweep, nothing is printed and the run fails.
+let pre_slope = deriv(v(xdut.pre))
+let slope_high = 10*pre_slope[1]
+let slope_low = 0.5*pre_slope[1]
+let points = length(pre_slope)
+let k = 1
+let capacity_na = -1
+while k < points
+    if pre_slope[k] > slope_high
+        let capacity_na = 2*k
+        break
+    end
+    if pre_slope[k] < slope_low
+        let capacity_na = 2*k
+        break
+    end
+    let k = k + 1
+end
+if capacity_na > 0
+    end
 echo "capacity_na = $&capacity_na"
 
 * baseline of out against input current: the first 10 nA, and 10 to 40 nA

@@ -1,9 +1,9 @@
 * tail.sp  feedback tail current that vbt sets in each range, and its ratio to range 0
 * The bias cell alone, its current outputs held at the levels of the blocks they
-* feed. A bench copy of the feedback cell's tail device (xschem/feedback.sch Mt:
-* nfet_01v8 L=3 W=1, 8 in parallel) sits on vbt with its drain at 0.25 V, the
-* level of the pair's common source, so the ratio holds for the drawn cells too
-* (whose devices a probe can't name).
+* feed. A bench copy of one of the feedback cell's two tail devices
+* (xschem/feedback.sch Mta, Mtb: nfet_01v8 L=3 W=1, 8 in parallel) sits on vbt
+* with its drain at 0.25 V, the level of the pair's sources, so the ratio holds
+* for the drawn cells too (whose devices a probe can't name).
 * parameters: none but the corner
 
 vsup vdd_s 0 {vdd}
@@ -34,7 +34,7 @@ rbuf ibuf_l ibuf 1k
 
 xbias iref rng0 rng1 ipre ish ibuf vbt vref_fb vref_sh vdd 0 bias
 
-* the tail device of one feedback cell, as drawn in feedback.sch
+* one tail device of a feedback cell, as drawn in feedback.sch
 vtail dtail 0 0.25
 xmt dtail vbt 0 0 sky130_fd_pr__nfet_01v8 L=3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=8 m=8
 

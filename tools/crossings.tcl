@@ -5,8 +5,23 @@
 # crossing at a time, and writes the figures as a Markdown table. A run that
 # prints no figure, or a figure that is not a number, stops the script.
 
+# Usage: tclsh tools/crossings.tcl [--jobs N] [OUTPUT]
+# --jobs runs N crossings at once, each in its own run folder under
+# build/crossings with one ngspice run at a time.
 set config signoff/crossings/crossings.toml
-set output [expr {$argc ? [lindex $argv 0] : "doc/crossings.md"}]
+set jobs 1
+set only ""
+while {[string match --* [lindex $argv 0]]} {
+    switch -- [lindex $argv 0] {
+        --jobs     {set jobs [lindex $argv 1]; set argv [lrange $argv 2 end]}
+        --crossing {set only [lindex $argv 1]; set argv [lrange $argv 2 end]}
+        default    {error "crossings: unknown option [lindex $argv 0]"}
+    }
+}
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    error "crossings: --jobs takes a whole number, not $jobs"
+}
+set output [expr {[llength $argv] ? [lindex $argv 0] : "doc/crossings.md"}]
 
 set crossings {
     ss_cold_lv_low  {ss, -30 C, 1.62 V, passives low}
@@ -36,10 +51,12 @@ set runs {
     recovery_range {qin=8f ileak=10n range=3} {recovery_pct {- 2}}
     margin     {ileak=0 range=3}         {margin_mv {50 -}}
     tail       {}                        {tail_ratio1 {1.9 2.1} tail_ratio2 {2.85 3.15} tail_ratio3 {3.8 4.2}}
+    fbcell     {range=0}                 {degeneration {2 -} gf_us {- -}}
 }
 
 proc simulate {config bench corner parameters} {
-    set command [list signoff sim $config $bench --corner $corner]
+    set command [list signoff sim $config $bench --corner $corner \
+        --out build/crossings/$corner -j 1]
     foreach parameter $parameters {
         lappend command --at $parameter
     }
@@ -77,26 +94,77 @@ foreach {corner about} $crossings {
     append header " $corner |"
     append rule "---|"
 }
-set rows {}
-foreach {bench parameters taken} $runs {
+# every figure taken at one crossing, as a dict: bench index -> name -> cell
+proc crossingFigures {config corner runs} {
     set cells [dict create]
-    foreach {corner about} $crossings {
+    set index 0
+    foreach {bench parameters taken} $runs {
         puts stderr "crossings: $bench $parameters at $corner"
         set figures [simulate $config $bench $corner $parameters]
         foreach {name limits} $taken {
             if {![dict exists $figures $name]} {
                 error "$bench at $corner printed no $name"
             }
-            dict lappend cells $name [verdict [dict get $figures $name] $limits]
+            dict set cells $index $name [verdict [dict get $figures $name] $limits]
         }
+        incr index
     }
+    return $cells
+}
+
+# a child process of this script for each crossing, at most jobs at once,
+# each printing its figures on its last line
+if {$only ne ""} {
+    puts [crossingFigures $config $only $runs]
+    exit 0
+}
+set names [dict keys $crossings]
+set found [dict create]
+while {[llength $names]} {
+    set batch [lrange $names 0 [expr {$jobs-1}]]
+    set names [lrange $names $jobs end]
+    set pipes {}
+    foreach corner $batch {
+        set command [list [info nameofexecutable] [info script] --crossing $corner]
+        lappend pipes [open |[list {*}$command 2>@stderr] r]
+    }
+    foreach pipe $pipes corner $batch {
+        set text [read $pipe]
+        if {[catch {close $pipe} message]} {
+            error "crossings: $corner failed: $message"
+        }
+        set last [lindex [split [string trim $text] \n] end]
+        if {[catch {dict size $last}] || ![dict size $last]} {
+            error "crossings: $corner printed no figures"
+        }
+        dict set found $corner $last
+    }
+}
+
+set rows {}
+set index 0
+foreach {bench parameters taken} $runs {
     foreach {name limits} $taken {
         lassign $limits low high
         set limit [expr {$low eq "-" ? ($high eq "-" ? "printed" : "<= $high")
                          : ($high eq "-" ? ">= $low" : "$low to $high")}]
         set label [expr {[llength $parameters] ? "$bench ([join $parameters {, }])" : $bench}]
-        lappend rows "| $label | $name | $limit | [join [dict get $cells $name] { | }] |"
+        set cells {}
+        foreach {corner about} $crossings {
+            lappend cells [dict get $found $corner $index $name]
+        }
+        lappend rows "| $label | $name | $limit | [join $cells { | }] |"
     }
+    incr index
+}
+
+# the commit the table was made on, marked where the circuit differs from it
+proc circuitCommit {} {
+    set commit [exec git rev-parse --short HEAD]
+    if {[exec git status --porcelain -- xschem spice layout benches] ne ""} {
+        append commit " with uncommitted changes to the circuit"
+    }
+    return $commit
 }
 
 set channel [open $output w]
@@ -106,7 +174,7 @@ The table gives each block's shortest bench at the crossings that the
 specification's ranges allow, simulated once outside CI on the cells of
 signoff/holvane.toml (schematic netlists, or the extracted layout where a
 cell has one) with `signoff sim`. It was written by `make crossings`
-(tools/crossings.tcl). A miss is marked in bold; each is kept as a row at the
+(tools/crossings.tcl) on the circuit of commit [circuitCommit]. A miss is marked in bold; each is kept as a row at the
 project's corners or listed in signoff/pending.
 
 The crossings are named in the following table.
