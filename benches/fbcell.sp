@@ -20,23 +20,36 @@ rsh ish_l ish 1k
 vbuf ibuf_l 0 0.7
 rbuf ibuf_l ibuf 1k
 
-* `in` at the input device's gate level, `out` at vref_fb + vdiff
+* `in` at the input device's gate level; both gates at vref_fb + vcm, `out`
+* vdiff above `vref`
 vin in 0 0.55
-vdiff out vref_fb dc 0
-xdut in out vref_fb vbt vdd 0 feedback
+vcm vref vref_fb dc 0
+vdiff out vref dc 0
+xdut in out vref vbt vdd 0 feedback
 
 .control
-save i(vin) v(out) v(vref_fb) v(xdut.sa) v(xdut.sb)
+save i(vin) v(out) v(vref) v(xdut.sa) v(xdut.sb)
 op
 let i0 = i(vin)
 set i0 = "$&i0"
 
-* g_f and the degeneration factor from a 1 mV step each way
+* slope factor n of the pair: a common-mode step of both gates moves the
+* sources, held by their tails, by 1/n of it
+dc vcm -1m 1m 1m
+let vs_cm = (v(xdut.sa) + v(xdut.sb))/2
+let slope_n = 2m/(vs_cm[2] - vs_cm[0])
+set slope_n = "$&slope_n"
+
+* g_f and the degeneration factor from a 1 mV step each way. The sources
+* weigh n times the gate, so the pair's own gate-source drive is
+* v_d - n dv_s and F = v_d/(v_d - n dv_s) = 1 + n g_m R/2, the g_f with the
+* sources shorted over the g_f as built, at the same tail currents
 dc vdiff -1m 1m 1m
 let iout = i(vin)
 let vs = v(xdut.sa) - v(xdut.sb)
 let gf_us = (iout[2] - iout[0])/2m*1e6
-let degeneration = 2m/(2m - (vs[2] - vs[0]))
+let degeneration = 2m/(2m - $slope_n*(vs[2] - vs[0]))
+echo "slope_n = $slope_n"
 echo "gf_us = $&gf_us"
 echo "degeneration = $&degeneration"
 set gf = "$&gf_us"
@@ -44,14 +57,14 @@ set gf = "$&gf_us"
 * large signal: saturation current and linear range on each side
 dc vdiff 0 1 2m
 let iup = i(vin) - $i0
-let ratio_up = iup/($gf*1e-6*v(out,vref_fb) + 1e-18)
+let ratio_up = iup/($gf*1e-6*v(out,vref) + 1e-18)
 meas dc lin_up when ratio_up=0.9 cross=last
 meas dc isat_up find iup at=1
 set lin_up = "$&lin_up"
 set isat_up = "$&isat_up"
 dc vdiff 0 -1 -2m
 let idn = i(vin) - $i0
-let ratio_dn = idn/($gf*1e-6*v(out,vref_fb) - 1e-18)
+let ratio_dn = idn/($gf*1e-6*v(out,vref) - 1e-18)
 meas dc lin_dn when ratio_dn=0.9 cross=last
 meas dc isat_dn find idn at=-1
 let linear_mv = 1e3*min($lin_up, -lin_dn)

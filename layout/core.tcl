@@ -24,13 +24,17 @@
 # g2, pre) carry vias and metal 1 on a tenth or a quarter of their contact
 # columns only, li below, which halves their coupling to the next column.
 #
-# Matching: the feedback pair is one strip D A B B A D (common centroid,
-# dummies shorted to their own drain, so that LVS drops them) in its own
-# guard ring; the tail and the standing-current sinks Mca and Mcb (one gate,
-# vbt) are two like strips of drains T A B B A T, each drain column shared by
-# two fingers, so that Mca and Mcb interleave about one centre with the tail;
-# each 4:1 PMOS mirror is D D O D D, its output amid its diode's fingers; the
-# NMOS mirror shares one source. In the bias cell Mnt's 28 units are one
+# Matching: the feedback pair is one row D A | B B | A D (common centroid,
+# three like diffusions, since A and B share no net; dummies shorted to
+# their own drain, so that LVS drops them) in its own guard ring, with the
+# degenerating resistor Rdeg in two like halves at equal distances either
+# side of it in that ring; the split tails Mta and Mtb and the
+# standing-current sinks Mca and Mcb (one gate, vbt) are two like strips of
+# drains sa da db sb sb db da sa, each drain column shared by two fingers,
+# so that all four interleave about one centre; each 4:1 PMOS mirror is
+# D D O D D, its output amid its diode's fingers; the NMOS mirror shares one
+# source, and the cascode over its diode (Mndc) is the output cascode's
+# twin. In the bias cell Mnt's 28 units are one
 # strip; the PMOS bank on p0 (all L=2) is one row with Mp0 amid its outputs;
 # the range sources are one strip 2 0 1 2 (Mpt2 either side of Mpt0 and
 # Mpt1); Mnpre's two fingers stand either side of Mn0 and Mn1, which share a
@@ -45,15 +49,19 @@
 # sizes: w per finger (um), l (um), fingers. The schematics give W in total.
 # ----------------------------------------------------------------------------
 # feedback (xschem/feedback.sch)
-set size(fb,pair) {w 2 l 2 nf 2}   ;# Ma, Mb: W=2, m=2 each: two fingers each, ABBA
-set size(fb,vbt)  {w 1 l 3 nf 8}   ;# Mt, Mca, Mcb: 8 units each of Mnt's W=1 L=3
+set size(fb,pair) {w 4 l 1 nf 2}   ;# Ma, Mb: W=4 L=1 (lvt), m=2 each: two fingers each, A B B A
+set size(fb,vbt)  {w 1 l 3 nf 8}   ;# Mta, Mtb, Mca, Mcb: 8 units each of Mnt's W=1 L=3
 set size(fb,Mda)  {w 4 l 1.5 nf 4} ;# Mda: PMOS mirror diode, 4 fingers
 set size(fb,Moa)  {w 4 l 1.5 nf 1} ;# Moa: its output, 1 finger, 4:1
 set size(fb,Mdb)  {w 2 l 2 nf 4}   ;# Mdb: PMOS mirror diode, 4 fingers
 set size(fb,Mob)  {w 2 l 2 nf 1}   ;# Mob: its output, 1 finger, 4:1
 set size(fb,Mn)   {w 2 l 2 nf 1}   ;# Mnd, Mno: NMOS mirror, one shared diffusion
-set size(fb,Mnc)  {w 2.5 l 0.5 nf 4} ;# output cascode, W=10 (lvt) in four fingers
+set size(fb,Mnc)  {w 2.5 l 0.5 nf 4} ;# output cascode Mnc and its twin Mndc: W=10 (lvt) in four fingers each
 set size(fb,Cf)   {w 4.85 l 4.85}  ;# C_f, one 50 fF MIM unit
+# Rdeg, 0.35 um wide: two like halves of an even number of equal segments in
+# series, one either side of the pair (the 32 segments' contact heads add
+# about 19 kohm, under 2 % of the resistor)
+set size(fb,Rdeg) {l 27.5 nx 16}  ;# L = 2 x 16 x 27.5 = 880
 
 # preamp (xschem/preamp.sch)
 set size(pa,Min)    {w 20 l 0.25 nf 24}  ;# input device, W=480, sources outermost
@@ -593,16 +601,21 @@ proc newcell {name} {
 # ----------------------------------------------------------------------------
 # Floor plan, bottom to top:
 #   channel v  vbt, under the lower strip of vbt units
-#   the vbt units (Mt, Mca, Mcb) as two strips of twelve, gates outwards,
-#              mirrored about channel s, which takes both strips' contacts
+#   the vbt units (Mta, Mtb, Mca, Mcb) as two strips of sixteen, gates
+#              outwards, mirrored about channel s, which takes both strips'
+#              contacts
 #   channel n  row 1's sources and drains above, the upper strip's gates
 #              (vbt, the lowest track) below
-#   row 1      the pair in its own ring; the NMOS mirror and the cascode
+#   row 1      the pair's ring: Rdeg's two halves either side of the pair
+#              row, the row at their top; then, bottoms in line with the
+#              ring's, the NMOS mirror and the twin cascodes Mndc and Mnc
+#              side by side, in a ring
 #   channel g  the NMOS gates, then the PMOS gates
 #   PMOS row   Mdb D D O D D, then Mda D D O D D, in one well
 #   channel p  the PMOS sources and drains
-# Spines at the right for the ports, `in` last against C_f's bottom plate;
-# the inner nets that change channel (nb, db, da, tail) amid their devices.
+# Spines for the ports right of the PMOS row, over the cascodes' ring, `in`
+# last against C_f's bottom plate, C_f beside the PMOS row; the inner nets
+# that change channel (nb, db, da, sa, sb) amid their devices.
 proc draw_feedback {} {
     global size rule dev
     newcell feedback
@@ -610,19 +623,28 @@ proc draw_feedback {} {
     set p18 sky130_fd_pr__pfet_01v8
 
     dict with size(fb,pair) {}
-    # pair strip, ABBA between two dummies: fingers D A B B A D
-    if {$nf != 2} {error "the ABBA strip is written for two fingers a device"}
-    set pair [mkdev ${n18}_lvt w $w l $l nf [expr {2*$nf+2}] guard 0 topc 1 botc 0]
-    # the vbt units: each strip's drains T A B B A T (tail, da, db), each
-    # drain column shared by two fingers, the sources on vss between
+    # pair row D A | B B | A D: A and B share no net (each has its own
+    # source), so three like diffusions of two fingers, the dummies beside
+    # the A fingers; every A and B finger has one side at its diffusion's end
+    if {$nf != 2} {error "the pair row is written for two fingers a device"}
+    set pair [mkdev ${n18}_lvt w $w l $l nf 2 guard 0 topc 1 botc 0]
+    dict with size(fb,Rdeg) {}
+    if {$nx % 2} {error "each half of Rdeg needs an even number of segments"}
+    set rdeg [mkdev sky130_fd_pr__res_high_po_0p35 l $l nx $nx guard 0]
+    # the vbt units: each strip's drains sa da db sb sb db da sa (Mta, Mca,
+    # Mcb, Mtb), each drain column shared by two fingers, the sources on vss
+    # between: every net's centroid at the strip's middle
     dict with size(fb,vbt) {}
     if {$nf != 8} {error "the vbt strips are written for eight units a device"}
-    set pat {tail da db db da tail}
-    set su [mkdev $n18 w $w l $l nf 12 guard 0 topc 1 botc 0]
-    set sl [mkdev $n18 w $w l $l nf 12 guard 0 topc 0 botc 1]
+    set pat {sa da db sb sb db da sa}
+    set nu [expr {2*$nf}]          ;# units a strip: four devices over two strips
+    set su [mkdev $n18 w $w l $l nf $nu guard 0 topc 1 botc 0]
+    set sl [mkdev $n18 w $w l $l nf $nu guard 0 topc 0 botc 1]
     dict with size(fb,Mn) {}
     if {$nf != 1} {error "the NMOS mirror's shared diffusion is written for one finger a device"}
     set mn [mkdev $n18 w $w l $l nf 2 guard 0 topc 1 botc 0]
+    # Mnc and its twin Mndc share no net but the gate: two like diffusions
+    # side by side, Mndc's source nd next to Mnd's drain
     set mnc [mos ${n18}_lvt fb,Mnc topc 1 botc 0]
     # each PMOS mirror: its diode in two halves of two fingers, its output's
     # one finger between them
@@ -642,31 +664,46 @@ proc draw_feedback {} {
 
     set ringspan [expr {$rule(ringin)+$rule(ringw)}]
     set x0 [expr {$ringspan + 0.6}]
+    # the resistor's implant reaches 0.46 um past its cell: the ring stands
+    # off by rgap more, the pair's diffusions by rgap+0.3
+    set rgap 0.7
 
     # the two strips of vbt units about channel s, in one ring
     channel v 0.5 1 {vbt}
     set yl [expr {[chanend v] + $rule(chgap) + $ringspan}]
     put Mvl $sl $x0 $yl
-    channel s [expr {$yl + [height $sl] + $rule(chgap) + $rule(track)/2.0}] 1 {vss tail da db}
+    channel s [expr {$yl + [height $sl] + $rule(chgap) + $rule(track)/2.0}] 1 {vss sa da db sb}
     put Mvu $su $x0 [expr {[chanend s] + $rule(chgap)}]
     set sbox [unionbox {Mvl Mvu}]
 
-    # channel n and row 1
-    set nch {vss tail da db nb nc in vbt}
+    # channel n and row 1 (rmid joins Rdeg's halves under the pair; nd
+    # lives right of the pair's ring, on the same track)
+    set nch {vss rmid|nd sa sb da db nb nc in vbt}
     set ntop [expr {[lindex $sbox 3] + $ringspan + $rule(chgap) + $rule(track)/2.0 \
         + ([llength $nch]-1)*$rule(pitch)}]
     channel n $ntop -1 $nch
     set ny [expr {$ntop + $rule(track)/2.0 + $rule(chgap) + $ringspan}]
-    set x $x0
-    put Mp $pair $x $ny
-    set x [expr {$x + [width $pair] + 2*$ringspan + $rule(gap)}]
-    put Mn $mn $x $ny
-    set x [expr {$x + [width $mn] + $rule(gap)}]
-    put Mnc $mnc $x $ny
-    set mbox [unionbox {Mn Mnc}]
+    # the pair's ring: Rdeg's halves at equal distances either side of the
+    # pair row, whose top is in line with the ring's: short gates to channel g
+    set ytop [expr {$ny + 2*$rgap + [height $rdeg]}]
+    set x [expr {$x0 + $rgap}]
+    put RdegL $rdeg $x [expr {$ny + $rgap}]
+    set x [expr {$x + [width $rdeg] + $rgap + 0.3}]
+    foreach n {MpL MpM MpR} {
+        put $n $pair $x [expr {$ytop - [height $pair]}]
+        set x [expr {$x + [width $pair] + $rule(gap)}]
+    }
+    set x [expr {$x - $rule(gap) + $rgap + 0.3}]
+    put RdegR $rdeg $x [expr {$ny + $rgap}]
+    set pbox [list $x0 $ny [expr {$x + [width $rdeg] + $rgap}] $ytop]
+    set x [expr {[lindex $pbox 2] + 2*$ringspan + $rule(gap)}]
+    foreach n {Mn Mndc Mnc} d [list $mn $mnc $mnc] {
+        put $n $d $x $ny
+        set x [expr {$x + [width $d] + $rule(gap)}]
+    }
+    set mbox [unionbox {Mn Mndc Mnc}]
 
-    set nrows [unionbox {Mp Mn Mnc}]
-    channel g [expr {[lindex $nrows 3] + $ringspan + $rule(chgap)}] 1 {out vref vbt nb db da}
+    channel g [expr {$ytop + $ringspan + $rule(chgap)}] 1 {out vref vbt nb db da}
 
     # PMOS row: tops in line, contacts up
     set ph [expr {max([height $mda], [height $mdb])}]
@@ -679,10 +716,10 @@ proc draw_feedback {} {
     set prows [unionbox {MdbL Mob MdbR MdaL Moa MdaR}]
     channel p [expr {[lindex $prows 3] + $ringspan + 0.18 + $rule(chgap)}] 1 {in nb db da vdd}
 
-    # guard rings: the vbt strips, the pair alone, the mirror and the
-    # cascode, the PMOS mirrors in one well
+    # guard rings: the vbt strips, the pair with Rdeg (its body is the
+    # substrate), the mirror and the cascodes, the PMOS mirrors in one well
     ring $sbox p s vss
-    ring [boxof Mp] p n vss
+    ring $pbox p n vss
     ring $mbox p n vss
     ring $prows n p vdd
 
@@ -691,37 +728,50 @@ proc draw_feedback {} {
     set cs {vss}
     foreach net $pat {lappend cs $net vss}
     foreach n {Mvl Mvu} {sd $n s $cs}
-    gates Mvl v [same 12 vbt]
-    gates Mvu n [same 12 vbt]
-    # pair: contacts da | tail db tail | da around the dummies' da ends
-    sd Mp n {da da tail db tail da da}
-    gates Mp g {- out vref vref out -}
-    tie Mp 0 0
-    tie Mp 5 6
-    sd Mn n {nb vss nc}
-    gates Mn g {nb nb}
+    gates Mvl v [same $nu vbt]
+    gates Mvu n [same $nu vbt]
+    # pair: drains inside each diffusion, sources at the ends that face the
+    # next one; the dummies shorted to da
+    sd MpL n {da da sa}
+    gates MpL g {- out}
+    tie MpL 0 0
+    sd MpM n {sb db sb}
+    gates MpM g {vref vref}
+    sd MpR n {sa da da}
+    gates MpR g {out -}
+    tie MpR 1 2
+    # Rdeg: sa at the far left, the halves joined by rmid next to the pair,
+    # sb at the far right
+    rseries RdegL b n sa rmid
+    rseries RdegR b n rmid sb
+    fingers Mndc fb,Mnc n g vbt nd nb
     fingers Mnc fb,Mnc n g vbt nc in
+    sd Mn n {nc vss nd}
+    gates Mn g {nb nb}
     foreach n {MdbL MdbR} {fingers $n fb,Mdb p g db vdd db 2}
     foreach n {MdaL MdaR} {fingers $n fb,Mda p g da vdd da 2}
     fingers Mob fb,Mob p g db vdd nb
     fingers Moa fb,Moa p g da vdd in
     checkstraps
 
-    # port spines right of row 1 and the PMOS row, `in` last against the
-    # MIM's bottom plate; the inner nets' spines amid their devices
-    set right [expr {max([lindex $mbox 2], [lindex $prows 2]) + $ringspan + 1.0}]
+    # port spines right of the PMOS row, over the cascodes' ring, `in` last
+    # against the MIM's bottom plate, so that C_f ends in line with the
+    # widest ring; the inner nets' spines amid their devices
+    lassign [dict get $cf box] cx1 cy1 cx2 cy2
+    set edge [expr {max([lindex $sbox 2], [lindex $mbox 2]) + $ringspan}]
+    set right [expr {max([lindex $prows 2] + $ringspan + 1.0, \
+        $edge - ($cx2-$cx1) - 0.1 - 5*$rule(spitch))}]
     set spines {}
     set k 0
     foreach net {vss vbt vref out vdd in} {
         lappend spines $net [expr {$right + $k*$rule(spitch)}]
         incr k
     }
-    foreach net {nb db da tail} {lappend spines $net auto}
+    foreach net {nb db da sa sb} {lappend spines $net auto}
     array set sx [finish $spines]
 
     # C_f: bottom plate (metal 3) on the `in` spine, top plate (metal 4)
     # over to a via on the `out` spine
-    lassign [dict get $cf box] cx1 cy1 cx2 cy2
     set cfx [expr {$sx(in) + $rule(spine)/2.0 - 0.1}]
     set cfy [tracky g out]
     put Cf $cf $cfx [expr {$cfy - ($cy2-$cy1)/2.0}]

@@ -70,7 +70,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=8 m=8
+mult=2 m=2
 model=nfet_01v8
 spiceprefix=X
 }
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1980 -30 0 0 {name=l_Mca_D sig_type=std_logic lab=da}
 C {lab_pin.sym} 1940 0 0 1 {name=l_Mca_G sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1980 30 0 0 {name=l_Mca_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 0 0 0 {name=l_Mca_B sig_type=std_logic lab=vss}
-T {standing current of one tail (8 units) through Mda: the gm of da rises about threefold, and its pole to ~3 g_f/C_f at every range; two tails gave 3 times the offset (doc/failures.md)} 2020 -20 0 0 0.2 0.2 {}
+T {standing current of a quarter tail (2 units) through Mda: with the degeneration the pair's own current already holds the diode's pole near 3 g_f/C_f at range 0, and these two units damp the ringing of pre after a hit (10 % undershoot without them at ff_hot, 1.8 % with 4 units at 2.5 % more ENC in range 3; doc/failures.md)} 2020 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=Mcb
 L=3
 W=1
@@ -87,7 +87,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=8 m=8
+mult=2 m=2
 model=nfet_01v8
 spiceprefix=X
 }
@@ -180,7 +180,7 @@ C {lab_pin.sym} 940 410 0 0 {name=l_Mnd_D sig_type=std_logic lab=nd}
 C {lab_pin.sym} 900 440 0 1 {name=l_Mnd_G sig_type=std_logic lab=nb}
 C {lab_pin.sym} 940 470 0 0 {name=l_Mnd_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 440 0 0 {name=l_Mnd_B sig_type=std_logic lab=vss}
-T {NMOS mirror 1:1; the quarter of Mcb holds its gm near 3 g_f; plain nfet for its A_VT; its gate comes from Mndc's drain, so that Mnd stands at Mno's V_DS} 980 420 0 0 0.2 0.2 {}
+T {NMOS mirror 1:1, plain nfet for its A_VT; its gate comes from Mndc's drain, so that Mnd stands at Mno's V_DS} 980 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 440 0 0 {name=Mno
 L=2
 W=2

@@ -148,10 +148,13 @@ documents, on the schematic of every cell.
 The preamplifier, the feedback transconductor and the bias network are drawn
 by one Tcl script for Magic, layout/core.tcl, from Magic's SKY130 device
 generators, and wired by that script alone. In the feedback cell the pair is
-a common-centroid strip D A B B A D with shorted dummies in its own guard
-ring; the tail and the two standing-current sinks are two facing strips of
-twelve fingers in which the sinks interleave about one centre with the tail;
-each 4:1 PMOS mirror is D D O D D with its output among its diode's fingers.
+a common-centroid row D A | B B | A D with shorted dummies in its own guard
+ring (three diffusions, since each side has its own source), with the
+degenerating resistor's 32 segments of 27.5 um in two like halves either
+side of it in that ring; the two tails and the two standing-current sinks
+are two facing strips of sixteen fingers, drains sa da db sb sb db da sa, in
+which all four interleave about one centre; each 4:1 PMOS mirror is
+D D O D D with its output among its diode's fingers.
 In the preamplifier the input device stands in its own guard ring on wide
 straps. In the bias cell the PMOS bank is one row of equal length with its
 diode amid its outputs, the range sources (1:1:2) share one strip, the tail
@@ -164,13 +167,14 @@ wire loads, and every row of signoff/holvane.toml simulates their extracted
 netlists (capacitance only). doc/core_layout.png is the layout, rendered by
 layout/render.py from the GDS that signoff writes (`make layout-png`). The
 cells' areas and wiring capacitance, from `signoff run signoff/core.toml`
-(the CI run of commit 3642199: SIGNOFF PASS, core_pm 72.70 deg at ss_cold, 2 pF, worst), are given in the
-following table.
+(the run of the redrawn feedback cell, split tails and Rdeg: SIGNOFF PASS,
+core_pm 72.52 deg at ss_cold, 2 pF, worst), are given in the following
+table.
 
 | cell | area (um2) | wiring (fF) |
 |---|---|---|
 | preamp | 5923 | 657 |
-| feedback | 1422 | 135 |
+| feedback | 3643 | 231 |
 | bias | 7438 | 491 |
 
 ## 6. Use

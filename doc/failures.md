@@ -344,3 +344,60 @@ with every contributor of the preamplifier up by the same 3 %, and came back
 (816 e) when the sense input was fed through 10 Mohm. The pair now senses
 `sh` through 300 kohm and 1 pF (a pole at about 3e6 rad/s, far above the
 holder's crossover): 815.6 e.
+
+## 31. A split tail takes the mirror's offset through the degeneration
+
+The first degenerated cell (split tails of 8 units, 0.88 Mohm between the
+sources) gave the feedback cell 61.5 mV of margin at range 3, tt, where the
+plain pair had 99.6 mV (margin bench, schematic). Its tail Mta had lost
+38 mV of V_DS. The NMOS mirror was the cause: Mno's drain sits at the
+cascode's source (0.15 V) and its diode Mnd at its own V_GS (0.58 V), which
+cost 7 % of the mirror ratio. At zero output current the pair ran 100 nA
+apart to make up for it. With a common tail that imbalance cost nothing,
+but with split tails half of it flows through Rdeg and pulls one source
+down. Mended by Mndc, a twin of the output cascode over the diode, so that
+Mnd stands at Mno's V_DS (a wide-swing cascode mirror). The feedback cell's
+margin at range 3 is now 64 to 86 mV over the five corners (schematic).
+
+## 32. The pair's gate area and the loop margin
+
+To keep the current density at twice the current, the pair was first made
+W=4 L=2. The preamplifier's loop phase margin at ss_cold, 2 pF, fell from
+73.9 to 70.3 deg (loop bench, schematic), because the eleven pair devices
+on `pre` load the follower inside the loop. W=2 L=1 gave 76.4 deg, but the
+shorter device's higher threshold took 22 mV from the tails (41.5 mV of
+margin at ss_hot_lv_low, range 3). W=4 L=1 has W/L 4 at the old gate area:
+74.0 deg and 73.6 mV.
+
+## 33. Feedback cell redrawn for the split tails: the pair's strip and the input spine
+
+With each side of the pair on its own source (sa, sb), the strip
+D A B B A D could no longer be one diffusion: an A finger beside a B finger
+shares a contact column, and A and B share no net. The pair is now three
+like diffusions D A | B B | A D, each A and B finger with one side at its
+diffusion's end. The first redrawing kept the port spines beyond the
+cascodes' ring and C_f beyond them, 4419 um2; the spines now stand over
+that ring with C_f beside the PMOS row, in line with the vbt strips (3643
+um2). The `in` spine then ran 28 um along the NMOS mirror's gate strap (nb)
+and coupled 1.5 fF between `in` and nb, where the old cell had none; with
+the mirror first and the twin cascodes after it, the spine stands over Mndc
+and Mnc (in to nb 0.95 fF, against 10 fF on `out` and 50 fF of C_f). The
+planted fault pair_drain_on_da then no longer applied (its hunk named the
+old strip) and was redone on the middle diffusion's drain column.
+
+## 34. Noise of the mirrors at twice the pair's current
+
+The review of the degenerated cell (doc/design_review.rst, section 8,
+finding K1) put ENC at ss, 70 C, 1.62 V, passives low, range 3, at 948 e
+(953 e in the project's run, schematic; 888 e before the change). The
+split tails doubled the pair's current, so each PMOS mirror diode carried
+the pair's 160 nA a side plus a whole tail of standing current, and the
+mirrors' shot noise grew with it. With the degeneration, g_f is a third of
+the undegenerated value at the same tail, so the pair's current alone
+holds the diode poles near their old ratio to g_f/C_f. Without the
+standing-current sinks the range-3 ENC was 864 e, but `pre` undershot 10.5 %
+after 8 fC at ff_hot. With sinks of 4 units it undershot 1.8 %, but ENC in
+range 3 was 910 e. The sinks are now 2 units each (a quarter of a tail):
+817 e at range 0 and 888 e at range 3, and 4.6 % of undershoot (3.6 to
+7.8 % in the old crossings table). A shorter Rdeg (660 um) raised g_f at
+range 0 and rang 16 % without sinks, so Rdeg stays at 880 um.
