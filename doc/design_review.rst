@@ -657,3 +657,168 @@ single 8 fC and 0.5 fC hits (peak within 0.3 % of an ideal sink's, the
 up to 43 e at 2.4 uA, in quadrature, on its stand-in). It did not run
 mismatch, the real preamplifier, copies and bias, the copies' output
 compliance, extracted parasitics or the whole channel's ENC.
+
+8. The degenerated feedback transconductor, and its review
+----------------------------------------------------------
+
+The feedback cell's pair was a plain weak-inversion pair, where the
+specification describes a degenerated one (finding H5 of section 6). The
+change below reaches the main cell and its ten copies alike. A reviewer with
+no part in it read only the specification and a description of it (the
+changed plan, with the netlists of every cell and the kit's model headers)
+and worked cases with the kit's models in ngspice, on corners of its own
+besides the project's. The changes are listed first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 74 20
+
+   * - No.
+     - Change and reason
+     - Covered by
+   * - G1
+     - Split tails: Ma's source ``sa`` and Mb's source ``sb`` each on a
+       tail of 8 units (the old whole tail), and ``Rdeg``, 880 um of the
+       0.35 um high-po resistor (about 0.88 Mohm), between them. At balance
+       it carries no current, so the sources sit where a plain pair's
+       common source would. F = 1 + n g_m R/2 is 2.8 to 3.8 at range 0 and
+       6.9 to 10.4 at range 3 over the five corners (extracted); the
+       poly resistor was chosen against three other elements, below.
+     - row degeneration (fbcell bench, every range); rows margin, enc,
+       recovery, recovery_ranges
+   * - G2
+     - The pair is lvt W=4 L=1, two fingers a side: W/L 4 holds V_GS, and
+       so the tails' margin, at twice the current, at the old gate area on
+       ``pre`` (failure 32).
+     - rows pm, core_pm, margin
+   * - G3
+     - ``Mndc``, a twin of the output cascode over the NMOS mirror's diode,
+       gives ``Mnd`` the V_DS of ``Mno``; the 7 % ratio error it removes
+       ran the pair 100 nA apart, which the split tails turned into a
+       38 mV loss of a tail's V_DS (failure 31).
+     - row margin
+   * - G4
+     - The standing-current sinks ``Mca``, ``Mcb`` are 2 units (were 8),
+       after finding K1 (failure 34).
+     - rows enc, enc_ranges, recovery, recovery_mismatch; recovery's
+       ``pre_undershoot_pct``
+
+The element between the split tails was chosen as follows, for a pair in
+weak inversion at 20 to 80 nA per unit of tail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Element
+     - Headroom, linearity, noise, matching, area
+   * - poly resistor (chosen)
+     - No headroom at rest. Linear, so the linear range of ``pre - vref``
+       widens from 43 to 51 mV to 187 to 253 mV at range 0 (extracted) and
+       g_f is set in part by R. The degeneration grows with the tail, so
+       g_f grows only 1.3 times from range 0 to range 3 where the tail and
+       the saturation current grow 4 times. Its thermal noise, and the
+       tails' noise, which split tails no longer cancel, come to about 4 %
+       of the cell's output noise (K1). Its matching is the poly's, 0.1 %.
+       It is the largest part of the cell (32 segments of 27.5 um).
+   * - two MOS in series between the sources, gated by the two inputs
+       (Krummenacher and Joehl, "A 4-MHz CMOS continuous-time filter with
+       on-chip automatic tuning")
+     - No headroom, small. In weak inversion it gives
+       i = (r/(1+r)) I_tail tanh(v_d/(2 n U_T)), r the devices' W/L ratio:
+       an attenuated tanh, so the linear range is not wider and g_f spreads
+       with n U_T as before. Its linearisation is a strong-inversion one.
+   * - a triode MOS gated from a replica
+     - With a fixed gate in weak inversion its conductance falls as the
+       sources rise, so the positive side saturates at r/(1+r) of the tail,
+       on the side a hit drives. In strong inversion its gate needs a
+       replica loop in the bias cell that follows the tail in every range:
+       a new loop, with its own start-up and stability, not built.
+   * - a series diode in each source
+     - One V_GS more under vref_fb than the preamplifier's output level
+       leaves for the tails (the pending reason of section 6, H5).
+
+The spread of g_f over the five corners, at the same tail, is given in the
+following table (fbcell bench, `signoff sim signoff/holvane.toml fbcell`,
+each cell as drawn and extracted, capacitance only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - 
+     - plain pair (before)
+     - degenerated pair (after)
+   * - g_f at range 0
+     - 0.448 to 0.581 uS, 1.30 times
+     - GF0
+   * - g_f at range 3
+     - 1.590 to 2.054 uS, 1.29 times
+     - GF3
+   * - linear range, range 0
+     - 43 to 51 mV
+     - LIN0
+   * - saturation current, range 0
+     - 38 to 40 nA
+     - ISAT0
+
+The review of G1 to G3 reported the following findings. Its figures are
+from its own runs on the schematic netlists; the project's runs that answer
+them are named in the last column. G4 was made after the review and was not
+reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or finding
+     - Covered by
+   * - K1
+     - ENC at range 3, ss, 70 C, 1.62 V, passives low, 10 nA: 948 e
+       (project run 953 e, 888 e before the change) against 900 e. The
+       PMOS mirror diodes carried the pair's doubled current plus a whole
+       tail of standing current, and the mirrors' shot noise grew with it
+     - serious
+     - mended by G4: 888 e at range 3 and 817 e at range 0 (schematic);
+       without any sinks 864 e, but ``pre`` undershot 10.5 % after 8 fC at
+       ff_hot (failure 34)
+     - rows enc, enc_ranges (stretch)
+   * - K2
+     - the plan's degeneration factor at range 3 was 3.8 where the
+       operating point gives 1 + g_m R/2 = 7.8: the fbcell bench took the
+       sources' move at the gate's weight, and a source weighs n times
+       the gate in weak inversion
+     - minor
+     - mended: the bench measures n from a common-mode step of both
+       gates and prints F = v_d/(v_d - n dv_s). Checked against the g_f of
+       the same cell with Rdeg at 0.5 um: 3.22 against the bench's 3.27 at
+       range 0, 8.52 against 9.23 at range 3 (tt, schematic)
+     - row degeneration
+   * - K3
+     - mismatch of the mirrors sets the DC current of each cell; the ten
+       copies put about 315 nA sigma into x at range 3, and where the sum
+       is negative the baseline holder, which only sinks, turns off:
+       at ff, 70 C, 1.62 V, passives high, range 3, 40 seeds, ``sh`` rose
+       up to 186 mV, the shaper amplifier's output device lost its margin
+       in 7, the peaking time reached 30.75 ns and INL 1.34 %; no row
+       broken
+     - minor
+     - held: G4 cuts each diode's current from 320 to 200 nA at range 0,
+       and the mirrors' offset currents with it; a holder that also
+       sources, or a standing current into x, is not built. Mismatch is
+       run at tt only (rows gain_mismatch, recovery_mismatch,
+       inl_range3_mismatch); the reviewer's case was not rerun on the
+       final cell
+     - rows gain_mismatch, recovery_mismatch, inl_range3_mismatch
+
+The reviewer found no fault in the headroom (least V_DS - V_DSAT 74 mV, on
+``Mta`` at ss_hot_lv_low, range 3, over eleven corners and crossings, with
+``in`` at 0.59 to 0.71 V), the range edges (F at least 2.22 at range 0,
+residue at 250 ns -0.17 to -0.44 % without mismatch, the copies' g_f within
+0.6 % of the main cell's), start-up (``in`` and ``pre`` settled within 5 mV by
+17 to 20 us of a 10 us ramp, no latch), and stability (g_f's -3 dB point at
+7.1 MHz at range 0, 11 deg of lag at 1.4 MHz, no ringing). It ran no
+extracted netlist and no full-imbalance sweep.

@@ -53,6 +53,21 @@ test budget-4.2 {diode: silent leakage gives zero} -body {
         [caseFile enc_signal.dat]] budget_leakage_e
 } -result 0.0
 
+# the feedback cell's degenerating resistor and split tails, each named
+# apart from the rest of the cell; the resistor's body and heads add up
+test budget-4.3 {feedback: Rdeg of a copy is its own group} -body {
+    figure [::budget::measure [caseFile budget_feedback.txt] \
+        [caseFile enc_signal.dat]] budget_feedback_rdeg_e
+} -match relative -result [list [expr {5.0 / $perElectron}] 0.001]
+test budget-4.4 {feedback: both tails in one group} -body {
+    figure [::budget::measure [caseFile budget_feedback.txt] \
+        [caseFile enc_signal.dat]] budget_feedback_tails_e
+} -match relative -result [list [expr {10.0 / $perElectron}] 0.001]
+test budget-4.5 {feedback: the mirror stays in the cell's group} -body {
+    figure [::budget::measure [caseFile budget_feedback.txt] \
+        [caseFile enc_signal.dat]] budget_feedback_e
+} -match relative -result [list [expr {1.0 / $perElectron}] 0.001]
+
 # the command line
 test budget-5.1 {command line: figures on stdout} -body {
     lassign [runTool budget.tcl [caseFile budget_known.txt] \
