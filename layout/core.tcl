@@ -28,13 +28,16 @@
 # three like diffusions, since A and B share no net; dummies shorted to
 # their own drain, so that LVS drops them) in its own guard ring, with the
 # degenerating resistor Rdeg in two like halves at equal distances either
-# side of it in that ring; the split tails Mta and Mtb and the
-# standing-current sinks Mca and Mcb (one gate, vbt) are two like strips of
-# drains sa da db sb sb db da sa, each drain column shared by two fingers,
-# so that all four interleave about one centre; each 4:1 PMOS mirror is
-# D D O D D, its output amid its diode's fingers; the NMOS mirror shares one
-# source, and the cascode over its diode (Mndc) is the output cascode's
-# twin. In the bias cell Mnt's 28 units are one
+# side of it in that ring; the split tails Mta and Mtb (8 units each) and
+# the standing-current sinks Mca and Mcb (2 units each; one gate, vbt) are
+# two facing strips of ten fingers, drains da sa sb sb sa db below and
+# db sa sb sb sa da above: the tails' drain columns each shared by two
+# fingers amid the strip, each sink one finger at a strip's end, at the
+# left end in one strip and the right in the other, so that all four nets
+# have their centroid at the arrangement's centre in both directions; each
+# 4:1 PMOS mirror is D D O D D, its output amid its diode's fingers; the
+# NMOS mirror shares one source, and the cascode over its diode (Mndc) is
+# the output cascode's twin. In the bias cell Mnt's 28 units are one
 # strip; the PMOS bank on p0 (all L=2) is one row with Mp0 amid its outputs;
 # the range sources are one strip 2 0 1 2 (Mpt2 either side of Mpt0 and
 # Mpt1); Mnpre's two fingers stand either side of Mn0 and Mn1, which share a
@@ -50,7 +53,8 @@
 # ----------------------------------------------------------------------------
 # feedback (xschem/feedback.sch)
 set size(fb,pair) {w 4 l 1 nf 2}   ;# Ma, Mb: W=4 L=1 (lvt), m=2 each: two fingers each, A B B A
-set size(fb,vbt)  {w 1 l 3 nf 8}   ;# Mta, Mtb, Mca, Mcb: 8 units each of Mnt's W=1 L=3
+set size(fb,Mt)   {w 1 l 3 nf 8}   ;# Mta, Mtb: split tails, 8 units each of Mnt's W=1 L=3
+set size(fb,Mc)   {w 1 l 3 nf 2}   ;# Mca, Mcb: standing-current sinks, 2 units each (a quarter of a tail)
 set size(fb,Mda)  {w 4 l 1.5 nf 4} ;# Mda: PMOS mirror diode, 4 fingers
 set size(fb,Moa)  {w 4 l 1.5 nf 1} ;# Moa: its output, 1 finger, 4:1
 set size(fb,Mdb)  {w 2 l 2 nf 4}   ;# Mdb: PMOS mirror diode, 4 fingers
@@ -350,6 +354,27 @@ proc sd {name ch nets {sw 0.26} {at mid}} {
     }
 }
 
+# a strap from contact column x of a device that steps by dx, in metal 1
+# midway across the gap between the device and channel ch, before it
+# drops to the net's track (two columns above one another on different
+# nets whose tracks lie the wrong way round)
+proc jog {name x dx ch net} {
+    global dev rule
+    set p $dev($name)
+    lassign [dict get $p diff] dy1 dy2
+    lassign [dict get $p box] bx1 by1 bx2 by2
+    set ym [expr {($dy1+$dy2)/2.0}]
+    set ye [expr {[tracky $ch $net] < $ym ? $by1 - $rule(chgap)/2.0 : $by2 + $rule(chgap)/2.0}]
+    set h 0.13
+    set v [list [expr {$x-$h}] [expr {min($ym,$ye)-$h}] [expr {$x+$h}] [expr {max($ym,$ye)+$h}]]
+    set a [list [expr {min($x,$x+$dx)-$h}] [expr {$ye-$h}] [expr {max($x,$x+$dx)+$h}] [expr {$ye+$h}]]
+    foreach r [list $v $a] {
+        rect m1 {*}$r
+        lappend ::straps [list $net {*}$r]
+    }
+    strap [expr {$x+$dx}] $ye $ch $net
+}
+
 # gates: one net per finger; a run of fingers on one net gets a metal-1 bar
 # over its pads and one strap to its track
 proc gates {name ch nets} {
@@ -601,9 +626,11 @@ proc newcell {name} {
 # ----------------------------------------------------------------------------
 # Floor plan, bottom to top:
 #   channel v  vbt, under the lower strip of vbt units
-#   the vbt units (Mta, Mtb, Mca, Mcb) as two strips of sixteen, gates
+#   the vbt units (Mta, Mtb, Mca, Mcb) as two strips of ten, gates
 #              outwards, mirrored about channel s, which takes both strips'
-#              contacts
+#              contacts; the sinks' end columns swap sides between the
+#              strips, and the upper strip's two step inwards to their
+#              tracks, clear of the lower strip's
 #   channel n  row 1's sources and drains above, the upper strip's gates
 #              (vbt, the lowest track) below
 #   row 1      the pair's ring: Rdeg's two halves either side of the pair
@@ -631,13 +658,21 @@ proc draw_feedback {} {
     dict with size(fb,Rdeg) {}
     if {$nx % 2} {error "each half of Rdeg needs an even number of segments"}
     set rdeg [mkdev sky130_fd_pr__res_high_po_0p35 l $l nx $nx guard 0]
-    # the vbt units: each strip's drains sa da db sb sb db da sa (Mta, Mca,
-    # Mcb, Mtb), each drain column shared by two fingers, the sources on vss
-    # between: every net's centroid at the strip's middle
-    dict with size(fb,vbt) {}
-    if {$nf != 8} {error "the vbt strips are written for eight units a device"}
-    set pat {sa da db sb sb db da sa}
-    set nu [expr {2*$nf}]          ;# units a strip: four devices over two strips
+    # the vbt units, ten a strip, the sources on vss between the drains:
+    # each tail's four fingers a strip on two shared drain columns amid it
+    # (sa sb sb sa), each sink's one finger on a drain column at the strip's
+    # end, da left and db right below, swapped above. Every net then has one
+    # centroid, the middle of the strips and of channel s between them
+    foreach k {w l} {
+        if {[dict get $size(fb,Mt) $k] != [dict get $size(fb,Mc) $k]} {error "the tails and sinks need equal units"}
+    }
+    if {[dict get $size(fb,Mt) nf] != 8 || [dict get $size(fb,Mc) nf] != 2} {
+        error "the vbt strips are written for tails of eight units and sinks of two"
+    }
+    dict with size(fb,Mt) {}
+    set pat(l) {da sa sb sb sa db}
+    set pat(u) {db sa sb sb sa da}
+    set nu 10                      ;# units a strip: (8 + 8 + 2 + 2) / 2
     set su [mkdev $n18 w $w l $l nf $nu guard 0 topc 1 botc 0]
     set sl [mkdev $n18 w $w l $l nf $nu guard 0 topc 0 botc 1]
     dict with size(fb,Mn) {}
@@ -723,11 +758,23 @@ proc draw_feedback {} {
     ring $mbox p n vss
     ring $prows n p vdd
 
-    # vbt strips: both alike, so that each contact column of both reaches
-    # the same track
-    set cs {vss}
-    foreach net $pat {lappend cs $net vss}
-    foreach n {Mvl Mvu} {sd $n s $cs}
+    # vbt strips: the inner columns alike in both, so that each reaches one
+    # track from both sides; the end columns (the sinks' drains) differ, and
+    # the upper strip's step inwards to their tracks, both alike, so that da
+    # and db carry equal wiring
+    foreach side {l u} n {Mvl Mvu} {
+        set cs {}
+        foreach net $pat($side) {lappend cs $net vss}
+        set cs [lreplace $cs end end]
+        if {$side eq "l"} {
+            sd $n s $cs
+        } else {
+            sd $n s [lreplace [lreplace $cs 0 0 -] end end -]
+            set xs [dict get $dev($n) sd]
+            jog $n [lindex $xs 0] 0.6 s [lindex $cs 0]
+            jog $n [lindex $xs end] -0.6 s [lindex $cs end]
+        }
+    }
     gates Mvl v [same $nu vbt]
     gates Mvu n [same $nu vbt]
     # pair: drains inside each diffusion, sources at the ends that face the

@@ -151,9 +151,11 @@ generators, and wired by that script alone. In the feedback cell the pair is
 a common-centroid row D A | B B | A D with shorted dummies in its own guard
 ring (three diffusions, since each side has its own source), with the
 degenerating resistor's 32 segments of 27.5 um in two like halves either
-side of it in that ring; the two tails and the two standing-current sinks
-are two facing strips of sixteen fingers, drains sa da db sb sb db da sa, in
-which all four interleave about one centre; each 4:1 PMOS mirror is
+side of it in that ring; the two tails (8 units each) and the two
+standing-current sinks (2 units each) are two facing strips of ten fingers,
+drains da sa sb sb sa db and db sa sb sb sa da, each sink one finger at a
+strip's end, swapped between the strips, so that all four have their
+centroid at one centre in both directions; each 4:1 PMOS mirror is
 D D O D D with its output among its diode's fingers.
 In the preamplifier the input device stands in its own guard ring on wide
 straps. In the bias cell the PMOS bank is one row of equal length with its
@@ -167,14 +169,14 @@ wire loads, and every row of signoff/holvane.toml simulates their extracted
 netlists (capacitance only). doc/core_layout.png is the layout, rendered by
 layout/render.py from the GDS that signoff writes (`make layout-png`). The
 cells' areas and wiring capacitance, from `signoff run signoff/core.toml`
-(the run of the redrawn feedback cell, split tails and Rdeg: SIGNOFF PASS,
-core_pm 72.52 deg at ss_cold, 2 pF, worst), are given in the following
+(the run of the feedback cell redrawn for sinks of 2 units: SIGNOFF PASS,
+core_pm 72.49 deg at ss_cold, 2 pF, worst), are given in the following
 table.
 
 | cell | area (um2) | wiring (fF) |
 |---|---|---|
 | preamp | 5923 | 657 |
-| feedback | 3643 | 231 |
+| feedback | 3643 | 217 |
 | bias | 7438 | 491 |
 
 ## 6. Use
