@@ -681,8 +681,8 @@ besides the project's. The changes are listed first.
        tail of 8 units (the old whole tail), and ``Rdeg``, 880 um of the
        0.35 um high-po resistor (about 0.88 Mohm), between them. At balance
        it carries no current, so the sources sit where a plain pair's
-       common source would. F = 1 + n g_m R/2 is 2.8 to 3.8 at range 0 and
-       6.9 to 10.4 at range 3 over the five corners (extracted); the
+       common source would. F = 1 + n g_m R/2 is 2.7 to 4.0 at range 0 and
+       7.3 to 11.7 at range 3 over the five corners (extracted); the
        poly resistor was chosen against three other elements, below.
      - row degeneration (fbcell bench, every range); rows margin, enc,
        recovery, recovery_ranges
@@ -738,8 +738,11 @@ weak inversion at 20 to 80 nA per unit of tail.
      - One V_GS more under vref_fb than the preamplifier's output level
        leaves for the tails (the pending reason of section 6, H5).
 
-The spread of g_f over the five corners, at the same tail, is given in the
-following table (fbcell bench, `signoff sim signoff/holvane.toml fbcell`,
+At range 0 the degeneration narrows the spread of g_f a little; at range 3,
+where R sets g_f, the resistor's own corners (+-14 %, passives high or low
+with the corner) widen it. At a fixed passive corner the spread from process
+and temperature alone is smaller than the plain pair's. The figures over the
+five corners, at the same tail, are given in the following table (fbcell bench, `signoff sim signoff/holvane.toml fbcell`,
 each cell as drawn and extracted, capacitance only).
 
 .. list-table::
@@ -751,16 +754,16 @@ each cell as drawn and extracted, capacitance only).
      - degenerated pair (after)
    * - g_f at range 0
      - 0.448 to 0.581 uS, 1.30 times
-     - GF0
+     - 0.278 to 0.349 uS, 1.26 times
    * - g_f at range 3
      - 1.590 to 2.054 uS, 1.29 times
-     - GF3
+     - 0.366 to 0.503 uS, 1.37 times
    * - linear range, range 0
      - 43 to 51 mV
-     - LIN0
+     - 188 to 253 mV
    * - saturation current, range 0
      - 38 to 40 nA
-     - ISAT0
+     - 77 to 81 nA
 
 The review of G1 to G3 reported the following findings. Its figures are
 from its own runs on the schematic netlists; the project's runs that answer
