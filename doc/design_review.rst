@@ -388,13 +388,17 @@ The review of B1 and B2 reported the following findings.
      - at fs, -30 C, 1.62 V the PMOS cascode leaves saturation at the top of
        an 8 fC hit and gain compresses by about 5 %
      - minor
-     - held: the linearity bench gave 1.79 % at fs, -30 C, 1.62 V,
+     - mended; held at first: the linearity bench gave 1.79 % at fs, -30 C, 1.62 V,
        passives high, 10 nA (1.61 % with passives low) in the first round;
        after the changes of section 6 it gives 1.69 % with passives high
        and 2.06 % with passives low, a miss: `pre` itself compresses by
        5.5 % between 0.5 and 8 fC there (a probe of the linearity run).
-       Listed in signoff/pending as inl_fs_cold_lv_low (failure 28)
-     - ``make crossings`` (fs_cold_lv_high, fs_cold_lv_low); pending
+       Mended (failure 28): twice the booster current (Mbpl W = 2.8)
+       raises n3 by ~40 mV and Mcp is W = 112.5; Mcp keeps +14 mV at the
+       top of the step, and the bench gives 1.29 % with passives low,
+       0.81 % with passives high
+     - ``signoff sim signoff/crossings/crossings.toml linearity``
+       (fs_cold_lv_high, fs_cold_lv_low)
 
 6. Feedback and bias redone, and their review
 ---------------------------------------------

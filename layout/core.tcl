@@ -74,10 +74,10 @@ set size(pa,Mbn)    {w 10 l 0.5 nf 6}    ;# NMOS booster, W=60 (lvt)
 set size(pa,Mbnl)   {w 4 l 2 nf 1}       ;# its load (pfet lvt)
 set size(pa,Mld)    {w 10 l 2 nf 20}     ;# PMOS load, W=200 (lvt), 10:1 against Mref
 set size(pa,Mref)   {w 10 l 2 nf 2}      ;# ib diode, W=20 (lvt), amid Mld's fingers
-set size(pa,Mcp)    {w 10 l 0.35 nf 9}   ;# PMOS cascode, W=90 (lvt)
+set size(pa,Mcp)    {w 12.5 l 0.35 nf 9} ;# PMOS cascode, W=112.5 (lvt)
 set size(pa,Mbp)    {w 10 l 0.5 nf 2}    ;# PMOS booster, W=20 (lvt), body on n3
 set size(pa,Mbpd)   {w 0.5 l 2 nf 1}     ;# Mbpd, Mbpm: 1:1 NMOS mirror, one diffusion
-set size(pa,Mbpl)   {w 1.4 l 2 nf 1}     ;# booster output load (pfet lvt)
+set size(pa,Mbpl)   {w 2.8 l 2 nf 1}     ;# booster output load (pfet lvt), ~4 uA
 set size(pa,Mpn)    {w 10 l 2 nf 1}      ;# vbn branch (lvt)
 set size(pa,Mnd)    {w 2 l 1 nf 2}       ;# vbn diode, W=4
 set size(pa,Mfol)   {w 10 l 0.6 nf 6}    ;# follower, native 3.3 V, W=60

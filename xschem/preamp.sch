@@ -94,10 +94,10 @@ C {lab_pin.sym} 940 250 0 0 {name=l_Mld_D sig_type=std_logic lab=n3}
 C {lab_pin.sym} 900 220 0 1 {name=l_Mld_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 940 190 0 0 {name=l_Mld_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 220 0 0 {name=l_Mld_B sig_type=std_logic lab=vdd}
-T {load source, 20 fingers of 10/2 against Mref's 2: 10 x 26 uA; Vov ~0.3 V holds its gm (noise) near 1.6 mS; L = 2 keeps gds under 70 uS, since the booster's noise reaches pc as (gds + gm_bp)/gm_bp} 980 200 0 0 0.2 0.2 {}
+T {load source, 20 fingers of 10/2 against Mref's 2: 10 x 26 uA; Vov ~0.3 V holds its gm (noise) near 1.6 mS; L = 2 keeps gds at 50 to 105 uS over the corners, since the booster's noise reaches pc as (gds + gm_bp)/gm_bp: <= 2.4 with gm_bp at 54 to 76 uS} 980 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 220 0 0 {name=Mcp
 L=0.35
-W=90
+W=112.5
 nf=9
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1460 250 0 0 {name=l_Mcp_D sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1420 220 0 1 {name=l_Mcp_G sig_type=std_logic lab=g4}
 C {lab_pin.sym} 1460 190 0 0 {name=l_Mcp_S sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1460 220 0 0 {name=l_Mcp_B sig_type=std_logic lab=vdd}
-T {PMOS cascode, held by the booster; wide for a small V_SD: >= 0.19 V of margin at ss_cold} 1500 200 0 0 0.2 0.2 {}
+T {PMOS cascode, held by the booster; nine 12.5/0.35 fingers (W = 112.5, was 90) for a small V_DSAT: 146 mV instead of 166 at fs, -30 C, 1.62 V, passives low, where pc rises ~0.2 V at the top of an 8 fC hit; with n3 raised by Mbpl it keeps +14 mV of margin there (-52 mV and INL 1.97 % at W = 90), >= 0.32 V at rest at the five corners; W = 135 slowed pc and the booster: tpeak 32.15 ns at ff_hot_lv_high} 1500 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 440 0 0 {name=Mbp
 L=0.5
 W=20
@@ -128,7 +128,7 @@ C {lab_pin.sym} 420 470 0 0 {name=l_Mbp_D sig_type=std_logic lab=nbp}
 C {lab_pin.sym} 380 440 0 1 {name=l_Mbp_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 420 410 0 0 {name=l_Mbp_S sig_type=std_logic lab=n3}
 C {lab_pin.sym} 420 440 0 0 {name=l_Mbp_B sig_type=std_logic lab=n3}
-T {common-gate booster on Mld's own gate, body on its source (own n-well): in weak inversion its V_SG sits 40 to 60 mV under V_T, so V_SD of Mld = V_SG(Mld) - V_SG(Mbp) tracks Mld's Vov: >= 0.1 V of margin at every corner, with no resistor} 460 420 0 0 0.2 0.2 {}
+T {common-gate booster on Mld's own gate, body on its source (own n-well): at Mbpl's ~4 uA its V_SG sits within 20 mV of V_T, so V_SD of Mld = V_SG(Mld) - V_SG(Mbp) tracks Mld's Vov: >= 66 mV of margin at every corner (ss_cold the least), with no resistor} 460 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 440 0 0 {name=Mbpd
 L=2
 W=0.5
@@ -145,7 +145,7 @@ C {lab_pin.sym} 940 410 0 0 {name=l_Mbpd_D sig_type=std_logic lab=nbp}
 C {lab_pin.sym} 900 440 0 1 {name=l_Mbpd_G sig_type=std_logic lab=nbp}
 C {lab_pin.sym} 940 470 0 0 {name=l_Mbpd_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 440 0 0 {name=l_Mbpd_B sig_type=std_logic lab=vss}
-T {booster mirror, inverts the loop; long and narrow (gm/Id ~7) because its noise current reaches pc, yet its pole stays above the booster's 60 MHz crossover} 980 420 0 0 0.2 0.2 {}
+T {booster mirror, inverts the loop; long and narrow (gm/Id ~5.5 at Mbpl's ~4 uA) because its noise current reaches pc, yet its pole stays above the booster's 54 to 65 MHz crossover (>= 69 deg)} 980 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 440 0 0 {name=Mbpm
 L=2
 W=0.5
@@ -165,7 +165,7 @@ C {lab_pin.sym} 1460 440 0 0 {name=l_Mbpm_B sig_type=std_logic lab=vss}
 T {booster mirror output, as Mbpd} 1500 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 660 0 0 {name=Mbpl
 L=2
-W=1.4
+W=2.8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -179,7 +179,7 @@ C {lab_pin.sym} 420 690 0 0 {name=l_Mbpl_D sig_type=std_logic lab=g4}
 C {lab_pin.sym} 380 660 0 1 {name=l_Mbpl_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 420 630 0 0 {name=l_Mbpl_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 660 0 0 {name=l_Mbpl_B sig_type=std_logic lab=vdd}
-T {booster load, ~2 uA from the filtered gate; the booster draws this current from n3} 460 640 0 0 0.2 0.2 {}
+T {booster load, ~4 uA from the filtered gate; the booster draws this current from n3. W = 2.8 (was 1.4): twice the current lifts Mbp's V_SG, and n3 with it, by ~40 mV, headroom for Mcp at the top of an 8 fC hit, and doubles gm_bp, which keeps the booster as fast with Mcp's wider gate (doc/failures.md, 28)} 460 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 660 0 0 {name=Mref
 L=2
 W=20

@@ -95,8 +95,14 @@ circuit of commit 634d844, before the shaper amplifier's last changes (lvt
 input pair, shorter nulling resistor, C2 at 3.75 um); its rerun on the final
 circuit was stopped unfinished. That run found the shaper amplifier's tail
 at 43.6 mV at ss_cold_lv_low, mended by the lvt pair (135 mV, one run), and
-INL at 1.98 % at fs, -30 C, 1.62 V, passives low, which is 2.06 % with the
-final C2 (one run): a miss, listed in signoff/pending. What is not met or not built, and why, is in
+INL at 1.98 % at fs, -30 C, 1.62 V, passives low, which was 2.06 % with the
+final C2 (one run): a miss. The preamplifier's PMOS cascode now has the
+headroom it lacked at the top of an 8 fC step there (twice the booster
+current, Mcp W = 112.5; failure 28), and that crossing's linearity bench
+gives 1.29 % (0.81 % with passives high). The table above predates that
+change; bench by bench at the five corners it moved tpeak to 31.35 ns, the
+pm row to 72.03 deg, ENC to 818 e, the margin row to 66.1 mV (the load
+Mld at ss_cold) and core_pm to 71.97 deg, all met. What is not met or not built, and why, is in
 `signoff/pending`, which CI prints.
 
 ## 3. Range modes

@@ -298,7 +298,33 @@ fs, -30 C, 1.62 V, passives low is 2.06 % against 2 % (1.98 % with C2 at
 `pre` 21.6 mV/fC at 0.5 fC and 20.4 mV/fC at 8 fC, `sh` 82.2 and
 76.4 mV/fC: most of the compression is in the preamplifier, whose PMOS
 cascode nears triode at the top of an 8 fC step at that crossing (review
-finding G4). Not mended yet; listed in signoff/pending.
+finding G4).
+
+On the circuit as it then stood (1.97 %), a probe of the run on the drawn
+core (V_DS - V_DSAT of every finger through the 8 fC step) gave the cause: pc rises about 195 mV at the top of
+the step, and `Mcp`'s margin fell from 176 mV at rest to -52 mV, while
+`Mld`'s fell only from 112 to 97 mV; `pre` compressed 5.0 % and `sh` 7.0 %
+from 0.5 to 8 fC. More headroom for `Mcp` came from two sides. `Mbpl` is
+W = 2.8 instead of 1.4: the booster's current doubles (~4 uA), `Mbp`'s V_SG
+rises by ~40 mV, and n3 with it, taken from `Mld`'s margin (66 mV at
+ss_cold, the least; 107 mV before). `Mcp` is nine 12.5/0.35 fingers
+instead of 10/0.35, V_DSAT 146 mV instead of 166. At the top of the step
+`Mcp` keeps +14 mV; `pre` compresses 3.1 %, `sh` 3.9 %, and the INL is
+1.29 % (0.81 % with passives high, 1.68 % before). Tried first, on the
+drawn core: `Mcp` at W = 135 with `Mbp` at W = 10 (n3 up 25 mV) gave
+1.20 %, but the wider gate slowed the booster (crossover 45 to 30 MHz) and
+the gain fell 3 to 6 %: tpeak 32.15 ns at ff_hot_lv_high, a miss. Probes of
+the drawn deck with edited sizes: `Mcp` alone at W = 135, 180 or 360 gave
+1.57, 1.30 and 0.85 % with the gain down 1, 2.5 and 8 %; `Mbp` alone at
+W = 10, 7 or 5 gave 1.60, 1.50 and 1.38 %, tpeak 31.45 and 31.75 ns at
+ff_hot_lv_high for the last two; `Mbpl` alone at W = 2.8 gave 1.45 % and
+30.85 ns, the booster's margin 64 deg at ff_hot. The doubled gm_bp keeps
+the booster fast with the wider `Mcp` gate, which in turn keeps its margin
+(69.6 deg at ff_hot, 71.2 before). Bench by bench at the five corners
+on the drawn core: tpeak 31.35 ns at ff_hot_lv_high (31.05 before), gain
+56.2 to 65.4 mV/fC, pm 72.0 deg (ss_cold, 2 pF; 72.8), ENC 818 e (811),
+margin 66.1 mV, now `Mld` at ss_cold (69.1, the feedback tail), recovery
+0.42 %; core_pm 71.97 deg.
 
 ## 29. Range modes limited by the output baseline
 
