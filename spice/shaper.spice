@@ -6,8 +6,8 @@
 * saturation included. Their capacitors are C_d of the CR differentiator.
 
 * passive sizes, shared with the shaper loop bench
-.param r1_length = 17.4
-.param r2_length = 272
+.param r1_length = 16.5
+.param r2_length = 256
 .param c2_side   = 3.75
 
 .subckt shaper pre sh vref_fb vref_sh vbt ib vdd vss

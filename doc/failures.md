@@ -427,3 +427,16 @@ range 3 was 910 e. The sinks are now 2 units each (a quarter of a tail):
 817 e at range 0 and 888 e at range 3, and 4.6 % of undershoot (3.6 to
 7.8 % in the old crossings table). A shorter Rdeg (660 um) raised g_f at
 range 0 and rang 16 % without sinks, so Rdeg stays at 880 um.
+
+## 35. Peaking time at the top of its window after both changes
+
+With the degenerated feedback cell drawn and the wider PMOS cascode of
+failure 28, the peaking time at ff, 70 C, 1.62 V, passives high was
+31.95 ns against 32 ns (pulse bench, extracted core; 31.05 ns before). The
+drawn copies put about 50 fF more on x, where their outputs meet (the
+`in` spine of each crosses a taller row), which slows the differentiator
+by about 0.6 ns, and the cascode's wider gate slows pc by about 0.3 ns.
+The shaper's time constants are now 5 % shorter (R1 16.5 um, was 17.4;
+R2 256 um, was 272): 31.05 ns there and 20.55 ns at ff, -30 C, 1.98 V,
+passives low, the earliest crossing, with ENC at the worst corner 821 e
+(810 e before the shift).
