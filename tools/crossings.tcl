@@ -8,6 +8,8 @@
 # Usage: tclsh tools/crossings.tcl [--jobs N] [OUTPUT]
 # --jobs runs N crossings at once, each in its own run folder under
 # build/crossings with one ngspice run at a time.
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 set config signoff/crossings/crossings.toml
 set jobs 1
 set only ""
@@ -119,26 +121,15 @@ if {$only ne ""} {
     exit 0
 }
 set names [dict keys $crossings]
+set commands [lmap corner $names {
+    list [info nameofexecutable] [info script] --crossing $corner
+}]
 set found [dict create]
-while {[llength $names]} {
-    set batch [lrange $names 0 [expr {$jobs-1}]]
-    set names [lrange $names $jobs end]
-    set pipes {}
-    foreach corner $batch {
-        set command [list [info nameofexecutable] [info script] --crossing $corner]
-        lappend pipes [open |[list {*}$command 2>@stderr] r]
+foreach corner $names last [::measure::pool $commands $jobs] {
+    if {[catch {dict size $last}] || ![dict size $last]} {
+        error "crossings: $corner printed no figures"
     }
-    foreach pipe $pipes corner $batch {
-        set text [read $pipe]
-        if {[catch {close $pipe} message]} {
-            error "crossings: $corner failed: $message"
-        }
-        set last [lindex [split [string trim $text] \n] end]
-        if {[catch {dict size $last}] || ![dict size $last]} {
-            error "crossings: $corner printed no figures"
-        }
-        dict set found $corner $last
-    }
+    dict set found $corner $last
 }
 
 set rows {}

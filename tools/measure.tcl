@@ -139,3 +139,57 @@ proc ::measure::isMain {} {
     expr {[info exists ::argv0] &&
           [file normalize [info script]] eq [file normalize $::argv0]}
 }
+
+# runs each command of a list as a child process, at most jobs at once, a
+# new one as soon as one ends; returns each one's last printed line, in the
+# order given. A child that exits non-zero, or prints nothing, is an error.
+proc ::measure::pool {commands jobs} {
+    variable poolState
+    array unset poolState
+    set poolState(waiting) {}
+    set index 0
+    foreach command $commands {
+        lappend poolState(waiting) [list $index $command]
+        incr index
+    }
+    set poolState(running) 0
+    set poolState(error) ""
+    set results [lrepeat [llength $commands] ""]
+    while {[llength $poolState(waiting)] || $poolState(running)} {
+        while {$poolState(running) < $jobs && [llength $poolState(waiting)] && $poolState(error) eq ""} {
+            lassign [lindex $poolState(waiting) 0] index command
+            set poolState(waiting) [lrange $poolState(waiting) 1 end]
+            set pipe [open |[list {*}$command 2>@stderr] r]
+            fconfigure $pipe -blocking 0
+            set poolState(text,$pipe) ""
+            fileevent $pipe readable [list ::measure::poolRead $pipe $index $command]
+            incr poolState(running)
+        }
+        if {!$poolState(running)} break
+        vwait ::measure::poolState(running)
+    }
+    if {$poolState(error) ne ""} {
+        fail $poolState(error)
+    }
+    foreach key [array names poolState result,*] {
+        lset results [lindex [split $key ,] 1] $poolState($key)
+    }
+    return $results
+}
+
+proc ::measure::poolRead {pipe index command} {
+    variable poolState
+    append poolState(text,$pipe) [read $pipe]
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    set last [lindex [split [string trim $poolState(text,$pipe)] \n] end]
+    if {[catch {close $pipe} message]} {
+        set poolState(error) "[join $command]: $message"
+    } elseif {$last eq ""} {
+        set poolState(error) "[join $command]: printed nothing"
+    } else {
+        set poolState(result,$index) $last
+    }
+    unset poolState(text,$pipe)
+    incr poolState(running) -1
+}

@@ -10,6 +10,8 @@
 # --schematic simulates every cell's schematic instead of the drawn ones.
 # --jobs runs N corner-and-range rows at once, each in its own run folder
 # under build/modes with one ngspice run at a time.
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 set config signoff/holvane.toml
 set schematic 0
 set jobs 1
@@ -97,6 +99,7 @@ proc figureOf {runs key name where} {
 # one row of the table: a corner at one range
 proc modeRow {config corner range} {
     global steps checks
+    puts stderr "modes: $corner range $range"
     set capacity [simulate $config capacity $corner [list range=$range]]
     set capacityNa [figureOf $capacity none capacity_na "capacity $corner"]
     set baseline [figureOf $capacity none baseline_mv_na "capacity $corner"]
@@ -146,28 +149,18 @@ set tasks {}
 foreach corner $corners {
     foreach range $ranges {lappend tasks [list $corner $range]}
 }
+set commands {}
+foreach task $tasks {
+    set command [list [info nameofexecutable] [info script]]
+    if {$schematic} {lappend command --schematic}
+    lappend commands [list {*}$command --row {*}$task]
+}
 set rows {}
-while {[llength $tasks]} {
-    set batch [lrange $tasks 0 [expr {$jobs-1}]]
-    set tasks [lrange $tasks $jobs end]
-    set pipes {}
-    foreach task $batch {
-        puts stderr "modes: [lindex $task 0] range [lindex $task 1]"
-        set command [list [info nameofexecutable] [info script]]
-        if {$schematic} {lappend command --schematic}
-        lappend pipes [open |[list {*}$command --row {*}$task 2>@stderr] r]
+foreach task $tasks last [::measure::pool $commands $jobs] {
+    if {![string match "| *" $last]} {
+        error "modes: row $task printed no row"
     }
-    foreach pipe $pipes task $batch {
-        set text [read $pipe]
-        if {[catch {close $pipe} message]} {
-            error "modes: row $task failed: $message"
-        }
-        set last [lindex [split [string trim $text] \n] end]
-        if {![string match "| *" $last]} {
-            error "modes: row $task printed no row"
-        }
-        lappend rows $last
-    }
+    lappend rows $last
 }
 
 # the commit the table was made on, marked where the circuit differs from it
