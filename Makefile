@@ -71,7 +71,7 @@ modes: all
 noise-budget: all
 	@for corner in tt ss_hot_lv_low; do \
 	    signoff sim signoff/crossings/crossings.toml noise_budget --corner $$corner \
-	        --schematic --at cdet=5p --at ileak=10n || exit 1; \
+	        --schematic --at cdet=5p --at ileak=10n --out build/noise-budget/$$corner || exit 1; \
 	done
 
 test: tcltest signoff

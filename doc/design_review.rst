@@ -815,10 +815,12 @@ reviewed again.
      - minor
      - held: G4 cuts each diode's current from 320 to 200 nA at range 0,
        and the mirrors' offset currents with it; a holder that also
-       sources, or a standing current into x, is not built. Mismatch is
-       run at tt only (rows gain_mismatch, recovery_mismatch,
-       inl_range3_mismatch); the reviewer's case was not rerun on the
-       final cell
+       sources, or a standing current into x, is not built. On the final
+       cell, drawn, at that corner, range 3, 10 nA, 20 samples
+       (pulse_range bench): ``out`` rests at 1.107 to 1.220 V, gain 53.9 to
+       55.6 mV/fC, peaking time 30.65 to 31.65 ns. The rows' mismatch
+       samples run at tt only; INL under mismatch at that corner was not
+       rerun
      - rows gain_mismatch, recovery_mismatch, inl_range3_mismatch
 
 The reviewer found no fault in the headroom (least V_DS - V_DSAT 74 mV, on

@@ -4,7 +4,9 @@ Holvane is an open SKY130 analog readout channel for silicon strip detectors.
 It turns the electron charge of a 5 pF n-on-p strip into a CR-RC pulse that
 peaks about 25 ns after the hit (24.3 to 31.0 ns over the five corners), linear to 8 fC, and drives a 2 pF ADC input.
 Its preamplifier is a single regulated-cascode gain stage whose feedback is a
-current-controlled transconductor in parallel with a 50 fF MIM capacitor. The
+current-controlled transconductor in parallel with a 50 fF MIM capacitor: a
+weak-inversion pair whose sources stand on tails of their own, degenerated
+by a poly resistor between them, its current mirrored 4:1 into the input. The
 shaper's pole-zero network is ten copies of that same feedback cell driven
 from the same node, so the shaper receives ten times the detector current
 whatever the feedback does, saturation included. At DC the copies also pass

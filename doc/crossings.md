@@ -4,7 +4,7 @@ The table gives each block's shortest bench at the crossings that the
 specification's ranges allow, simulated once outside CI on the cells of
 signoff/holvane.toml (schematic netlists, or the extracted layout where a
 cell has one) with `signoff sim`. It was written by `make crossings`
-(tools/crossings.tcl). A miss is marked in bold; each is kept as a row at the
+(tools/crossings.tcl) on the circuit of commit d74cd80. A miss is marked in bold; each is kept as a row at the
 project's corners or listed in signoff/pending.
 
 The crossings are named in the following table.
@@ -26,19 +26,21 @@ The figures at each crossing are given in the following table.
 
 | bench | figure | limit | ss_cold_lv_low | ff_hot_lv_high | ff_hot_lv_low | ss_hot_lv_high | ss_hot_lv_low | tt_hot_high | tt_hot_low | ff_cold_hv_low | fs_cold_lv_high | fs_cold_lv_low |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pulse (qin=4f, ileak=10n) | gain_mv_fc | 45 to 80 | 66.318 | 54.703 | 60.812 | 55.243 | 61.087 | 56.653 | 63.326 | 70.839 | 56.31 | 64.283 |
-| pulse (qin=4f, ileak=10n) | tpeak_ns | 18 to 32 | 21.25 | 31.65 | 25.85 | 30.25 | 24.75 | 30.05 | 24.65 | 20.85 | 28.15 | 21.95 |
-| recovery (qin=8f, ileak=10n) | recovery_pct | <= 2 | 0.3147 | 0.26706 | 0.33473 | 0.25588 | 0.30828 | 0.25062 | 0.30784 | 0.30636 | 0.36134 | 0.33796 |
-| recovery (qin=8f, ileak=10n) | pre_undershoot_pct | printed | 7.3938 | 3.6524 | 7.4896 | 3.8917 | 7.7692 | 3.6273 | 7.4191 | 6.5908 | 3.8759 | 7.5962 |
-| noise (cdet=5p, ileak=10n) | enc_e | <= 900 | 657.86 | 717.45 | 776.02 | 737.73 | 806.43 | 737.96 | 796.4 | 650.25 | 601.94 | 651.51 |
-| loop (cdet=2p) | pm_deg | >= 70 | 76.639 | 76.723 | 81.923 | 74.539 | 78.645 | 73.938 | 79.019 | 76.357 | 75.989 | 78.542 |
-| loop (cdet=10p) | pm_deg | >= 70 | 86.294 | 85.64 | 88.353 | 84.61 | 86.644 | 84.127 | 86.636 | 85.726 | 85.842 | 87.244 |
-| shloop | pm_deg | >= 60 | 107.26 | 96.981 | 108.12 | 93.383 | 112.75 | 84.631 | 108.82 | 94.31 | 66.835 | 99.411 |
-| boostn | pm_deg | >= 60 | 84.078 | 91.62 | 100.58 | 83.199 | 87.884 | 87.107 | 93.853 | 93.023 | 81.427 | 85.517 |
-| boostp | pm_deg | >= 60 | 78.552 | 76.598 | 75.791 | 76.08 | 77.232 | 73.586 | 73.795 | 73.096 | 81.067 | 81.961 |
-| linearity (ileak=10n) | inl_pct | <= 2 | 1.0407 | 0.12271 | 0.10737 | 0.10532 | 0.39799 | 0.07107 | 0.074481 | 0.13716 | 1.6396 | 1.9789 |
-| recovery_range (qin=8f, ileak=10n, range=3) | recovery_pct | <= 2 | 0.21006 | 0.52714 | 0.81553 | 0.4797 | 0.45151 | 0.41484 | 0.34528 | 0.11259 | 0.1127 | 0.3049 |
-| margin (ileak=0, range=3) | margin_mv | >= 50 | **43.61** (miss) | 78.287 | 79.545 | 87.931 | 69.125 | 91.332 | 78.68 | 97.106 | 91.309 | 77.051 |
+| pulse (qin=4f, ileak=10n) | gain_mv_fc | 45 to 80 | 64.385 | 53.771 | 58.724 | 54.301 | 58.709 | 55.904 | 61.232 | 69.109 | 56.188 | 62.989 |
+| pulse (qin=4f, ileak=10n) | tpeak_ns | 18 to 32 | 20.95 | 31.05 | 25.55 | 29.85 | 24.55 | 29.55 | 24.35 | 20.55 | 27.25 | 21.55 |
+| recovery (qin=8f, ileak=10n) | recovery_pct | <= 2 | 0.4054 | 0.24852 | 0.4593 | 0.23731 | 0.43275 | 0.2326 | 0.41986 | 0.38916 | 0.31704 | 0.45768 |
+| recovery (qin=8f, ileak=10n) | pre_undershoot_pct | printed | 8.2236 | 1.3701 | 10.331 | 1.8907 | 11.669 | 1.4807 | 10.597 | 6.2459 | 0.89028 | 8.7795 |
+| noise (cdet=5p, ileak=10n) | enc_e | <= 900 | 668.55 | 717.15 | 790.64 | 746.07 | 820.67 | 743.79 | 809.58 | 656.52 | 602.24 | 656.58 |
+| loop (cdet=2p) | pm_deg | >= 70 | 76.489 | 76.411 | 81.781 | 74.185 | 78.865 | 73.504 | 78.947 | 76.399 | 74.361 | 78.147 |
+| loop (cdet=10p) | pm_deg | >= 70 | 85.262 | 85.392 | 86.129 | 84.8 | 85.438 | 84.181 | 85.145 | 84.785 | 85.192 | 85.802 |
+| shloop | pm_deg | >= 60 | 111.67 | 108.4 | 112.07 | 106.65 | 112.89 | 101.49 | 112.44 | 103.01 | 92.791 | 106.14 |
+| boostn | pm_deg | >= 60 | 83.376 | 91.952 | 99.623 | 83.165 | 87.099 | 87.659 | 93.414 | 93.445 | 81.919 | 85.421 |
+| boostp | pm_deg | >= 60 | 79.83 | 77.989 | 75.485 | 80.059 | 78.862 | 74.697 | 73.01 | 72.184 | 84.597 | 83.241 |
+| linearity (ileak=10n) | inl_pct | <= 2 | 0.67231 | 0.14325 | 0.063518 | 0.074169 | 0.29817 | 0.065337 | 0.077467 | 0.10889 | 1.4019 | 1.5474 |
+| recovery_range (qin=8f, ileak=10n, range=3) | recovery_pct | <= 2 | 0.20062 | 0.28221 | 0.37585 | 0.27919 | 0.33165 | 0.25389 | 0.31764 | 0.20454 | 0.27395 | 0.24494 |
+| margin (ileak=0, range=3) | margin_mv | >= 50 | 66.193 | 83.079 | 86.172 | 70.325 | 70.394 | 89.786 | 89.831 | 100.42 | 72.767 | 72.829 |
 | tail | tail_ratio1 | 1.9 to 2.1 | 2.0019 | 1.9917 | 1.9917 | 1.9952 | 1.9952 | 1.9944 | 1.9944 | 2.0003 | 2.002 | 2.002 |
 | tail | tail_ratio2 | 2.85 to 3.15 | 3.0068 | 2.9827 | 2.9827 | 2.9904 | 2.9904 | 2.9886 | 2.9886 | 3.003 | 3.0073 | 3.0073 |
 | tail | tail_ratio3 | 3.8 to 4.2 | 4.0137 | 3.9737 | 3.9737 | 3.9857 | 3.9857 | 3.9827 | 3.9827 | 4.0074 | 4.0149 | 4.0149 |
+| fbcell (range=0) | degeneration | >= 2 | 3.2338 | 3.466 | 2.8343 | 3.3042 | 2.715 | 3.41 | 2.7931 | 3.4424 | 3.9729 | 3.2126 |
+| fbcell (range=0) | gf_us | printed | 0.4006 | 0.27764 | 0.33488 | 0.29011 | 0.34856 | 0.28611 | 0.34464 | 0.38973 | 0.31735 | 0.38717 |
