@@ -831,3 +831,12 @@ residue at 250 ns -0.17 to -0.44 % without mismatch, the copies' g_f within
 17 to 20 us of a 10 us ramp, no latch), and stability (g_f's -3 dB point at
 7.1 MHz at range 0, 11 deg of lag at 1.4 MHz, no ringing). It ran no
 extracted netlist and no full-imbalance sweep.
+
+The range modes run on the final circuit (``make modes``, schematic) found
+what the review's case 2 did not reach, since it took leakage only up to
+10 nA plus the offsets: the largest leakage with the rows met no longer grows
+with the range at every corner (ss_cold 40, 50, 60, 60 nA; ff, 70 C, 1.62 V,
+passives high 60, 80, 80, 80 nA), because the fixed Rdeg holds g_f nearly
+constant over the ranges and ``pre`` stands I/g_f above vref_fb (failure 36).
+It is listed in signoff/pending as range_modes; the crossings run
+(doc/crossings.md) found no miss.

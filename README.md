@@ -2,7 +2,7 @@
 
 Holvane is an open SKY130 analog readout channel for silicon strip detectors.
 It turns the electron charge of a 5 pF n-on-p strip into a CR-RC pulse that
-peaks about 25 ns after the hit (24.3 to 31.0 ns over the five corners), linear to 8 fC, and drives a 2 pF ADC input.
+peaks about 25 ns after the hit (24.6 to 31.1 ns over the five corners), linear to 8 fC, and drives a 2 pF ADC input.
 Its preamplifier is a single regulated-cascode gain stage whose feedback is a
 current-controlled transconductor in parallel with a 50 fF MIM capacitor: a
 weak-inversion pair whose sources stand on tails of their own, degenerated
@@ -48,9 +48,10 @@ ss_cold (ss, 1.62 V, -30 C, resistors and capacitors high), ff_hot (ff,
 1.98 V, 70 C, them low), and two crossings of the project's own:
 ff_hot_lv_high (ff, 1.62 V, 70 C, passives high, the latest peak) and
 ss_hot_lv_low (ss, 1.62 V, 70 C, passives low, the most noise). All figures
-come from one run of `signoff run signoff/holvane.toml` on the circuit with
-the baseline holder, in a working copy of the commit that added it (3792 s
-for the rows, with the range modes running beside it). The preamplifier,
+come from one run of `signoff run signoff/holvane.toml` on the circuit of
+commit beebbb0 (the degenerated feedback cell, the preamplifier's wider
+PMOS cascode and the shaper's shorter time constants), 3081 s for the rows
+with three jobs, the crossings and the range modes running beside it. The preamplifier,
 the feedback cell (the main cell and its ten copies) and the bias cell are
 their extracted layouts (capacitance only); the shaper amplifier, the
 baseline holder and the buffer are xschem netlists with kit junction areas and estimated wire loads, which is why
@@ -59,70 +60,101 @@ Every figure is untrimmed.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_tt (gain, tt) | 45 to 80 mV/fC | 65.22 mV/fC | tt | met |
-| gain at 4 fC | 45 to 80 mV/fC | 56.47 mV/fC (highest 66.04) | ff_hot_lv_high, 0 nA | met |
-| inl, 0.5 to 8 fC | <= 2 % FS | 0.38 % | ss_hot_lv_low, 10 nA | met |
-| enc, 5 pF, 10 nA | <= 900 e | 811 e | ss_hot_lv_low | met |
-| tpeak | 18 to 32 ns | 31.05 ns (least 24.35) | ff_hot_lv_high | met |
-| recovery, 8 fC, 10 nA | <= 2 % | 0.41 % | ff_hot | met |
-| pm, 2 and 10 pF | >= 70 deg | 72.75 deg | ss_cold, 2 pF | met |
-| power | <= 1.2 mW | 1.115 mW | tt | met |
-| shaper_pm | >= 60 deg | 96.90 deg | ss_cold | met |
-| startup, hit at 100 us | 45 to 80 mV/fC | 56.58 mV/fC | ff_hot_lv_high | met |
+| function_tt (gain, tt) | 45 to 80 mV/fC | 61.77 mV/fC | tt | met |
+| gain at 4 fC | 45 to 80 mV/fC | 53.77 mV/fC (highest 62.17) | ff_hot_lv_high, 10 nA | met |
+| inl, 0.5 to 8 fC | <= 2 % FS | 0.30 % | ss_hot_lv_low, 10 nA | met |
+| enc, 5 pF, 10 nA | <= 900 e | 821 e | ss_hot_lv_low | met |
+| tpeak | 18 to 32 ns | 31.05 ns (least 24.55) | ff_hot_lv_high | met |
+| recovery, 8 fC, 10 nA | <= 2 % | 0.43 % | ss_hot_lv_low | met |
+| pm, 2 and 10 pF | >= 70 deg | 71.78 deg | ss_cold, 2 pF | met |
+| power | <= 1.2 mW | 1.112 mW | tt | met |
+| shaper_pm | >= 60 deg | 98.82 deg | ss_cold | met |
+| startup, hit at 100 us | 45 to 80 mV/fC | 53.89 mV/fC | ff_hot_lv_high | met |
 | model | <= 3 % | not built | | pending |
-| gain_mismatch, 20 samples | 45 to 80 mV/fC | 64.79 to 65.74 mV/fC | tt | met |
-| recovery_mismatch, 20 samples | <= 2 % | 1.68 % | tt, sample 4 | met |
-| zin at 25 MHz (stretch) | <= 500 ohm | 1274 ohm | ss_hot_lv_low | missed, stretch |
-| gain_sigma (stretch) | <= 0.02 | 0.0042 | tt | met, stretch |
-| inl_range3_mismatch (project) | <= 2 % FS | 0.17 % | tt, 8 samples | met |
-| booster_n_pm (project) | >= 60 deg | 80.76 deg | ss_cold | met |
-| booster_p_pm (project) | >= 60 deg | 71.19 deg | ff_hot | met |
+| gain_mismatch, 20 samples | 45 to 80 mV/fC | 61.02 to 62.39 mV/fC | tt | met |
+| recovery_mismatch, 20 samples | <= 2 % | 1.38 % | tt, sample 11 | met |
+| zin at 25 MHz (stretch) | <= 500 ohm | 1333 ohm | ss_hot_lv_low | missed, stretch |
+| gain_sigma (stretch) | <= 0.02 | 0.0060 | tt | met, stretch |
+| inl_range3_mismatch (project) | <= 2 % FS | 0.07 % | tt, 8 samples | met |
+| booster_n_pm (project) | >= 60 deg | 80.69 deg | ss_cold | met |
+| booster_p_pm (project) | >= 60 deg | 69.97 deg | ff_hot | met |
 | leakage (project) | 9.5 to 10.5 nA | 10.003 nA | every corner | met |
 | reference_headroom (project) | >= 0.3 V | 0.82 V | ss_cold | met |
-| margin (project, every range, 0 and 10 nA) | >= 50 mV | 69.1 mV | ss_hot_lv_low, range 3 | met |
-| recovery_ranges (project, ranges 1 to 3) | <= 2 % | 1.27 % | ff_hot, range 1 | met |
+| margin (project, every range, 0 and 10 nA) | >= 50 mV | 66.1 mV | ss_cold, range 0 (the preamplifier's load Mld) | met |
+| recovery_ranges (project, ranges 1 to 3) | <= 2 % | 0.69 % | ss_hot_lv_low, range 1 | met |
 | tail_range1 (project) | 1.9 to 2.1 x | 1.992 x | ff_hot_lv_high | met |
 | tail_range2 (project) | 2.85 to 3.15 x | 2.983 x | ff_hot_lv_high | met |
 | tail_range3 (project) | 3.8 to 4.2 x | 3.974 x (highest 4.014) | ff_hot_lv_high | met |
 | enc_ranges (project, stretch, ranges 1 to 3) | <= 900 e | 892 e | ss_hot_lv_low, range 3 | met, stretch |
-| baseline_shift (project, every range, 10 to 40 nA) | -0.3 to 0.3 mV/nA | -0.046 mV/nA (least steep -0.030) | ff_hot_lv_high, range 3 | met |
-| blh_pm (project, 10 and 30 nA) | >= 60 deg | 88.46 deg | ss_cold, 30 nA | met |
+| baseline_shift (project, every range, 10 to 40 nA) | -0.3 to 0.3 mV/nA | -0.042 mV/nA (least steep -0.029) | ff_hot_lv_high, range 3 | met |
+| blh_pm (project, 10 and 30 nA) | >= 60 deg | 88.62 deg | ss_cold, 30 nA | met |
+| degeneration (project, every range) | >= 2 x | 2.72 x (greatest 11.7) | ss_hot_lv_low, range 0 | met |
 
 The drawn core's own configuration, signoff/core.toml, ends in SIGNOFF PASS
-(CI of commit 2f68b44; the holder leaves the drawn cells unchanged): zero DRC errors, LVS match of the three drawn cells, the
-layout fault caught, and core_pm at least 72.70 deg (ss_cold, 2 pF) on the
+on the same circuit: zero DRC errors, LVS match of the three drawn cells, the
+layout fault caught, and core_pm at least 71.72 deg (ss_cold, 2 pF) on the
 fully drawn core. The crossings that the specification's ranges allow, and
 two skewed ones, are in doc/crossings.md, written by `make crossings` on the
-circuit of commit 634d844, before the shaper amplifier's last changes (lvt
-input pair, shorter nulling resistor, C2 at 3.75 um); its rerun on the final
-circuit was stopped unfinished. That run found the shaper amplifier's tail
-at 43.6 mV at ss_cold_lv_low, mended by the lvt pair (135 mV, one run), and
-INL at 1.98 % at fs, -30 C, 1.62 V, passives low, which was 2.06 % with the
-final C2 (one run): a miss. The preamplifier's PMOS cascode now has the
-headroom it lacked at the top of an 8 fC step there (twice the booster
-current, Mcp W = 112.5; failure 28), and that crossing's linearity bench
-gives 1.29 % (0.81 % with passives high). The table above predates that
-change; bench by bench at the five corners it moved tpeak to 31.35 ns, the
-pm row to 72.03 deg, ENC to 818 e, the margin row to 66.1 mV (the load
-Mld at ss_cold) and core_pm to 71.97 deg, all met. What is not met or not built, and why, is in
+same circuit (the table names the commit). Every figure there meets its
+limit. The least margins are INL 1.55 % at fs, -30 C, 1.62 V, passives low
+(1.97 % before the preamplifier's PMOS cascode was widened, failure 28),
+margin 66.2 mV at ss, -30 C, 1.62 V, passives low, and the degeneration
+factor 2.72 at ss, 70 C, 1.62 V, passives low. The undershoot of `pre`
+after 8 fC, which is printed but has no limit, reaches 11.7 % there
+(7.8 % at most in the table of the plain pair). What is not met or not built, and why, is in
 `signoff/pending`, which CI prints.
 
-## 3. Range modes
+## 3. The feedback transconductor
+
+The feedback cell (xschem/feedback.sch) is a weak-inversion lvt pair whose
+sources each stand on a tail of their own (8 units of the bias cell's tail
+reference), joined by Rdeg, 880 um of 0.35 um high-po (about 0.88 Mohm).
+At balance Rdeg carries no current, so the degeneration costs no headroom.
+The pair's currents are mirrored 4:1 into `in`, with 2-unit standing-current
+sinks on the mirror diodes and a wide-swing cascode on the NMOS mirror. The
+degeneration factor F = 1 + n g_m R/2 is the g_f that the cell would have
+with its sources shorted over its g_f as built. Because R is fixed and the
+tail grows with the range, F grows from range 0 to range 3, and g_f grows
+only 1.3 times where the tail and the saturation current grow 4 times. The
+following table gives the cell alone (`signoff sim signoff/holvane.toml
+fbcell`, bias cell and one feedback cell, extracted, commit ece1d5f, the
+same cell as beebbb0) over the five corners.
+
+| figure | range 0 | range 3 | plain pair, range 0 (before) |
+|---|---|---|---|
+| g_f | 0.278 to 0.349 uS | 0.366 to 0.503 uS | 0.448 to 0.581 uS |
+| degeneration factor F | 2.72 to 4.00 | 7.29 to 11.7 | 1 |
+| linear range (10 % under the linear extrapolation) | 188 to 253 mV | 384 to 612 mV | 43 to 51 mV |
+| current at pre - vref of +-1 V | 77 to 81 nA | 153 to 210 nA | 38 to 40 nA |
+
+The choice of element and the spread of g_f are discussed in
+doc/design_review.rst, section 8.
+
+## 4. Range modes
 
 The range pins scale every feedback tail, the main cell's and the ten
 copies', by 1, 2, 3 and 4 (rows tail_range1 to tail_range3, every corner),
-and so g_f, the reset time and the leakage the channel absorbs. The table in
-doc/modes.md gives, for each range at each of the five corners, the largest
-leakage with gain, INL and recovery met, the feedback's capacity (the input
-current it absorbs) and the shift of the output baseline per nA of input
-current. It was written by `tclsh tools/modes.tcl --schematic doc/modes.md`
-(what `MODES_FLAGS=--schematic make modes` runs) on the schematic of every
-cell, on the circuit of commit 4c648e9, with the baseline holder. The
-largest leakage, ranges 0 to 3: tt 40, 80, 120, 160 nA; ss_cold 30, 80, 120, 160 nA; ff_hot 40, 80, 120, 160 nA; ff_hot_lv_high 30, 60, 120, 160 nA; ss_hot_lv_low 30, 60, 100, 140 nA. It grows with the range at every corner.
-From 10 to 40 nA the baseline moves -0.02 to -0.05 mV per nA (without the
+and so the feedback's saturation current. With the degenerated pair g_f
+grows only 1.3 times from range 0 to range 3 (section 3), so the reset time
+and the DC shift of `pre` per nA of leakage change little with the range.
+The table in doc/modes.md gives, for each range at each of the five
+corners, the largest leakage with gain, INL and recovery met, the largest
+average input current (where the slope of `pre` per nA rises ten-fold or
+halves, benches/capacity.sp) and the shift of the output baseline per nA of
+input current. It was written by `make modes JOBS=3 MODES_FLAGS=--schematic`
+on the schematic of every cell, on the circuit of commit beebbb0 (the table
+names d74cd80, whose circuit is the same). The largest leakage, ranges 0 to
+3: tt 60, 120, 140, 140 nA; ss_cold 40, 50, 60, 60 nA; ff_hot 80, 160, 200,
+240 nA; ff_hot_lv_high 60, 80, 80, 80 nA; ss_hot_lv_low 60, 80, 80, 100 nA.
+Range 0 absorbs more than the plain pair did (40, 30, 40, 30, 30 nA), but
+the largest leakage no longer grows with the range at every corner: INL
+misses first, as `pre` stands I/g_f above vref_fb (about 0.19 V at 80 nA,
+ss_cold, range 3) and the preamplifier's headroom ends before the feedback
+saturates. This is listed in signoff/pending (range_modes, failure 36).
+From 10 to 40 nA the baseline moves -0.03 to -0.04 mV per nA (without the
 holder -1.9 to -2.6 mV per nA, failure 29).
 
-## 4. Noise budget
+## 5. Noise budget
 
 The noise budget shares the output noise of the noise bench out by
 contributor. It is printed by `make noise-budget` on the schematic netlists,
@@ -133,25 +165,32 @@ the worst crossing (ss, 70 C, 1.62 V, passives low).
 
 | contributor | tt (e) | tt (%) | ss_hot_lv_low (e) | ss_hot_lv_low (%) |
 |---|---|---|---|---|
-| input device, white | 514 | 52.0 | 609 | 55.7 |
-| input device, 1/f | 315 | 19.6 | 324 | 15.8 |
-| load and its gate filter | 220 | 9.5 | 266 | 10.6 |
-| boosters | 195 | 7.5 | 244 | 8.9 |
-| feedback cell and copies | 194 | 7.4 | 175 | 4.6 |
-| bias | 95 | 1.8 | 111 | 1.9 |
-| shaper amplifier | 69 | 0.9 | 88 | 1.2 |
-| shaper resistors | 62 | 0.8 | 68 | 0.7 |
+| input device, white | 525 | 52.8 | 621 | 55.6 |
+| input device, 1/f | 317 | 19.3 | 327 | 15.4 |
+| load and its gate filter | 224 | 9.6 | 270 | 10.5 |
+| boosters | 210 | 8.4 | 270 | 10.5 |
+| feedback cell and copies, mirrors and sinks | 168 | 5.4 | 155 | 3.5 |
+| feedback split tails (Mta, Mtb) | 39 | 0.29 | 32 | 0.14 |
+| feedback degenerating resistor (Rdeg) | 20 | 0.07 | 17 | 0.04 |
+| bias | 96 | 1.8 | 113 | 1.8 |
+| shaper amplifier | 70 | 0.9 | 91 | 1.2 |
+| shaper resistors | 62 | 0.7 | 69 | 0.7 |
 | other preamplifier devices | 43 | 0.4 | 52 | 0.4 |
-| leakage shot noise | 38 | 0.3 | 35 | 0.2 |
-| buffer | 12 | 0.03 | 14 | 0.03 |
-| total | 713 | | 816 | |
+| leakage shot noise | 37 | 0.3 | 35 | 0.2 |
+| baseline holder | 19 | 0.07 | 20 | 0.06 |
+| buffer | 13 | 0.03 | 14 | 0.03 |
+| total | 723 | | 833 | |
 
-The feedback cell's part rose from 71 e to 194 e at tt with its
-standing-current sinks (review finding H2 in doc/design_review.rst); the
-table was made by `make noise-budget` at commit 3642199 plus nothing but
-documents, on the schematic of every cell.
+The feedback cell's three groups together come to 174 e at tt (162 e at
+ss_hot_lv_low), against 194 e (175 e) for the plain pair with its 8-unit
+sinks: the degeneration divides the pair's own noise by F, and the sinks are a
+quarter of their old size (failure 34). The boosters rose from 195 to 210 e
+with the doubled booster load of failure 28, and the shorter shaping time
+constants (failure 35) raise every series part a little. The table was made
+by `make noise-budget` on the circuit of commit beebbb0, on the schematic of
+every cell; the ENC row on the extracted core gives 821 e at ss_hot_lv_low.
 
-## 5. Drawn core
+## 6. Drawn core
 
 The preamplifier, the feedback transconductor and the bias network are drawn
 by one Tcl script for Magic, layout/core.tcl, from Magic's SKY130 device
@@ -177,17 +216,16 @@ wire loads, and every row of signoff/holvane.toml simulates their extracted
 netlists (capacitance only). doc/core_layout.png is the layout, rendered by
 layout/render.py from the GDS that signoff writes (`make layout-png`). The
 cells' areas and wiring capacitance, from `signoff run signoff/core.toml`
-(the run of the feedback cell redrawn for sinks of 2 units: SIGNOFF PASS,
-core_pm 72.49 deg at ss_cold, 2 pF, worst), are given in the following
-table.
+on the circuit of commit beebbb0 (SIGNOFF PASS, core_pm 71.72 deg at
+ss_cold, 2 pF, worst), are given in the following table.
 
 | cell | area (um2) | wiring (fF) |
 |---|---|---|
-| preamp | 5923 | 657 |
+| preamp | 6204 | 683 |
 | feedback | 3643 | 217 |
 | bias | 7438 | 491 |
 
-## 6. Use
+## 7. Use
 
 ```
 make              # netlists, the drawn core, the booster probe copy
@@ -204,7 +242,7 @@ make layout-png   # the layout picture
 whole by `make test`, and `.ci/run` installs what it needs and then runs
 `make` and `make test`.
 
-## 7. Tools
+## 8. Tools
 
 The project needs the following tools on the PATH.
 
@@ -220,7 +258,7 @@ The project needs the following tools on the PATH.
 The SKY130 kit (sky130A) must be under `$PDK_ROOT`. The layout picture needs
 KLayout's Python module in `$PYTHON_EXE`.
 
-## 8. Folders
+## 9. Folders
 
 | folder | contents |
 |---|---|

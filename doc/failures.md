@@ -440,3 +440,18 @@ The shaper's time constants are now 5 % shorter (R1 16.5 um, was 17.4;
 R2 256 um, was 272): 31.05 ns there and 20.55 ns at ff, -30 C, 1.98 V,
 passives low, the earliest crossing, with ENC at the worst corner 821 e
 (810 e before the shift).
+
+## 36. Range modes flattened by a fixed degeneration
+
+The modes table on the final circuit (doc/modes.md, schematic) gives the
+largest leakage with gain, INL and recovery met as 40, 50, 60, 60 nA at
+ss_cold and 60, 80, 80, 80 nA at ff, 70 C, 1.62 V, passives high, in ranges
+0 to 3; the plain pair's table had 30, 80, 120, 160 nA and 30, 60, 120,
+160 nA. Range 0 gained (its tails are twice the old one), but the upper
+ranges lost. Rdeg is fixed, so F grows with the tail and g_f only 1.3
+times from range 0 to range 3; `pre` then stands I/g_f above vref_fb, about
+0.19 V at 80 nA at ss_cold, range 3, and INL misses as the preamplifier's
+headroom ends, long before the feedback saturates (the capacity bench
+gives 160 to 330 nA at range 3). A degeneration that scales with the tail
+(a resistor switched by the range pins, or a triode device gated from a
+replica) would restore it; neither is built. Listed in signoff/pending.
