@@ -117,8 +117,8 @@ with its sources shorted over its g_f as built. Because R is fixed and the
 tail grows with the range, F grows from range 0 to range 3, and g_f grows
 only 1.3 times where the tail and the saturation current grow 4 times. The
 following table gives the cell alone (`signoff sim signoff/holvane.toml
-fbcell`, bias cell and one feedback cell, extracted, commit ece1d5f, the
-same cell as beebbb0) over the five corners.
+fbcell`, bias cell and one feedback cell, extracted, circuit of commit
+beebbb0) over the five corners.
 
 | figure | range 0 | range 3 | plain pair, range 0 (before) |
 |---|---|---|---|
