@@ -78,7 +78,7 @@ C {lab_pin.sym} 1980 -30 0 0 {name=l_Mca_D sig_type=std_logic lab=da}
 C {lab_pin.sym} 1940 0 0 1 {name=l_Mca_G sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1980 30 0 0 {name=l_Mca_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 0 0 0 {name=l_Mca_B sig_type=std_logic lab=vss}
-T {standing current of a quarter tail (2 units) through Mda: with the degeneration the pair's own current already holds the diode's pole near 3 g_f/C_f at range 0, and these two units damp the ringing of pre after a hit (10 % undershoot without them at ff_hot, 1.8 % with 4 units at 2.5 % more ENC in range 3; doc/failures.md)} 2020 -20 0 0 0.2 0.2 {}
+T {standing current of a quarter tail (2 units) through Mda: with the degeneration the pair's own current already holds the diode's pole near 3 g_f/C_f at range 0, and these two units damp the ringing of pre after a hit (schematic, ff_hot: 10.5 % undershoot without them, 4.6 % with them, 1.8 % with 4 units at 2.5 % more ENC in range 3; doc/failures.md)} 2020 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=Mcb
 L=3
 W=1
@@ -245,7 +245,7 @@ mult=1}
 C {lab_pin.sym} 920 630 0 0 {name=l_Rdeg_P sig_type=std_logic lab=sa}
 C {lab_pin.sym} 920 690 0 0 {name=l_Rdeg_M sig_type=std_logic lab=sb}
 C {lab_pin.sym} 900 660 0 1 {name=l_Rdeg_B sig_type=std_logic lab=vss}
-T {F = 2.1 to 2.6 at range 0 over the corners (least at 70 C, passives low), 2.8 to 4.1 at range 3; no current at balance, so no headroom is lost; 0.35 um high-po, the model Magic extracts} 980 640 0 0 0.2 0.2 {}
+T {F = 1 + n g_m R/2 = 2.7 to 4.0 at range 0 over the corners (least at 70 C, passives low), 7.3 to 11.7 at range 3 (fbcell, extracted); no current at balance, so no headroom is lost; 0.35 um high-po, the model Magic extracts} 980 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 660 0 0 {name=Mndc
 L=0.5
 W=10

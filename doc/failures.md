@@ -424,8 +424,10 @@ holds the diode poles near their old ratio to g_f/C_f. Without the
 standing-current sinks the range-3 ENC was 864 e, but `pre` undershot 10.5 %
 after 8 fC at ff_hot. With sinks of 4 units it undershot 1.8 %, but ENC in
 range 3 was 910 e. The sinks are now 2 units each (a quarter of a tail):
-817 e at range 0 and 888 e at range 3, and 4.6 % of undershoot (3.6 to
-7.8 % in the old crossings table). A shorter Rdeg (660 um) raised g_f at
+817 e at range 0 and 888 e at range 3, and 4.6 % of undershoot (all three
+variants on the schematic). On the drawn core the undershoot at ff_hot is
+9.5 %, against 7.2 % for the plain pair's drawn core, and up to 11.7 % at
+the crossings (doc/crossings.md); recovery stays at 0.5 % or less. A shorter Rdeg (660 um) raised g_f at
 range 0 and rang 16 % without sinks, so Rdeg stays at 880 um.
 
 ## 35. Peaking time at the top of its window after both changes
