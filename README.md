@@ -50,7 +50,8 @@ ff_hot_lv_high (ff, 1.62 V, 70 C, passives high, the latest peak) and
 ss_hot_lv_low (ss, 1.62 V, 70 C, passives low, the most noise). All figures
 come from one run of `signoff run signoff/holvane.toml` on the circuit of
 commit beebbb0 (the degenerated feedback cell, the preamplifier's wider
-PMOS cascode and the shaper's shorter time constants), 3081 s for the rows
+PMOS cascode and the shaper's shorter time constants; later commits change
+sizing notes and documents only, and every netlist is the same), 3081 s for the rows
 with three jobs, the crossings and the range modes running beside it. The preamplifier,
 the feedback cell (the main cell and its ten copies) and the bias cell are
 their extracted layouts (capacitance only); the shaper amplifier, the
