@@ -52,7 +52,7 @@ come from one run of `signoff run signoff/holvane.toml` on the circuit of
 commit beebbb0 (the degenerated feedback cell, the preamplifier's wider
 PMOS cascode and the shaper's shorter time constants; later commits change
 sizing notes and documents only, and every netlist is the same), 3081 s for the rows
-with three jobs, the crossings and the range modes running beside it. The preamplifier,
+with three jobs, the crossings and the range modes running beside it; the clean-clone CI run of commit 3a6fc4c gives the same figures in every row (1588 s for the whole of `.ci/run`). The preamplifier,
 the feedback cell (the main cell and its ten copies) and the bias cell are
 their extracted layouts (capacitance only); the shaper amplifier, the
 baseline holder and the buffer are xschem netlists with kit junction areas and estimated wire loads, which is why
