@@ -144,7 +144,7 @@ average input current (where the slope of `pre` per nA rises ten-fold or
 halves, benches/capacity.sp) and the shift of the output baseline per nA of
 input current. It was written by `make modes JOBS=3 MODES_FLAGS=--schematic`
 on the schematic of every cell, on the circuit of commit beebbb0 (the table
-names d74cd80, whose circuit is the same). The largest leakage, ranges 0 to
+names ea2a211, whose netlists are the same). The largest leakage, ranges 0 to
 3: tt 60, 120, 140, 140 nA; ss_cold 40, 50, 60, 60 nA; ff_hot 80, 160, 200,
 240 nA; ff_hot_lv_high 60, 80, 80, 80 nA; ss_hot_lv_low 60, 80, 80, 100 nA.
 Range 0 absorbs more than the plain pair did (40, 30, 40, 30, 30 nA), but
