@@ -40,8 +40,8 @@ while k < points
     let k = k + 1
 end
 if capacity_na > 0
-    end
-echo "capacity_na = $&capacity_na"
+    echo "capacity_na = $&capacity_na"
+end
 
 * baseline of out against input current: the first 10 nA, and 10 to 40 nA
 meas dc out_idle find v(out) at=0

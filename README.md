@@ -96,7 +96,7 @@ on the same circuit: zero DRC errors, LVS match of the three drawn cells, the
 layout fault caught, and core_pm at least 71.72 deg (ss_cold, 2 pF) on the
 fully drawn core. The crossings that the specification's ranges allow, and
 two skewed ones, are in doc/crossings.md, written by `make crossings` on the
-same circuit (the table names the commit). Every figure there meets its
+same circuit (the table names d74cd80, whose netlists are those of beebbb0). Every figure there meets its
 limit. The least margins are INL 1.55 % at fs, -30 C, 1.62 V, passives low
 (1.97 % before the preamplifier's PMOS cascode was widened, failure 28),
 margin 66.2 mV at ss, -30 C, 1.62 V, passives low, and the degeneration
