@@ -28,19 +28,19 @@ ddet det_bias in dleak temp=27
 
 xbias iref rng0 rng1 ipre ish ibuf vbt vref_fb vref_sh vdd 0 bias
 xpre  ing pre ipre vdd 0 preamp
-xfb   in pre vref_fb vbt vdd 0 feedback
+xfb   in pre vref_fb vbt rng0 rng1 vdd 0 feedback
 
 * the next stage: pole-zero copies and R1, as in spice/shaper.spice
-xcopy0 x pre vref_fb vbt vdd 0 feedback
-xcopy1 x pre vref_fb vbt vdd 0 feedback
-xcopy2 x pre vref_fb vbt vdd 0 feedback
-xcopy3 x pre vref_fb vbt vdd 0 feedback
-xcopy4 x pre vref_fb vbt vdd 0 feedback
-xcopy5 x pre vref_fb vbt vdd 0 feedback
-xcopy6 x pre vref_fb vbt vdd 0 feedback
-xcopy7 x pre vref_fb vbt vdd 0 feedback
-xcopy8 x pre vref_fb vbt vdd 0 feedback
-xcopy9 x pre vref_fb vbt vdd 0 feedback
+xcopy0 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xcopy1 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xcopy2 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xcopy3 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xcopy4 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xcopy5 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xcopy6 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xcopy7 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xcopy8 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xcopy9 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
 xr1 x vref_sh 0 sky130_fd_pr__res_high_po W=0.35 L={r1_length}
 
 * estimated wire loads of the parts not drawn: in to the pad, pre to the

@@ -25,7 +25,7 @@ rbuf ibuf_l ibuf 1k
 vin in 0 0.55
 vcm vref vref_fb dc 0
 vdiff out vref dc 0
-xdut in out vref vbt vdd 0 feedback
+xdut in out vref vbt rng0 rng1 vdd 0 feedback
 
 .control
 save i(vin) v(out) v(vref) v(xdut.sa) v(xdut.sb)

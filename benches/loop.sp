@@ -8,8 +8,8 @@
 * the channel as in holvane.spice, loop opened at the preamplifier's gate
 xbias iref rng0 rng1 ipre ish ibuf vbt vref_fb vref_sh vdd 0 bias
 xpre  ing pre ipre vdd 0 preamp
-xfb   in pre vref_fb vbt vdd 0 feedback
-xsh   pre sh vref_fb vref_sh vbt ish vdd 0 shaper
+xfb   in pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xsh   pre sh vref_fb vref_sh vbt rng0 rng1 ish vdd 0 shaper
 xbuf  sh out ibuf vdd 0 buffer
 cwire_in  in  0 50f
 cwire_pre pre 0 20f

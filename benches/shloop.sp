@@ -7,23 +7,23 @@
 
 xbias iref rng0 rng1 ipre ish ibuf vbt vref_fb vref_sh vdd 0 bias
 xpre  in pre ipre vdd 0 preamp
-xfb   in pre vref_fb vbt vdd 0 feedback
+xfb   in pre vref_fb vbt rng0 rng1 vdd 0 feedback
 cwire_in  in  0 50f
 cwire_pre pre 0 20f
 cwire_vbt vbt     0 30f
 cwire_fb  vref_fb 0 30f
 
 * the shaper as in shaper.spice, loop opened at the amplifier's output
-xcopy0 x pre vref_fb vbt vdd 0 feedback
-xcopy1 x pre vref_fb vbt vdd 0 feedback
-xcopy2 x pre vref_fb vbt vdd 0 feedback
-xcopy3 x pre vref_fb vbt vdd 0 feedback
-xcopy4 x pre vref_fb vbt vdd 0 feedback
-xcopy5 x pre vref_fb vbt vdd 0 feedback
-xcopy6 x pre vref_fb vbt vdd 0 feedback
-xcopy7 x pre vref_fb vbt vdd 0 feedback
-xcopy8 x pre vref_fb vbt vdd 0 feedback
-xcopy9 x pre vref_fb vbt vdd 0 feedback
+xcopy0 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xcopy1 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xcopy2 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xcopy3 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xcopy4 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xcopy5 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xcopy6 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xcopy7 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xcopy8 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
+xcopy9 x pre vref_fb vbt rng0 rng1 vdd 0 feedback
 xr1 x vg 0 sky130_fd_pr__res_high_po W=0.35 L={r1_length}
 xr2 sh vg 0 sky130_fd_pr__res_high_po W=0.35 L={r2_length}
 xc2 sh vg sky130_fd_pr__cap_mim_m3_1 W={c2_side} L={c2_side} MF=1

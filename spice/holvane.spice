@@ -8,9 +8,9 @@ xbias iref rng0 rng1 ipre ish ibuf vbt vref_fb vref_sh vdd vss bias
 
 * charge preamplifier and its feedback transconductor
 xpre in pre ipre vdd vss preamp
-xfb  in pre vref_fb vbt vdd vss feedback
+xfb  in pre vref_fb vbt rng0 rng1 vdd vss feedback
 
-xsh  pre sh vref_fb vref_sh vbt ish vdd vss shaper
+xsh  pre sh vref_fb vref_sh vbt rng0 rng1 ish vdd vss shaper
 xbuf sh out ibuf vdd vss buffer
 
 * estimated wire loads between blocks; in runs from the drawn core to the pad

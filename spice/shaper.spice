@@ -10,19 +10,19 @@
 .param r2_length = 256
 .param c2_side   = 3.75
 
-.subckt shaper pre sh vref_fb vref_sh vbt ib vdd vss
+.subckt shaper pre sh vref_fb vref_sh vbt rng0 rng1 ib vdd vss
 
 * pole-zero copies, repeated instances
-xcopy0 x pre vref_fb vbt vdd vss feedback
-xcopy1 x pre vref_fb vbt vdd vss feedback
-xcopy2 x pre vref_fb vbt vdd vss feedback
-xcopy3 x pre vref_fb vbt vdd vss feedback
-xcopy4 x pre vref_fb vbt vdd vss feedback
-xcopy5 x pre vref_fb vbt vdd vss feedback
-xcopy6 x pre vref_fb vbt vdd vss feedback
-xcopy7 x pre vref_fb vbt vdd vss feedback
-xcopy8 x pre vref_fb vbt vdd vss feedback
-xcopy9 x pre vref_fb vbt vdd vss feedback
+xcopy0 x pre vref_fb vbt rng0 rng1 vdd vss feedback
+xcopy1 x pre vref_fb vbt rng0 rng1 vdd vss feedback
+xcopy2 x pre vref_fb vbt rng0 rng1 vdd vss feedback
+xcopy3 x pre vref_fb vbt rng0 rng1 vdd vss feedback
+xcopy4 x pre vref_fb vbt rng0 rng1 vdd vss feedback
+xcopy5 x pre vref_fb vbt rng0 rng1 vdd vss feedback
+xcopy6 x pre vref_fb vbt rng0 rng1 vdd vss feedback
+xcopy7 x pre vref_fb vbt rng0 rng1 vdd vss feedback
+xcopy8 x pre vref_fb vbt rng0 rng1 vdd vss feedback
+xcopy9 x pre vref_fb vbt rng0 rng1 vdd vss feedback
 
 * differentiator resistor, tau_d = R1 C_d
 xr1 x vg vss sky130_fd_pr__res_high_po W=0.35 L={r1_length}

@@ -11,6 +11,8 @@ C {iopin.sym} 0 80 0 0 {name=p3 lab=vref}
 C {iopin.sym} 0 120 0 0 {name=p4 lab=vbt}
 C {iopin.sym} 0 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 0 200 0 0 {name=p6 lab=vss}
+C {iopin.sym} 0 240 0 0 {name=p7 lab=rng0}
+C {iopin.sym} 0 280 0 0 {name=p8 lab=rng1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=Ma
 L=1
 W=4
@@ -263,3 +265,75 @@ C {lab_pin.sym} 1940 660 0 1 {name=l_Mndc_G sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1980 690 0 0 {name=l_Mndc_S sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1980 660 0 0 {name=l_Mndc_B sig_type=std_logic lab=vss}
 T {Mnc's twin over the mirror's diode: Mnd's V_DS is then Mno's, where it was a V_GS against 0.15 V, which cost 7 % of the mirror ratio (doc/failures.md)} 2020 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 880 0 0 {name=Rdeg1a
+W=0.35
+L=440
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 400 850 0 0 {name=l_Rdeg1a_P sig_type=std_logic lab=sa}
+C {lab_pin.sym} 400 910 0 0 {name=l_Rdeg1a_M sig_type=std_logic lab=r1a}
+C {lab_pin.sym} 380 880 0 1 {name=l_Rdeg1a_B sig_type=std_logic lab=vss}
+T {range pin rng0 adds R_deg's twin in parallel, rng1 two more: the conductance between the sources is 1, 2, 3, 4 times R_deg's with the tail, so F and the linear range stay those of range 0 and g_f follows the tail in every range} 460 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 880 0 0 {name=Msw1
+L=0.5
+W=1
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1 m=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 940 850 0 0 {name=l_Msw1_D sig_type=std_logic lab=r1a}
+C {lab_pin.sym} 900 880 0 1 {name=l_Msw1_G sig_type=std_logic lab=rng0}
+C {lab_pin.sym} 940 910 0 0 {name=l_Msw1_S sig_type=std_logic lab=r1b}
+C {lab_pin.sym} 940 880 0 0 {name=l_Msw1_B sig_type=std_logic lab=vss}
+T {switch amid its branch, where both ends stand at the sources' common level (0.3 V): full overdrive at 1.62 V, 3 kohm on, under 0.4 % of the branch} 980 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1440 880 0 0 {name=Rdeg1b
+W=0.35
+L=440
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1440 850 0 0 {name=l_Rdeg1b_P sig_type=std_logic lab=r1b}
+C {lab_pin.sym} 1440 910 0 0 {name=l_Rdeg1b_M sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1420 880 0 1 {name=l_Rdeg1b_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1100 0 0 {name=Rdeg2a
+W=0.35
+L=220
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 400 1070 0 0 {name=l_Rdeg2a_P sig_type=std_logic lab=sa}
+C {lab_pin.sym} 400 1130 0 0 {name=l_Rdeg2a_M sig_type=std_logic lab=r2a}
+C {lab_pin.sym} 380 1100 0 1 {name=l_Rdeg2a_B sig_type=std_logic lab=vss}
+T {half of R_deg each side: twice its conductance, with rng1} 460 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 1100 0 0 {name=Msw2
+L=0.5
+W=1
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1 m=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 940 1070 0 0 {name=l_Msw2_D sig_type=std_logic lab=r2a}
+C {lab_pin.sym} 900 1100 0 1 {name=l_Msw2_G sig_type=std_logic lab=rng1}
+C {lab_pin.sym} 940 1130 0 0 {name=l_Msw2_S sig_type=std_logic lab=r2b}
+C {lab_pin.sym} 940 1100 0 0 {name=l_Msw2_B sig_type=std_logic lab=vss}
+T {the same switch; on resistance 1 % of its branch's 0.44 Mohm} 980 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1440 1100 0 0 {name=Rdeg2b
+W=0.35
+L=220
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1440 1070 0 0 {name=l_Rdeg2b_P sig_type=std_logic lab=r2b}
+C {lab_pin.sym} 1440 1130 0 0 {name=l_Rdeg2b_M sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1420 1100 0 1 {name=l_Rdeg2b_B sig_type=std_logic lab=vss}

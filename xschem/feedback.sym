@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 130 {}
+B 4 -60 -10 60 170 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=in dir=inout}
 L 4 -80 10 -60 10 {}
 T {in} -55 4 0 0 0.15 0.15 {}
@@ -20,11 +20,17 @@ T {vref} -55 44 0 0 0.15 0.15 {}
 B 5 -82.5 67.5 -77.5 72.5 {name=vbt dir=inout}
 L 4 -80 70 -60 70 {}
 T {vbt} -55 64 0 0 0.15 0.15 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=vdd dir=inout}
+B 5 -82.5 87.5 -77.5 92.5 {name=rng0 dir=inout}
 L 4 -80 90 -60 90 {}
-T {vdd} -55 84 0 0 0.15 0.15 {}
-B 5 -82.5 107.5 -77.5 112.5 {name=vss dir=inout}
+T {rng0} -55 84 0 0 0.15 0.15 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=rng1 dir=inout}
 L 4 -80 110 -60 110 {}
-T {vss} -55 104 0 0 0.15 0.15 {}
-T {@symname} -50 140 0 0 0.2 0.2 {}
+T {rng1} -55 104 0 0 0.15 0.15 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=vdd dir=inout}
+L 4 -80 130 -60 130 {}
+T {vdd} -55 124 0 0 0.15 0.15 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=vss dir=inout}
+L 4 -80 150 -60 150 {}
+T {vss} -55 144 0 0 0.15 0.15 {}
+T {@symname} -50 180 0 0 0.2 0.2 {}
 T {@name} -50 -30 0 0 0.2 0.2 {}
