@@ -56,10 +56,10 @@ test budget-4.2 {diode: silent leakage gives zero} -body {
 # the feedback cell's degenerating resistor and split tails, each named
 # apart from the rest of the cell; the resistor's body and heads add up,
 # and the main cell's, inside the kit's wrapper (x0), counts with them
-test budget-4.3 {feedback: Rdeg of every cell is its own group} -body {
+test budget-4.3 {feedback: Rdeg and its switched branches of every cell are one group} -body {
     figure [::budget::measure [caseFile budget_feedback.txt] \
         [caseFile enc_signal.dat]] budget_feedback_rdeg_e
-} -match relative -result [list [expr {13.0 / $perElectron}] 0.001]
+} -match relative -result [list [expr {sqrt(209.0) / $perElectron}] 0.001]
 test budget-4.4 {feedback: both tails in one group} -body {
     figure [::budget::measure [caseFile budget_feedback.txt] \
         [caseFile enc_signal.dat]] budget_feedback_tails_e

@@ -13,7 +13,7 @@ namespace eval ::budget {
         load            {^xdut\.xpre\.(xmld|xrf|xmcf|xmref)$}
         boosters        {^xdut\.xpre\.(xmbn|xmbnl|xmbp|xmbpd|xmbpm|xmbpl|xmrep|xrrep|xmrs|xrg|xmcg|xmpn|xmnd)$}
         preamp_other    {^xdut\.xpre\.}
-        feedback_rdeg   {^xdut\.(xfb|xsh\.xcopy[0-9]+)\.xrdeg(\.x0)?$}
+        feedback_rdeg   {^xdut\.(xfb|xsh\.xcopy[0-9]+)\.(xrdeg|xrdeg[12][ab]|xmsw[12])(\.x0)?$}
         feedback_tails  {^xdut\.(xfb|xsh\.xcopy[0-9]+)\.(xmta|xmtb)$}
         feedback        {^xdut\.(xfb|xsh\.xcopy[0-9]+)\.}
         shaper_r        {^xdut\.xsh\.(xr1|xr2)$}
