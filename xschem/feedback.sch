@@ -72,7 +72,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=2 m=2
+mult=4 m=4
 model=nfet_01v8
 spiceprefix=X
 }
@@ -80,7 +80,7 @@ C {lab_pin.sym} 1980 -30 0 0 {name=l_Mca_D sig_type=std_logic lab=da}
 C {lab_pin.sym} 1940 0 0 1 {name=l_Mca_G sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1980 30 0 0 {name=l_Mca_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 0 0 0 {name=l_Mca_B sig_type=std_logic lab=vss}
-T {standing current of a quarter tail (2 units) through Mda: with the degeneration the pair's own current already holds the diode's pole near 3 g_f/C_f at range 0, and these two units damp the ringing of pre after a hit (schematic, ff_hot: 10.5 % undershoot without them, 4.6 % with them, 1.8 % with 4 units at 2.5 % more ENC in range 3; doc/failures.md)} 2020 -20 0 0 0.2 0.2 {}
+T {standing current of half a tail (4 units) through Mda: it holds the mirror poles well above the reset crossover, which grows with g_f in every range (reset loop, range 3, 10 pF, ss_hot_lv_low, with the lead C: 57.8 deg with 2 units, 60.2 with 4, schematic), at about 2 % of ENC in range 0 (doc/failures.md)} 2020 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=Mcb
 L=3
 W=1
@@ -89,7 +89,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=2 m=2
+mult=4 m=4
 model=nfet_01v8
 spiceprefix=X
 }
@@ -247,7 +247,7 @@ mult=1}
 C {lab_pin.sym} 920 630 0 0 {name=l_Rdeg_P sig_type=std_logic lab=sa}
 C {lab_pin.sym} 920 690 0 0 {name=l_Rdeg_M sig_type=std_logic lab=sb}
 C {lab_pin.sym} 900 660 0 1 {name=l_Rdeg_B sig_type=std_logic lab=vss}
-T {F = 1 + n g_m R/2 = 2.7 to 4.0 at range 0 over the corners (least at 70 C, passives low), 7.3 to 11.7 at range 3 (fbcell, extracted); no current at balance, so no headroom is lost; 0.35 um high-po, the model Magic extracts} 980 640 0 0 0.2 0.2 {}
+T {R_deg alone in range 0: F = 1 + n g_m R/2 = 2.7 to 4.0 over the corners (least at 70 C, passives low); the switched branches below keep F, and so the linear range, alike in every range (fbcell); no current at balance, so no headroom is lost; 0.35 um high-po, the model Magic extracts} 980 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 660 0 0 {name=Mndc
 L=0.5
 W=10
@@ -337,3 +337,10 @@ mult=1}
 C {lab_pin.sym} 1440 1070 0 0 {name=l_Rdeg2b_P sig_type=std_logic lab=r2b}
 C {lab_pin.sym} 1440 1130 0 0 {name=l_Rdeg2b_M sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1420 1100 0 1 {name=l_Rdeg2b_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 880 0 0 {name=Cdga model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1960 850 0 0 {name=l_Cdga_c0 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 1960 910 0 0 {name=l_Cdga_c1 sig_type=std_logic lab=sb}
+T {lead across the degeneration, two 60 fF MIMs head to tail, so that each source sees one bottom plate: the zero 1/(R_deg C) follows the switched R_deg, so it stands at the same fraction of the reset crossover g_f/(2 pi C_f) in every range and offsets the mirror poles' lag there (reset loop, range 3, 10 pF, ss_hot_lv_low: 48.6 deg without it and with 2-unit sinks, 60.2 deg with both changes, schematic)} 2020 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 1100 0 0 {name=Cdgb model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1960 1070 0 0 {name=l_Cdgb_c0 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1960 1130 0 0 {name=l_Cdgb_c1 sig_type=std_logic lab=sa}
