@@ -80,7 +80,7 @@ C {lab_pin.sym} 1980 -30 0 0 {name=l_Mca_D sig_type=std_logic lab=da}
 C {lab_pin.sym} 1940 0 0 1 {name=l_Mca_G sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1980 30 0 0 {name=l_Mca_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 0 0 0 {name=l_Mca_B sig_type=std_logic lab=vss}
-T {standing current of half a tail (4 units) through Mda: it holds the mirror poles well above the reset crossover, which grows with g_f in every range (reset loop, range 3, 10 pF, ss_hot_lv_low, with the lead C: 57.8 deg with 2 units, 60.2 with 4, schematic), at about 2 % of ENC in range 0 (doc/failures.md)} 2020 -20 0 0 0.2 0.2 {}
+T {standing current of half a tail (4 units) through Mda: it holds the mirror poles well above the reset crossover, which grows with g_f in every range (reset loop, range 3, 10 pF, ss_hot_lv_low, with the lead C: 57.8 deg with 2 units, 60.2 with 4, schematic), at 1.5 % more ENC in range 0 (829 against 817 e at ss_hot_lv_low, schematic; doc/failures.md)} 2020 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=Mcb
 L=3
 W=1
