@@ -99,8 +99,8 @@ C {lab_pin.sym} 420 250 0 0 {name=l_Mcb_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 220 0 0 {name=l_Mcb_B sig_type=std_logic lab=vss}
 T {the same through Mdb and, a quarter of it, through the NMOS mirror; the quarters of Mca and Mcb cancel at the output} 460 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 220 0 0 {name=Mda
-L=1.5
-W=4
+L=1.25
+W=3.35
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -114,10 +114,10 @@ C {lab_pin.sym} 940 250 0 0 {name=l_Mda_D sig_type=std_logic lab=da}
 C {lab_pin.sym} 900 220 0 1 {name=l_Mda_G sig_type=std_logic lab=da}
 C {lab_pin.sym} 940 190 0 0 {name=l_Mda_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 220 0 0 {name=l_Mda_B sig_type=std_logic lab=vdd}
-T {four fingers against Moa's one; plain pfet for its A_VT} 980 200 0 0 0.2 0.2 {}
+T {four fingers against Moa's one; plain pfet for its A_VT; L 1.25, so that da's pole, the reset loop's largest lag, stands well above g_f/(2 pi C_f) in range 3 (60.2 deg at L 1.5, 63.2 deg at 1.25; range 3, 10 pF, ss_hot_lv_low, schematic)} 980 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 220 0 0 {name=Moa
-L=1.5
-W=4
+L=1.25
+W=3.35
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -131,7 +131,7 @@ C {lab_pin.sym} 1460 250 0 0 {name=l_Moa_D sig_type=std_logic lab=in}
 C {lab_pin.sym} 1420 220 0 1 {name=l_Moa_G sig_type=std_logic lab=da}
 C {lab_pin.sym} 1460 190 0 0 {name=l_Moa_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 220 0 0 {name=l_Moa_B sig_type=std_logic lab=vdd}
-T {sources (i_a + I_Mca)/4; 6 um2 a finger since this ratio sets most of the main-to-copy match, W/L 2.7 for V_DS margin in the copies, whose drain is at x} 1500 200 0 0 0.2 0.2 {}
+T {sources (i_a + I_Mca)/4; 4.2 um2 a finger since this ratio sets most of the main-to-copy match, W/L 2.7 for V_DS margin in the copies, whose drain is at x} 1500 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 220 0 0 {name=Mdb
 L=2
 W=2
