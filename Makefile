@@ -18,7 +18,7 @@ all: netlists layout probe
 
 netlists: $(NETLISTS)
 
-probe: build/netlist/preamp_probe.spice
+probe: build/netlist/preamp_probe.spice build/netlist/feedback_probe.spice
 
 # xschem leaf cells, each netlisted as a subcircuit with its port order
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
@@ -38,6 +38,17 @@ build/netlist/preamp_probe.spice: build/layout/core.done build/netlist/preamp.sp
 	     { print } \
 	     END { if (heads != 1 || !cut2 || !cut4) { print "error: booster nets not found" > "/dev/stderr"; exit 1 } }' \
 	    build/extracted/preamp.spice > $@ || { rm -f $@; exit 1; }
+
+# a copy of the drawn feedback cell, cut from its extracted netlist, with the
+# gate of its pair's `out` device (every finger) cut from `out` and brought
+# out as a port, for the reset loop bench; C_f stays on `out`
+build/netlist/feedback_probe.spice: build/layout/core.done build/netlist/feedback.spice
+	signoff extract signoff/core.toml feedback
+	awk '/^\.subckt feedback / { sub(/^\.subckt feedback /, ".subckt feedback_probe "); $$0 = $$0 " out_gate"; heads++ } \
+	     /^X/ && $$3 == "out" && $$6 ~ /fet/ { $$3 = "out_gate"; cut++ } \
+	     { print } \
+	     END { if (heads != 1 || !cut) { print "error: the pair gate on out not found" > "/dev/stderr"; exit 1 } }' \
+	    build/extracted/feedback.spice > $@ || { rm -f $@; exit 1; }
 
 # the drawn core: one Magic script writes every drawn cell and its device
 # cells into build/layout (build output, never committed)
