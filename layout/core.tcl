@@ -14,9 +14,11 @@
 # source and drain contacts drop in metal 1 to a channel below it; a PMOS row
 # is the mirror image; gates rise or fall to a gate channel between the rows,
 # and a strip under the NMOS row turns its gates up to the lowest track of
-# that row's channel. In the preamplifier each device turns its contacts or
-# its gates to the channel between the rows, as its nets ask, so that pc
-# lives in that channel alone.
+# that row's channel; the feedback cell's switches and NMOS mirror, beside
+# that strip, are its mirror image, contacts up to that channel and gates
+# down. In the preamplifier each device turns its contacts or its gates to
+# the channel between the rows, as its nets ask, so that pc lives in that
+# channel alone.
 # Each net that lives in more than one channel has a vertical metal-3 spine
 # with a via at each of its tracks (or at those of the channels it names):
 # ports at the right, where they are labelled, inner nets amid or beside
@@ -28,7 +30,11 @@
 # three like diffusions, since A and B share no net; dummies shorted to
 # their own drain, so that LVS drops them) in its own guard ring, with the
 # degenerating resistor Rdeg in two like halves at equal distances either
-# side of it in that ring; the split tails Mta and Mtb (8 units each) and
+# side of it in that ring, and each switched branch in parallel with it
+# (Rdeg1, Rdeg2) likewise in two like halves, further out in mirror image,
+# their switches side by side under the pair's axis, so that each branch's
+# two nodes carry equal wiring; all halves are segments of one length on one
+# pitch; the split tails Mta and Mtb (8 units each) and
 # the standing-current sinks Mca and Mcb (2 units each; one gate, vbt) are
 # two facing strips of ten fingers, drains da sa sb sb sa db below and
 # db sa sb sb sa da above: the tails' drain columns each shared by two
@@ -62,10 +68,15 @@ set size(fb,Mob)  {w 2 l 2 nf 1}   ;# Mob: its output, 1 finger, 4:1
 set size(fb,Mn)   {w 2 l 2 nf 1}   ;# Mnd, Mno: NMOS mirror, one shared diffusion
 set size(fb,Mnc)  {w 2.5 l 0.5 nf 4} ;# output cascode Mnc and its twin Mndc: W=10 (lvt) in four fingers each
 set size(fb,Cf)   {w 4.85 l 4.85}  ;# C_f, one 50 fF MIM unit
-# Rdeg, 0.35 um wide: two like halves of an even number of equal segments in
-# series, one either side of the pair (the 32 segments' contact heads add
-# about 19 kohm, under 2 % of the resistor)
-set size(fb,Rdeg) {l 27.5 nx 16}  ;# L = 2 x 16 x 27.5 = 880
+set size(fb,Msw)   {w 1 l 0.5 nf 1}  ;# Msw1, Msw2: range switches, one finger each
+# Rdeg and the range branches, 0.35 um wide: two like halves of an even
+# number of equal segments in series, one either side of the pair (the 32
+# segments' contact heads add about 19 kohm, under 2 % of the resistor); one
+# segment length for all, so that the heads add the same share to each and
+# the branches stay 1:2 to Rdeg
+set size(fb,Rdeg)  {l 27.5 nx 16} ;# L = 2 x 16 x 27.5 = 880
+set size(fb,Rdeg1) {l 27.5 nx 16} ;# Rdeg1a, Rdeg1b: L = 440 each, the branch on rng0
+set size(fb,Rdeg2) {l 27.5 nx 8}  ;# Rdeg2a, Rdeg2b: L = 220 each, the branch on rng1
 
 # preamp (xschem/preamp.sch)
 set size(pa,Min)    {w 20 l 0.25 nf 24}  ;# input device, W=480, sources outermost
@@ -622,7 +633,7 @@ proc newcell {name} {
 }
 
 # ----------------------------------------------------------------------------
-# feedback: in out vref vbt vdd vss
+# feedback: in out vref vbt rng0 rng1 vdd vss
 # ----------------------------------------------------------------------------
 # Floor plan, bottom to top:
 #   channel v  vbt, under the lower strip of vbt units
@@ -631,18 +642,23 @@ proc newcell {name} {
 #              contacts; the sinks' end columns swap sides between the
 #              strips, and the upper strip's two step inwards to their
 #              tracks, clear of the lower strip's
-#   channel n  row 1's sources and drains above, the upper strip's gates
-#              (vbt, the lowest track) below
-#   row 1      the pair's ring: Rdeg's two halves either side of the pair
-#              row, the row at their top; then, bottoms in line with the
-#              ring's, the NMOS mirror and the twin cascodes Mndc and Mnc
-#              side by side, in a ring
-#   channel g  the NMOS gates, then the PMOS gates
+#   beside them, right, the range switches Msw1 Msw2 (their middle under
+#              the pair's), the NMOS mirror and the twin cascodes Mndc and
+#              Mnc in one ring, tops in line with the strips', contacts up,
+#              gates down to channel w (vbt nb rng0 rng1)
+#   channel n  row 1's sources and drains above, the switches' and the
+#              mirror's contacts and the upper strip's gates below
+#   row 1      the pair's ring: the resistors' halves either side of the
+#              pair row, Rdeg's nearest it, then the range branches' (Rdeg2,
+#              then Rdeg1), in mirror image; the row at their top
+#   channel g  the pair's gates, then the PMOS gates
 #   PMOS row   Mdb D D O D D, then Mda D D O D D, in one well
 #   channel p  the PMOS sources and drains
-# Spines for the ports right of the PMOS row, over the cascodes' ring, `in`
-# last against C_f's bottom plate, C_f beside the PMOS row; the inner nets
-# that change channel (nb, db, da, sa, sb) amid their devices.
+# Spines for the ports right of the PMOS row, `in` last (over Mnc) against
+# C_f's bottom plate, C_f beside the PMOS row; the inner nets that change
+# channel (db, da, sa, and vss and vbt among the strips) amid their devices,
+# sb's between the two lower rings, nb's beside the ports'. The resistors'
+# branch nodes (rmid, r1a r1b, r2a r2b) live in channel n alone.
 proc draw_feedback {} {
     global size rule dev
     newcell feedback
@@ -655,9 +671,14 @@ proc draw_feedback {} {
     # the A fingers; every A and B finger has one side at its diffusion's end
     if {$nf != 2} {error "the pair row is written for two fingers a device"}
     set pair [mkdev ${n18}_lvt w $w l $l nf 2 guard 0 topc 1 botc 0]
-    dict with size(fb,Rdeg) {}
-    if {$nx % 2} {error "each half of Rdeg needs an even number of segments"}
-    set rdeg [mkdev sky130_fd_pr__res_high_po_0p35 l $l nx $nx guard 0]
+    # Rdeg and the range branches: halves of an even number of segments,
+    # all of one segment
+    foreach k {Rdeg Rdeg1 Rdeg2} {
+        dict with size(fb,$k) {}
+        if {$nx % 2} {error "each half of $k needs an even number of segments"}
+        if {$l != [dict get $size(fb,Rdeg) l]} {error "$k needs Rdeg's segment length"}
+        set res($k) [mkdev sky130_fd_pr__res_high_po_0p35 l $l nx $nx guard 0]
+    }
     # the vbt units, ten a strip, the sources on vss between the drains:
     # each tail's four fingers a strip on two shared drain columns amid it
     # (sa sb sb sa), each sink's one finger on a drain column at the strip's
@@ -677,10 +698,12 @@ proc draw_feedback {} {
     set sl [mkdev $n18 w $w l $l nf $nu guard 0 topc 0 botc 1]
     dict with size(fb,Mn) {}
     if {$nf != 1} {error "the NMOS mirror's shared diffusion is written for one finger a device"}
-    set mn [mkdev $n18 w $w l $l nf 2 guard 0 topc 1 botc 0]
+    set mn [mkdev $n18 w $w l $l nf 2 guard 0 topc 0 botc 1]
     # Mnc and its twin Mndc share no net but the gate: two like diffusions
     # side by side, Mndc's source nd next to Mnd's drain
-    set mnc [mos ${n18}_lvt fb,Mnc topc 1 botc 0]
+    set mnc [mos ${n18}_lvt fb,Mnc topc 0 botc 1]
+    if {[dict get $size(fb,Msw) nf] != 1} {error "the range switches are written for one finger each"}
+    set msw [mos $n18 fb,Msw topc 0 botc 1]
     # each PMOS mirror: its diode in two halves of two fingers, its output's
     # one finger between them
     foreach {d o} {Mda Moa Mdb Mob} {
@@ -702,6 +725,10 @@ proc draw_feedback {} {
     # the resistor's implant reaches 0.46 um past its cell: the ring stands
     # off by rgap more, the pair's diffusions by rgap+0.3
     set rgap 0.7
+    # two halves side by side keep the generator's own spacing of segments,
+    # so that every segment of a side stands on one pitch
+    set heads [dict get $res(Rdeg) top]
+    set rsp [expr {[lindex $heads 1 0] - [lindex $heads 0 0] - 0.35}]
 
     # the two strips of vbt units about channel s, in one ring
     channel v 0.5 1 {vbt}
@@ -711,48 +738,78 @@ proc draw_feedback {} {
     put Mvu $su $x0 [expr {[chanend s] + $rule(chgap)}]
     set sbox [unionbox {Mvl Mvu}]
 
-    # channel n and row 1 (rmid joins Rdeg's halves under the pair; nd
-    # lives right of the pair's ring, on the same track)
-    set nch {vss rmid|nd sa sb da db nb nc in vbt}
+    # channel n: the nets of row 1 alone on top, then the branch nodes,
+    # which both rows reach, then the rest, so that straps from above and
+    # below never meet; nets share a track where they keep apart along it
+    set nch {rmid sa sb da db r1a|nc r2a|nd|in r1b|vbt r2b nb vss}
     set ntop [expr {[lindex $sbox 3] + $ringspan + $rule(chgap) + $rule(track)/2.0 \
         + ([llength $nch]-1)*$rule(pitch)}]
     channel n $ntop -1 $nch
     set ny [expr {$ntop + $rule(track)/2.0 + $rule(chgap) + $ringspan}]
-    # the pair's ring: Rdeg's halves at equal distances either side of the
+    # the pair's ring: the halves at equal distances either side of the
     # pair row, whose top is in line with the ring's: short gates to channel g
-    set ytop [expr {$ny + 2*$rgap + [height $rdeg]}]
+    set ytop [expr {$ny + 2*$rgap + [height $res(Rdeg)]}]
     set x [expr {$x0 + $rgap}]
-    put RdegL $rdeg $x [expr {$ny + $rgap}]
-    set x [expr {$x + [width $rdeg] + $rgap + 0.3}]
+    foreach n {Rdeg1a Rdeg2a RdegL} k {Rdeg1 Rdeg2 Rdeg} {
+        if {[height $res($k)] != [height $res(Rdeg)]} {error "$k and Rdeg differ in height"}
+        put $n $res($k) $x [expr {$ny + $rgap}]
+        set x [expr {$x + [width $res($k)] + $rsp}]
+    }
+    set x [expr {$x - $rsp + $rgap + 0.3}]
     foreach n {MpL MpM MpR} {
         put $n $pair $x [expr {$ytop - [height $pair]}]
         set x [expr {$x + [width $pair] + $rule(gap)}]
     }
     set x [expr {$x - $rule(gap) + $rgap + 0.3}]
-    put RdegR $rdeg $x [expr {$ny + $rgap}]
-    set pbox [list $x0 $ny [expr {$x + [width $rdeg] + $rgap}] $ytop]
-    set x [expr {[lindex $pbox 2] + 2*$ringspan + $rule(gap)}]
-    foreach n {Mn Mndc Mnc} d [list $mn $mnc $mnc] {
-        put $n $d $x $ny
+    foreach n {RdegR Rdeg2b Rdeg1b} k {Rdeg Rdeg2 Rdeg1} {
+        put $n $res($k) $x [expr {$ny + $rgap}]
+        set x [expr {$x + [width $res($k)] + $rsp}]
+    }
+    set pbox [list $x0 $ny [expr {$x - $rsp + $rgap}] $ytop]
+    lassign [boxof MpM] a - b
+    set xc [expr {($a+$b)/2.0}]
+
+    # the switches (their middle under the pair's), the mirror and the
+    # cascodes in one ring right of the strips' ring
+    set mnames {Msw1 Msw2 Mn Mndc Mnc}
+    set mdevs [list $msw $msw $mn $mnc $mnc]
+    set x [expr {$xc - [width $msw] - $rule(gap)/2.0}]
+    if {$x - 2*$ringspan < [lindex $sbox 2] + 0.6} {error "the switches' ring meets the strips' ring"}
+    foreach n $mnames d $mdevs {
+        put $n $d $x [expr {[lindex $sbox 3] - [height $d]}]
         set x [expr {$x + [width $d] + $rule(gap)}]
     }
-    set mbox [unionbox {Mn Mndc Mnc}]
+    set mbox [unionbox $mnames]
+    channel w [expr {[lindex $mbox 1] - $ringspan - $rule(chgap) - $rule(track)/2.0}] -1 {vbt nb rng0 rng1}
+    if {[chanend w] < [chanend v] + 0.6} {error "channel w meets channel v"}
 
-    channel g [expr {$ytop + $ringspan + $rule(chgap)}] 1 {out vref vbt nb db da}
+    channel g [expr {$ytop + $ringspan + $rule(chgap)}] 1 {out vref db da}
 
-    # PMOS row: tops in line, contacts up
-    set ph [expr {max([height $mda], [height $mdb])}]
+    # PMOS row: tops in line, contacts up; it ends where the port spines
+    # put `in` over Mnc, so that in's tracks stay short
+    set pnames {MdbL Mob MdbR MdaL Moa MdaR}
+    set pdevs [list $mdb $mob $mdb $mda $moa $mda]
+    set ph 0; set pw [expr {-$rule(gap)}]
+    foreach d $pdevs {
+        set ph [expr {max($ph, [height $d])}]
+        set pw [expr {$pw + [width $d] + $rule(gap)}]
+    }
+    set ports {rng0 rng1 vss vbt vref out vdd in}
+    lassign [boxof Mnc] a - b
+    set right [expr {($a+$b)/2.0 - ([llength $ports]-1)*$rule(spitch)}]
     set py [expr {[chanend g] + $rule(chgap) + $ringspan + 0.18}]
-    set x [expr {$x0 + 0.18}]
-    foreach n {MdbL Mob MdbR MdaL Moa MdaR} d [list $mdb $mob $mdb $mda $moa $mda] {
+    set x [expr {max($x0 + 0.18, $right - 1.0 - $ringspan - $pw)}]
+    foreach n $pnames d $pdevs {
         put $n $d $x [expr {$py + $ph - [height $d]}]
         set x [expr {$x + [width $d] + $rule(gap)}]
     }
-    set prows [unionbox {MdbL Mob MdbR MdaL Moa MdaR}]
+    set prows [unionbox $pnames]
+    set right [expr {max($right, [lindex $prows 2] + $ringspan + 1.0)}]
     channel p [expr {[lindex $prows 3] + $ringspan + 0.18 + $rule(chgap)}] 1 {in nb db da vdd}
 
-    # guard rings: the vbt strips, the pair with Rdeg (its body is the
-    # substrate), the mirror and the cascodes, the PMOS mirrors in one well
+    # guard rings: the vbt strips, the pair with the resistors (their body
+    # is the substrate), the switches with the mirror and the cascodes, the
+    # PMOS mirrors in one well
     ring $sbox p s vss
     ring $pbox p n vss
     ring $mbox p n vss
@@ -787,41 +844,50 @@ proc draw_feedback {} {
     sd MpR n {sa da da}
     gates MpR g {out -}
     tie MpR 1 2
-    # Rdeg: sa at the far left, the halves joined by rmid next to the pair,
-    # sb at the far right
+    # the halves: sa at each left half's far end, sb at each right half's,
+    # the branch nodes at the ends nearer the pair
+    rseries Rdeg1a b n sa r1a
+    rseries Rdeg2a b n sa r2a
     rseries RdegL b n sa rmid
     rseries RdegR b n rmid sb
-    fingers Mndc fb,Mnc n g vbt nd nb
-    fingers Mnc fb,Mnc n g vbt nc in
+    rseries Rdeg2b b n r2b sb
+    rseries Rdeg1b b n r1b sb
+    sd Msw1 n {r1a r1b}
+    gates Msw1 w {rng0}
+    sd Msw2 n {r2a r2b}
+    gates Msw2 w {rng1}
+    fingers Mndc fb,Mnc n w vbt nd nb
+    fingers Mnc fb,Mnc n w vbt nc in
     sd Mn n {nc vss nd}
-    gates Mn g {nb nb}
+    gates Mn w {nb nb}
     foreach n {MdbL MdbR} {fingers $n fb,Mdb p g db vdd db 2}
     foreach n {MdaL MdaR} {fingers $n fb,Mda p g da vdd da 2}
     fingers Mob fb,Mob p g db vdd nb
     fingers Moa fb,Moa p g da vdd in
     checkstraps
 
-    # port spines right of the PMOS row, over the cascodes' ring, `in` last
-    # against the MIM's bottom plate, so that C_f ends in line with the
-    # widest ring; the inner nets' spines amid their devices
-    lassign [dict get $cf box] cx1 cy1 cx2 cy2
-    set edge [expr {max([lindex $sbox 2], [lindex $mbox 2]) + $ringspan}]
-    set right [expr {max([lindex $prows 2] + $ringspan + 1.0, \
-        $edge - ($cx2-$cx1) - 0.1 - 5*$rule(spitch))}]
-    set spines {}
+    # port spines right of the PMOS row, `in` last against the MIM's bottom
+    # plate, nb's beside them, clear of the pair; vss and vbt join the
+    # strips' channels on spines of their own, so that no track of channel s
+    # or n runs out to the ports; sb's between the two lower rings, where
+    # its tracks in channels s and n come nearest
+    set spines [list nb [expr {$right - $rule(spitch)}] \
+        sb [expr {([lindex $sbox 2] + [lindex $mbox 0])/2.0}]]
     set k 0
-    foreach net {vss vbt vref out vdd in} {
-        lappend spines $net [expr {$right + $k*$rule(spitch)}]
+    foreach net $ports spec {rng0 rng1 vss/n vbt/v/w vref out vdd in} {
+        lappend spines $spec [expr {$right + $k*$rule(spitch)}]
+        set at($net) $spec
         incr k
     }
-    foreach net {nb db da sa sb} {lappend spines $net auto}
+    foreach net {vss/s/n vbt/v/n db da sa} {lappend spines $net auto}
     array set sx [finish $spines]
 
     # C_f: bottom plate (metal 3) on the `in` spine, top plate (metal 4)
-    # over to a via on the `out` spine
+    # over to a via on the `out` spine; clear of the resistors' ring
+    lassign [dict get $cf box] cx1 cy1 cx2 cy2
     set cfx [expr {$sx(in) + $rule(spine)/2.0 - 0.1}]
-    set cfy [tracky g out]
-    put Cf $cf $cfx [expr {$cfy - ($cy2-$cy1)/2.0}]
+    set cfy [expr {max([tracky g out] - ($cy2-$cy1)/2.0, $ytop + $ringspan + 0.3)}]
+    put Cf $cf $cfx $cfy
     set tp [mimtop Cf]
     lassign $tp tx1 ty1 tx2 ty2
     set ty [expr {($ty1+$ty2)/2.0}]
@@ -829,10 +895,10 @@ proc draw_feedback {} {
     via3 $sx(out) $ty
     rect m3 [expr {$sx(out)-0.2}] [expr {min($ty,[tracky g out])}] [expr {$sx(out)+0.2}] [expr {max($ty,[tracky g out])}]
 
-    foreach net {in out vref vbt vdd vss} idx {1 2 3 4 5 6} {
-        set ch [expr {$net in {vdd in} ? "p" : "g"}]
-        if {$net eq "vss"} {set ch n}
-        pin $net $idx $sx($net) [tracky $ch $net]
+    # labels in the schematic's port order
+    foreach net {in out vref vbt rng0 rng1 vdd vss} idx {1 2 3 4 5 6 7 8} \
+            ch {p g g w w w p n} {
+        pin $net $idx $sx($at($net)) [tracky $ch $net]
     }
 }
 
