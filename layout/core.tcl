@@ -34,14 +34,17 @@
 # (Rdeg1, Rdeg2) likewise in two like halves, further out in mirror image,
 # their switches side by side under the pair's axis, so that each branch's
 # two nodes carry equal wiring; all halves are segments of one length on one
-# pitch; the split tails Mta and Mtb (8 units each) and
-# the standing-current sinks Mca and Mcb (2 units each; one gate, vbt) are
-# two facing strips of ten fingers, drains da sa sb sb sa db below and
-# db sa sb sb sa da above: the tails' drain columns each shared by two
-# fingers amid the strip, each sink one finger at a strip's end, at the
-# left end in one strip and the right in the other, so that all four nets
-# have their centroid at the arrangement's centre in both directions; each
-# 4:1 PMOS mirror is D D O D D, its output amid its diode's fingers; the
+# pitch. The lead capacitors across Rdeg, Cdga and Cdgb, head to tail,
+# stand one over the other on the pair's axis, the upper one mirrored, so
+# that sa and sb each reach one top and one bottom plate from like spines
+# either side. The split tails Mta and Mtb (8 units each) and the
+# standing-current sinks Mca and Mcb (4 units each; one gate, vbt) are two
+# facing strips of twelve fingers, drains da sa sb sb sa db below and
+# db sa sb sb sa da above, each drain column shared by two fingers between
+# vss columns: each sink's at a strip's end, the left in one strip and the
+# right in the other, so that all four nets have their centroid at the
+# arrangement's centre in both directions.
+# Each 4:1 PMOS mirror is D D O D D, its output amid its diode's fingers; the
 # NMOS mirror shares one source, and the cascode over its diode (Mndc) is
 # the output cascode's twin. In the bias cell Mnt's 28 units are one
 # strip; the PMOS bank on p0 (all L=2) is one row with Mp0 amid its outputs;
@@ -60,7 +63,7 @@
 # feedback (xschem/feedback.sch)
 set size(fb,pair) {w 4 l 1 nf 2}   ;# Ma, Mb: W=4 L=1 (lvt), m=2 each: two fingers each, A B B A
 set size(fb,Mt)   {w 1 l 3 nf 8}   ;# Mta, Mtb: split tails, 8 units each of Mnt's W=1 L=3
-set size(fb,Mc)   {w 1 l 3 nf 2}   ;# Mca, Mcb: standing-current sinks, 2 units each (a quarter of a tail)
+set size(fb,Mc)   {w 1 l 3 nf 4}   ;# Mca, Mcb: standing-current sinks, 4 units each (half a tail)
 set size(fb,Mda)  {w 4 l 1.5 nf 4} ;# Mda: PMOS mirror diode, 4 fingers
 set size(fb,Moa)  {w 4 l 1.5 nf 1} ;# Moa: its output, 1 finger, 4:1
 set size(fb,Mdb)  {w 2 l 2 nf 4}   ;# Mdb: PMOS mirror diode, 4 fingers
@@ -68,6 +71,7 @@ set size(fb,Mob)  {w 2 l 2 nf 1}   ;# Mob: its output, 1 finger, 4:1
 set size(fb,Mn)   {w 2 l 2 nf 1}   ;# Mnd, Mno: NMOS mirror, one shared diffusion
 set size(fb,Mnc)  {w 2.5 l 0.5 nf 4} ;# output cascode Mnc and its twin Mndc: W=10 (lvt) in four fingers each
 set size(fb,Cf)   {w 4.85 l 4.85}  ;# C_f, one 50 fF MIM unit
+set size(fb,Cdg)  {w 5.3 l 5.3}    ;# Cdga, Cdgb: the lead across Rdeg, two 60 fF MIMs head to tail
 set size(fb,Msw)   {w 1 l 0.5 nf 1}  ;# Msw1, Msw2: range switches, one finger each
 # Rdeg and the range branches, 0.35 um wide: two like halves of an even
 # number of equal segments in series, one either side of the pair (the 32
@@ -226,16 +230,18 @@ proc mkdev {type args} {
 }
 
 # put places device d with its box's lower-left corner at x y; returns the
-# geometry moved to where it now stands, with its instance name
-proc put {name d x y} {
+# geometry moved to where it now stands, with its instance name. A passive
+# may stand mirrored left to right (flip 1): its x then goes to ox - x.
+proc put {name d x y {flip 0}} {
     global dev
     lassign [dict get $d box] bx1 by1 bx2 by2
-    set ox [expr {$x - $bx1}]; set oy [expr {$y - $by1}]
+    set ox [expr {$flip ? $x + $bx2 : $x - $bx1}]; set oy [expr {$y - $by1}]
+    if {$flip && [dict exists $d gates]} {error "$name: only passives are drawn mirrored"}
     box values 0 0 0 0
-    getcell [dict get $d cell] child 0 0 parent [i $ox] [i $oy]
+    getcell [dict get $d cell] {*}[expr {$flip ? "h" : ""}] child 0 0 parent [i $ox] [i $oy]
     identify $name
-    set p [dict create name $name]
-    dict set p box [list $x $y [expr {$ox+$bx2}] [expr {$oy+$by2}]]
+    set p [dict create name $name flip $flip]
+    dict set p box [list $x $y [expr {$x+$bx2-$bx1}] [expr {$oy+$by2}]]
     if {[dict exists $d gates]} {
         dict set p gates [lmap g [dict get $d gates] {
             lassign $g a b c e
@@ -637,11 +643,11 @@ proc newcell {name} {
 # ----------------------------------------------------------------------------
 # Floor plan, bottom to top:
 #   channel v  vbt, under the lower strip of vbt units
-#   the vbt units (Mta, Mtb, Mca, Mcb) as two strips of ten, gates
+#   the vbt units (Mta, Mtb, Mca, Mcb) as two strips of twelve, gates
 #              outwards, mirrored about channel s, which takes both strips'
-#              contacts; the sinks' end columns swap sides between the
-#              strips, and the upper strip's two step inwards to their
-#              tracks, clear of the lower strip's
+#              contacts; the sinks' columns (next to the strips' ends) swap
+#              sides between the strips, and the upper strip's two step
+#              inwards to their tracks, clear of the lower strip's
 #   beside them, right, the range switches Msw1 Msw2 (their middle under
 #              the pair's), the NMOS mirror and the twin cascodes Mndc and
 #              Mnc in one ring, tops in line with the strips', contacts up,
@@ -650,15 +656,20 @@ proc newcell {name} {
 #              mirror's contacts and the upper strip's gates below
 #   row 1      the pair's ring: the resistors' halves either side of the
 #              pair row, Rdeg's nearest it, then the range branches' (Rdeg2,
-#              then Rdeg1), in mirror image; the row at their top
+#              then Rdeg1), in mirror image; the row at their top; below
+#              it on its axis, over its drains' straps, Cdga and over that
+#              Cdgb, mirrored
 #   channel g  the pair's gates, then the PMOS gates
 #   PMOS row   Mdb D D O D D, then Mda D D O D D, in one well
 #   channel p  the PMOS sources and drains
 # Spines for the ports right of the PMOS row, `in` last (over Mnc) against
 # C_f's bottom plate, C_f beside the PMOS row; the inner nets that change
 # channel (db, da, sa, and vss and vbt among the strips) amid their devices,
-# sb's between the two lower rings, nb's beside the ports'. The resistors'
-# branch nodes (rmid, r1a r1b, r2a r2b) live in channel n alone.
+# sb's between the two lower rings, nb's beside the ports'; sa and sb rise
+# from channel n to the lead capacitors on spines of their own, either
+# side of them. The resistors' branch nodes (rmid, r1a r1b, r2a r2b) live
+# in channel n alone. Row 1 stands right of x0 where the strips' width
+# asks, so that the switches under its axis clear the strips' ring.
 proc draw_feedback {} {
     global size rule dev
     newcell feedback
@@ -679,21 +690,36 @@ proc draw_feedback {} {
         if {$l != [dict get $size(fb,Rdeg) l]} {error "$k needs Rdeg's segment length"}
         set res($k) [mkdev sky130_fd_pr__res_high_po_0p35 l $l nx $nx guard 0]
     }
-    # the vbt units, ten a strip, the sources on vss between the drains:
-    # each tail's four fingers a strip on two shared drain columns amid it
-    # (sa sb sb sa), each sink's one finger on a drain column at the strip's
-    # end, da left and db right below, swapped above. Every net then has one
-    # centroid, the middle of the strips and of channel s between them
+    # the vbt units, twelve a strip, every drain column between two vss
+    # columns and shared by two fingers: each tail's four a strip on the
+    # columns sa sb sb sa amid it, each sink's two on a column at the
+    # strip's end, da left and db right below, swapped above
     foreach k {w l} {
         if {[dict get $size(fb,Mt) $k] != [dict get $size(fb,Mc) $k]} {error "the tails and sinks need equal units"}
     }
-    if {[dict get $size(fb,Mt) nf] != 8 || [dict get $size(fb,Mc) nf] != 2} {
-        error "the vbt strips are written for tails of eight units and sinks of two"
+    if {[dict get $size(fb,Mt) nf] != 8 || [dict get $size(fb,Mc) nf] != 4} {
+        error "the vbt strips are written for tails of eight units and sinks of four"
     }
     dict with size(fb,Mt) {}
     set pat(l) {da sa sb sb sa db}
     set pat(u) {db sa sb sb sa da}
-    set nu 10                      ;# units a strip: (8 + 8 + 2 + 2) / 2
+    set nu 12                      ;# units a strip: (8 + 8 + 4 + 4) / 2
+    # contact columns; each net's units, and its centroid (finger offsets
+    # from the strips' middle, strips at -1 and +1) at the middle both ways
+    foreach side {l u} sy {-1 1} {
+        set col($side) vss
+        foreach net $pat($side) {lappend col($side) $net vss}
+        for {set k 0} {$k < $nu} {incr k} {
+            set net [lindex $col($side) [expr {$k % 2 ? $k : $k+1}]]
+            dict incr units $net
+            dict incr cx $net [expr {2*$k - ($nu-1)}]
+            dict incr cy $net $sy
+        }
+    }
+    foreach net {sa sb da db} key {Mt Mt Mc Mc} {
+        if {[dict get $units $net] != [dict get $size(fb,$key) nf]} {error "$net: [dict get $units $net] vbt units"}
+        if {[dict get $cx $net] || [dict get $cy $net]} {error "$net: centroid off the vbt strips' middle"}
+    }
     set su [mkdev $n18 w $w l $l nf $nu guard 0 topc 1 botc 0]
     set sl [mkdev $n18 w $w l $l nf $nu guard 0 topc 0 botc 1]
     dict with size(fb,Mn) {}
@@ -719,6 +745,8 @@ proc draw_feedback {} {
     set mob [mos $p18 fb,Mob topc 0 botc 1]
     dict with size(fb,Cf) {}
     set cf [mkdev sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    dict with size(fb,Cdg) {}
+    set cdg [mkdev sky130_fd_pr__cap_mim_m3_1 w $w l $l]
 
     set ringspan [expr {$rule(ringin)+$rule(ringw)}]
     set x0 [expr {$ringspan + 0.6}]
@@ -749,7 +777,13 @@ proc draw_feedback {} {
     # the pair's ring: the halves at equal distances either side of the
     # pair row, whose top is in line with the ring's: short gates to channel g
     set ytop [expr {$ny + 2*$rgap + [height $res(Rdeg)]}]
-    set x [expr {$x0 + $rgap}]
+    # its left side: at x0, or further right where the switches under the
+    # pair's axis would meet the strips' ring
+    set axis [expr {2*$rgap + 0.3 + 2*$rsp + [width $res(Rdeg1)] + [width $res(Rdeg2)] \
+        + [width $res(Rdeg)] + 1.5*[width $pair] + $rule(gap)}]
+    set xw [expr {[lindex $sbox 2] + 0.6 + 2*$ringspan + [width $msw] + $rule(gap)/2.0}]
+    set xr [expr {max($x0, ceil(($xw - $axis)*100)/100.0)}]
+    set x [expr {$xr + $rgap}]
     foreach n {Rdeg1a Rdeg2a RdegL} k {Rdeg1 Rdeg2 Rdeg} {
         if {[height $res($k)] != [height $res(Rdeg)]} {error "$k and Rdeg differ in height"}
         put $n $res($k) $x [expr {$ny + $rgap}]
@@ -765,9 +799,20 @@ proc draw_feedback {} {
         put $n $res($k) $x [expr {$ny + $rgap}]
         set x [expr {$x + [width $res($k)] + $rsp}]
     }
-    set pbox [list $x0 $ny [expr {$x - $rsp + $rgap}] $ytop]
+    set pbox [list $xr $ny [expr {$x - $rsp + $rgap}] $ytop]
     lassign [boxof MpM] a - b
     set xc [expr {($a+$b)/2.0}]
+    # the lead capacitors on the pair's axis, over its drain straps: Cdga
+    # in line with the resistors' bottoms, Cdgb over it mirrored, so that
+    # each bottom plate's metal-4 tap faces the spine of its own net
+    lassign [cellrect $cdg mimcapcontact] c1 - c2
+    lassign [dict get $cdg box] bx1 - bx2
+    set cm [expr {($c1+$c2)/2.0}]
+    set ya [expr {$ny + $rgap}]
+    put Cdga $cdg [expr {$xc - $cm + $bx1}] $ya
+    put Cdgb $cdg [expr {$xc + $cm - $bx2}] [expr {$ya + [height $cdg] + 1.2}] 1
+    # spines sa left, sb right, each 0.1 um into its bottom plate's tap side
+    set ds [expr {$bx2 - $cm + $rule(spine)/2.0 - 0.1}]
 
     # the switches (their middle under the pair's), the mirror and the
     # cascodes in one ring right of the strips' ring
@@ -816,22 +861,15 @@ proc draw_feedback {} {
     ring $prows n p vdd
 
     # vbt strips: the inner columns alike in both, so that each reaches one
-    # track from both sides; the end columns (the sinks' drains) differ, and
-    # the upper strip's step inwards to their tracks, both alike, so that da
-    # and db carry equal wiring
-    foreach side {l u} n {Mvl Mvu} {
-        set cs {}
-        foreach net $pat($side) {lappend cs $net vss}
-        set cs [lreplace $cs end end]
-        if {$side eq "l"} {
-            sd $n s $cs
-        } else {
-            sd $n s [lreplace [lreplace $cs 0 0 -] end end -]
-            set xs [dict get $dev($n) sd]
-            jog $n [lindex $xs 0] 0.6 s [lindex $cs 0]
-            jog $n [lindex $xs end] -0.6 s [lindex $cs end]
-        }
-    }
+    # track from both sides; the sinks' drains (next to the end columns)
+    # differ, and the upper strip's step inwards to their tracks, both
+    # alike, so that da and db carry equal wiring
+    sd Mvl s $col(l)
+    set cs $col(u)
+    sd Mvu s [lreplace [lreplace $cs 1 1 -] end-1 end-1 -]
+    set xs [dict get $dev(Mvu) sd]
+    jog Mvu [lindex $xs 1] 0.6 s [lindex $cs 1]
+    jog Mvu [lindex $xs end-1] -0.6 s [lindex $cs end-1]
     gates Mvl v [same $nu vbt]
     gates Mvu n [same $nu vbt]
     # pair: drains inside each diffusion, sources at the ends that face the
@@ -879,8 +917,25 @@ proc draw_feedback {} {
         set at($net) $spec
         incr k
     }
+    lappend spines sa/n [expr {$xc - $ds}] sb/n [expr {$xc + $ds}]
     foreach net {vss/s/n vbt/v/n db da sa} {lappend spines $net auto}
     array set sx [finish $spines]
+
+    # the lead capacitors: each spine runs up into one bottom plate and
+    # takes the other's top plate in metal 4
+    lassign [mimtop Cdgb] - u1 - u2
+    set yu [expr {($u1+$u2)/2.0}]
+    foreach net {sa sb} {
+        set x $sx($net/n)
+        rect m3 [expr {$x-0.2}] [tracky n $net] [expr {$x+0.2}] [expr {$yu+0.26}]
+    }
+    lassign [mimtop Cdga] tx1 ty1 tx2 ty2
+    set y [expr {($ty1+$ty2)/2.0}]
+    via3 $sx(sa/n) $y
+    rect m4 [expr {$sx(sa/n)-0.26}] [expr {$y-0.5}] [expr {$tx1+1.0}] [expr {$y+0.5}]
+    lassign [mimtop Cdgb] tx1 ty1 tx2 ty2
+    via3 $sx(sb/n) $yu
+    rect m4 [expr {$tx2-1.0}] [expr {$yu-0.5}] [expr {$sx(sb/n)+0.26}] [expr {$yu+0.5}]
 
     # C_f: bottom plate (metal 3) on the `in` spine, top plate (metal 4)
     # over to a via on the `out` spine; clear of the resistors' ring
@@ -1337,35 +1392,44 @@ proc draw_bias {} {
     }
 }
 
+# a rectangle of placed device name's own cell, where it now stands
+proc placed {name r} {
+    global dev
+    lassign [dict get $dev($name) origin] ox oy
+    lassign $r x1 y1 x2 y2
+    if {[dict get $dev($name) flip]} {
+        list [expr {$ox-$x2}] [expr {$y1+$oy}] [expr {$ox-$x1}] [expr {$y2+$oy}]
+    } else {
+        list [expr {$x1+$ox}] [expr {$y1+$oy}] [expr {$x2+$ox}] [expr {$y2+$oy}]
+    }
+}
+
+# the first rectangle of a layer in a device's own cell
+proc cellrect {d layer} {
+    foreach {l x1 y1 x2 y2} [dict get $d rects] {
+        if {$l eq $layer} {return [list $x1 $y1 $x2 $y2]}
+    }
+    error "[dict get $d cell]: no $layer"
+}
+
 # the MIM's bottom plate: its largest metal-3 rectangle, placed
 proc mimbot {name} {
     global dev
-    lassign [dict get $dev($name) origin] ox oy
     set d [dict get $dev($name) src]
     set best {}; set area 0
     foreach {layer x1 y1 x2 y2} [dict get $d rects] {
         if {$layer ne "metal3"} continue
         set a [expr {($x2-$x1)*($y2-$y1)}]
-        if {$a > $area} {
-            set area $a
-            set best [list [expr {$x1+$ox}] [expr {$y1+$oy}] [expr {$x2+$ox}] [expr {$y2+$oy}]]
-        }
+        if {$a > $area} {set area $a; set best [list $x1 $y1 $x2 $y2]}
     }
     if {$best eq ""} {error "$name: no bottom plate"}
-    return $best
+    placed $name $best
 }
 
-# the MIM's top-plate metal 4 (the largest metal-4 rectangle), placed
+# the MIM's top plate (its contact to metal 4), placed
 proc mimtop {name} {
     global dev
-    lassign [dict get $dev($name) origin] ox oy
-    set d [dict get $dev($name) src]
-    foreach {layer x1 y1 x2 y2} [dict get $d rects] {
-        if {$layer eq "mimcapcontact"} {
-            return [list [expr {$x1+$ox}] [expr {$y1+$oy}] [expr {$x2+$ox}] [expr {$y2+$oy}]]
-        }
-    }
-    error "$name: no top plate"
+    placed $name [cellrect [dict get $dev($name) src] mimcapcontact]
 }
 
 # ----------------------------------------------------------------------------

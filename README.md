@@ -199,12 +199,17 @@ generators, and wired by that script alone. In the feedback cell the pair is
 a common-centroid row D A | B B | A D with shorted dummies in its own guard
 ring (three diffusions, since each side has its own source), with the
 degenerating resistor's 32 segments of 27.5 um in two like halves either
-side of it in that ring; the two tails (8 units each) and the two
-standing-current sinks (2 units each) are two facing strips of ten fingers,
-drains da sa sb sb sa db and db sa sb sb sa da, each sink one finger at a
-strip's end, swapped between the strips, so that all four have their
-centroid at one centre in both directions; each 4:1 PMOS mirror is
-D D O D D with its output among its diode's fingers.
+side of it in that ring, the range branches likewise further out, their
+switches under the pair's axis; the two lead capacitors across the
+degeneration stand one over the other on that axis, head to tail and the
+upper one mirrored, so that sa and sb each reach one top and one bottom
+plate on like spines; the two tails (8 units each) and the two
+standing-current sinks (4 units each) are two facing strips of twelve
+fingers, drains da sa sb sb sa db and db sa sb sb sa da between vss
+columns, each sink's two fingers at a strip's end, swapped between the
+strips, so that all four have their centroid at one centre in both
+directions; each 4:1 PMOS mirror is D D O D D with its output among its
+diode's fingers.
 In the preamplifier the input device stands in its own guard ring on wide
 straps. In the bias cell the PMOS bank is one row of equal length with its
 diode amid its outputs, the range sources (1:1:2) share one strip, the tail
@@ -217,13 +222,14 @@ wire loads, and every row of signoff/holvane.toml simulates their extracted
 netlists (capacitance only). doc/core_layout.png is the layout, rendered by
 layout/render.py from the GDS that signoff writes (`make layout-png`). The
 cells' areas and wiring capacitance, from `signoff run signoff/core.toml`
-on the circuit of commit beebbb0 (SIGNOFF PASS, core_pm 71.72 deg at
-ss_cold, 2 pF, worst), are given in the following table.
+on the circuit with the lead capacitors and 4-unit sinks (SIGNOFF PASS,
+core_pm 71.78 deg at ss_cold, 2 pF, worst), are given in the following
+table.
 
 | cell | area (um2) | wiring (fF) |
 |---|---|---|
 | preamp | 6204 | 683 |
-| feedback | 3643 | 217 |
+| feedback | 5497 | 273 |
 | bias | 7438 | 491 |
 
 ## 7. Use
