@@ -14,9 +14,11 @@
 # source and drain contacts drop in metal 1 to a channel below it; a PMOS row
 # is the mirror image; gates rise or fall to a gate channel between the rows,
 # and a strip under the NMOS row turns its gates up to the lowest track of
-# that row's channel. In the preamplifier each device turns its contacts or
-# its gates to the channel between the rows, as its nets ask, so that pc
-# lives in that channel alone.
+# that row's channel; the feedback cell's switches and NMOS mirror, beside
+# that strip, are its mirror image, contacts up to that channel and gates
+# down. In the preamplifier each device turns its contacts or its gates to
+# the channel between the rows, as its nets ask, so that pc lives in that
+# channel alone.
 # Each net that lives in more than one channel has a vertical metal-3 spine
 # with a via at each of its tracks (or at those of the channels it names):
 # ports at the right, where they are labelled, inner nets amid or beside
@@ -28,14 +30,21 @@
 # three like diffusions, since A and B share no net; dummies shorted to
 # their own drain, so that LVS drops them) in its own guard ring, with the
 # degenerating resistor Rdeg in two like halves at equal distances either
-# side of it in that ring; the split tails Mta and Mtb (8 units each) and
-# the standing-current sinks Mca and Mcb (2 units each; one gate, vbt) are
-# two facing strips of ten fingers, drains da sa sb sb sa db below and
-# db sa sb sb sa da above: the tails' drain columns each shared by two
-# fingers amid the strip, each sink one finger at a strip's end, at the
-# left end in one strip and the right in the other, so that all four nets
-# have their centroid at the arrangement's centre in both directions; each
-# 4:1 PMOS mirror is D D O D D, its output amid its diode's fingers; the
+# side of it in that ring, and each switched branch in parallel with it
+# (Rdeg1, Rdeg2) likewise in two like halves, further out in mirror image,
+# their switches side by side under the pair's axis, so that each branch's
+# two nodes carry equal wiring; all halves are segments of one length on one
+# pitch. The lead capacitors across Rdeg, Cdga and Cdgb, head to tail,
+# stand one over the other on the pair's axis, the upper one mirrored, so
+# that sa and sb each reach one top and one bottom plate from like spines
+# either side. The split tails Mta and Mtb (8 units each) and the
+# standing-current sinks Mca and Mcb (4 units each; one gate, vbt) are two
+# facing strips of twelve fingers, drains da sa sb sb sa db below and
+# db sa sb sb sa da above, each drain column shared by two fingers between
+# vss columns: each sink's at a strip's end, the left in one strip and the
+# right in the other, so that all four nets have their centroid at the
+# arrangement's centre in both directions.
+# Each 4:1 PMOS mirror is D D O D D, its output amid its diode's fingers; the
 # NMOS mirror shares one source, and the cascode over its diode (Mndc) is
 # the output cascode's twin. In the bias cell Mnt's 28 units are one
 # strip; the PMOS bank on p0 (all L=2) is one row with Mp0 amid its outputs;
@@ -54,7 +63,7 @@
 # feedback (xschem/feedback.sch)
 set size(fb,pair) {w 4 l 1 nf 2}   ;# Ma, Mb: W=4 L=1 (lvt), m=2 each: two fingers each, A B B A
 set size(fb,Mt)   {w 1 l 3 nf 8}   ;# Mta, Mtb: split tails, 8 units each of Mnt's W=1 L=3
-set size(fb,Mc)   {w 1 l 3 nf 2}   ;# Mca, Mcb: standing-current sinks, 2 units each (a quarter of a tail)
+set size(fb,Mc)   {w 1 l 3 nf 4}   ;# Mca, Mcb: standing-current sinks, 4 units each (half a tail)
 set size(fb,Mda)  {w 4 l 1.5 nf 4} ;# Mda: PMOS mirror diode, 4 fingers
 set size(fb,Moa)  {w 4 l 1.5 nf 1} ;# Moa: its output, 1 finger, 4:1
 set size(fb,Mdb)  {w 2 l 2 nf 4}   ;# Mdb: PMOS mirror diode, 4 fingers
@@ -62,10 +71,16 @@ set size(fb,Mob)  {w 2 l 2 nf 1}   ;# Mob: its output, 1 finger, 4:1
 set size(fb,Mn)   {w 2 l 2 nf 1}   ;# Mnd, Mno: NMOS mirror, one shared diffusion
 set size(fb,Mnc)  {w 2.5 l 0.5 nf 4} ;# output cascode Mnc and its twin Mndc: W=10 (lvt) in four fingers each
 set size(fb,Cf)   {w 4.85 l 4.85}  ;# C_f, one 50 fF MIM unit
-# Rdeg, 0.35 um wide: two like halves of an even number of equal segments in
-# series, one either side of the pair (the 32 segments' contact heads add
-# about 19 kohm, under 2 % of the resistor)
-set size(fb,Rdeg) {l 27.5 nx 16}  ;# L = 2 x 16 x 27.5 = 880
+set size(fb,Cdg)  {w 5.3 l 5.3}    ;# Cdga, Cdgb: the lead across Rdeg, two 60 fF MIMs head to tail
+set size(fb,Msw)   {w 1 l 0.5 nf 1}  ;# Msw1, Msw2: range switches, one finger each
+# Rdeg and the range branches, 0.35 um wide: two like halves of an even
+# number of equal segments in series, one either side of the pair (the 32
+# segments' contact heads add about 19 kohm, under 2 % of the resistor); one
+# segment length for all, so that the heads add the same share to each and
+# the branches stay 1:2 to Rdeg
+set size(fb,Rdeg)  {l 27.5 nx 16} ;# L = 2 x 16 x 27.5 = 880
+set size(fb,Rdeg1) {l 27.5 nx 16} ;# Rdeg1a, Rdeg1b: L = 440 each, the branch on rng0
+set size(fb,Rdeg2) {l 27.5 nx 8}  ;# Rdeg2a, Rdeg2b: L = 220 each, the branch on rng1
 
 # preamp (xschem/preamp.sch)
 set size(pa,Min)    {w 20 l 0.25 nf 24}  ;# input device, W=480, sources outermost
@@ -215,16 +230,18 @@ proc mkdev {type args} {
 }
 
 # put places device d with its box's lower-left corner at x y; returns the
-# geometry moved to where it now stands, with its instance name
-proc put {name d x y} {
+# geometry moved to where it now stands, with its instance name. A passive
+# may stand mirrored left to right (flip 1): its x then goes to ox - x.
+proc put {name d x y {flip 0}} {
     global dev
     lassign [dict get $d box] bx1 by1 bx2 by2
-    set ox [expr {$x - $bx1}]; set oy [expr {$y - $by1}]
+    set ox [expr {$flip ? $x + $bx2 : $x - $bx1}]; set oy [expr {$y - $by1}]
+    if {$flip && [dict exists $d gates]} {error "$name: only passives are drawn mirrored"}
     box values 0 0 0 0
-    getcell [dict get $d cell] child 0 0 parent [i $ox] [i $oy]
+    getcell [dict get $d cell] {*}[expr {$flip ? "h" : ""}] child 0 0 parent [i $ox] [i $oy]
     identify $name
-    set p [dict create name $name]
-    dict set p box [list $x $y [expr {$ox+$bx2}] [expr {$oy+$by2}]]
+    set p [dict create name $name flip $flip]
+    dict set p box [list $x $y [expr {$x+$bx2-$bx1}] [expr {$oy+$by2}]]
     if {[dict exists $d gates]} {
         dict set p gates [lmap g [dict get $d gates] {
             lassign $g a b c e
@@ -622,27 +639,37 @@ proc newcell {name} {
 }
 
 # ----------------------------------------------------------------------------
-# feedback: in out vref vbt vdd vss
+# feedback: in out vref vbt rng0 rng1 vdd vss
 # ----------------------------------------------------------------------------
 # Floor plan, bottom to top:
 #   channel v  vbt, under the lower strip of vbt units
-#   the vbt units (Mta, Mtb, Mca, Mcb) as two strips of ten, gates
+#   the vbt units (Mta, Mtb, Mca, Mcb) as two strips of twelve, gates
 #              outwards, mirrored about channel s, which takes both strips'
-#              contacts; the sinks' end columns swap sides between the
-#              strips, and the upper strip's two step inwards to their
-#              tracks, clear of the lower strip's
-#   channel n  row 1's sources and drains above, the upper strip's gates
-#              (vbt, the lowest track) below
-#   row 1      the pair's ring: Rdeg's two halves either side of the pair
-#              row, the row at their top; then, bottoms in line with the
-#              ring's, the NMOS mirror and the twin cascodes Mndc and Mnc
-#              side by side, in a ring
-#   channel g  the NMOS gates, then the PMOS gates
+#              contacts; the sinks' columns (next to the strips' ends) swap
+#              sides between the strips, and the upper strip's two step
+#              inwards to their tracks, clear of the lower strip's
+#   beside them, right, the range switches Msw1 Msw2 (their middle under
+#              the pair's), the NMOS mirror and the twin cascodes Mndc and
+#              Mnc in one ring, tops in line with the strips', contacts up,
+#              gates down to channel w (vbt nb rng0 rng1)
+#   channel n  row 1's sources and drains above, the switches' and the
+#              mirror's contacts and the upper strip's gates below
+#   row 1      the pair's ring: the resistors' halves either side of the
+#              pair row, Rdeg's nearest it, then the range branches' (Rdeg2,
+#              then Rdeg1), in mirror image; the row at their top; below
+#              it on its axis, over its drains' straps, Cdga and over that
+#              Cdgb, mirrored
+#   channel g  the pair's gates, then the PMOS gates
 #   PMOS row   Mdb D D O D D, then Mda D D O D D, in one well
 #   channel p  the PMOS sources and drains
-# Spines for the ports right of the PMOS row, over the cascodes' ring, `in`
-# last against C_f's bottom plate, C_f beside the PMOS row; the inner nets
-# that change channel (nb, db, da, sa, sb) amid their devices.
+# Spines for the ports right of the PMOS row, `in` last (over Mnc) against
+# C_f's bottom plate, C_f beside the PMOS row; the inner nets that change
+# channel (db, da, sa, and vss and vbt among the strips) amid their devices,
+# sb's between the two lower rings, nb's beside the ports'; sa and sb rise
+# from channel n to the lead capacitors on spines of their own, either
+# side of them. The resistors' branch nodes (rmid, r1a r1b, r2a r2b) live
+# in channel n alone. Row 1 stands right of x0 where the strips' width
+# asks, so that the switches under its axis clear the strips' ring.
 proc draw_feedback {} {
     global size rule dev
     newcell feedback
@@ -655,32 +682,54 @@ proc draw_feedback {} {
     # the A fingers; every A and B finger has one side at its diffusion's end
     if {$nf != 2} {error "the pair row is written for two fingers a device"}
     set pair [mkdev ${n18}_lvt w $w l $l nf 2 guard 0 topc 1 botc 0]
-    dict with size(fb,Rdeg) {}
-    if {$nx % 2} {error "each half of Rdeg needs an even number of segments"}
-    set rdeg [mkdev sky130_fd_pr__res_high_po_0p35 l $l nx $nx guard 0]
-    # the vbt units, ten a strip, the sources on vss between the drains:
-    # each tail's four fingers a strip on two shared drain columns amid it
-    # (sa sb sb sa), each sink's one finger on a drain column at the strip's
-    # end, da left and db right below, swapped above. Every net then has one
-    # centroid, the middle of the strips and of channel s between them
+    # Rdeg and the range branches: halves of an even number of segments,
+    # all of one segment
+    foreach k {Rdeg Rdeg1 Rdeg2} {
+        dict with size(fb,$k) {}
+        if {$nx % 2} {error "each half of $k needs an even number of segments"}
+        if {$l != [dict get $size(fb,Rdeg) l]} {error "$k needs Rdeg's segment length"}
+        set res($k) [mkdev sky130_fd_pr__res_high_po_0p35 l $l nx $nx guard 0]
+    }
+    # the vbt units, twelve a strip, every drain column between two vss
+    # columns and shared by two fingers: each tail's four a strip on the
+    # columns sa sb sb sa amid it, each sink's two on a column at the
+    # strip's end, da left and db right below, swapped above
     foreach k {w l} {
         if {[dict get $size(fb,Mt) $k] != [dict get $size(fb,Mc) $k]} {error "the tails and sinks need equal units"}
     }
-    if {[dict get $size(fb,Mt) nf] != 8 || [dict get $size(fb,Mc) nf] != 2} {
-        error "the vbt strips are written for tails of eight units and sinks of two"
+    if {[dict get $size(fb,Mt) nf] != 8 || [dict get $size(fb,Mc) nf] != 4} {
+        error "the vbt strips are written for tails of eight units and sinks of four"
     }
     dict with size(fb,Mt) {}
     set pat(l) {da sa sb sb sa db}
     set pat(u) {db sa sb sb sa da}
-    set nu 10                      ;# units a strip: (8 + 8 + 2 + 2) / 2
+    set nu 12                      ;# units a strip: (8 + 8 + 4 + 4) / 2
+    # contact columns; each net's units, and its centroid (finger offsets
+    # from the strips' middle, strips at -1 and +1) at the middle both ways
+    foreach side {l u} sy {-1 1} {
+        set col($side) vss
+        foreach net $pat($side) {lappend col($side) $net vss}
+        for {set k 0} {$k < $nu} {incr k} {
+            set net [lindex $col($side) [expr {$k % 2 ? $k : $k+1}]]
+            dict incr units $net
+            dict incr cx $net [expr {2*$k - ($nu-1)}]
+            dict incr cy $net $sy
+        }
+    }
+    foreach net {sa sb da db} key {Mt Mt Mc Mc} {
+        if {[dict get $units $net] != [dict get $size(fb,$key) nf]} {error "$net: [dict get $units $net] vbt units"}
+        if {[dict get $cx $net] || [dict get $cy $net]} {error "$net: centroid off the vbt strips' middle"}
+    }
     set su [mkdev $n18 w $w l $l nf $nu guard 0 topc 1 botc 0]
     set sl [mkdev $n18 w $w l $l nf $nu guard 0 topc 0 botc 1]
     dict with size(fb,Mn) {}
     if {$nf != 1} {error "the NMOS mirror's shared diffusion is written for one finger a device"}
-    set mn [mkdev $n18 w $w l $l nf 2 guard 0 topc 1 botc 0]
+    set mn [mkdev $n18 w $w l $l nf 2 guard 0 topc 0 botc 1]
     # Mnc and its twin Mndc share no net but the gate: two like diffusions
     # side by side, Mndc's source nd next to Mnd's drain
-    set mnc [mos ${n18}_lvt fb,Mnc topc 1 botc 0]
+    set mnc [mos ${n18}_lvt fb,Mnc topc 0 botc 1]
+    if {[dict get $size(fb,Msw) nf] != 1} {error "the range switches are written for one finger each"}
+    set msw [mos $n18 fb,Msw topc 0 botc 1]
     # each PMOS mirror: its diode in two halves of two fingers, its output's
     # one finger between them
     foreach {d o} {Mda Moa Mdb Mob} {
@@ -696,12 +745,18 @@ proc draw_feedback {} {
     set mob [mos $p18 fb,Mob topc 0 botc 1]
     dict with size(fb,Cf) {}
     set cf [mkdev sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    dict with size(fb,Cdg) {}
+    set cdg [mkdev sky130_fd_pr__cap_mim_m3_1 w $w l $l]
 
     set ringspan [expr {$rule(ringin)+$rule(ringw)}]
     set x0 [expr {$ringspan + 0.6}]
     # the resistor's implant reaches 0.46 um past its cell: the ring stands
     # off by rgap more, the pair's diffusions by rgap+0.3
     set rgap 0.7
+    # two halves side by side keep the generator's own spacing of segments,
+    # so that every segment of a side stands on one pitch
+    set heads [dict get $res(Rdeg) top]
+    set rsp [expr {[lindex $heads 1 0] - [lindex $heads 0 0] - 0.35}]
 
     # the two strips of vbt units about channel s, in one ring
     channel v 0.5 1 {vbt}
@@ -711,70 +766,110 @@ proc draw_feedback {} {
     put Mvu $su $x0 [expr {[chanend s] + $rule(chgap)}]
     set sbox [unionbox {Mvl Mvu}]
 
-    # channel n and row 1 (rmid joins Rdeg's halves under the pair; nd
-    # lives right of the pair's ring, on the same track)
-    set nch {vss rmid|nd sa sb da db nb nc in vbt}
+    # channel n: the nets of row 1 alone on top, then the branch nodes,
+    # which both rows reach, then the rest, so that straps from above and
+    # below never meet; nets share a track where they keep apart along it
+    set nch {rmid sa sb da db r1a|nc r2a|nd|in r1b|vbt r2b nb vss}
     set ntop [expr {[lindex $sbox 3] + $ringspan + $rule(chgap) + $rule(track)/2.0 \
         + ([llength $nch]-1)*$rule(pitch)}]
     channel n $ntop -1 $nch
     set ny [expr {$ntop + $rule(track)/2.0 + $rule(chgap) + $ringspan}]
-    # the pair's ring: Rdeg's halves at equal distances either side of the
+    # the pair's ring: the halves at equal distances either side of the
     # pair row, whose top is in line with the ring's: short gates to channel g
-    set ytop [expr {$ny + 2*$rgap + [height $rdeg]}]
-    set x [expr {$x0 + $rgap}]
-    put RdegL $rdeg $x [expr {$ny + $rgap}]
-    set x [expr {$x + [width $rdeg] + $rgap + 0.3}]
+    set ytop [expr {$ny + 2*$rgap + [height $res(Rdeg)]}]
+    # its left side: at x0, or further right where the switches under the
+    # pair's axis would meet the strips' ring
+    set axis [expr {2*$rgap + 0.3 + 2*$rsp + [width $res(Rdeg1)] + [width $res(Rdeg2)] \
+        + [width $res(Rdeg)] + 1.5*[width $pair] + $rule(gap)}]
+    set xw [expr {[lindex $sbox 2] + 0.6 + 2*$ringspan + [width $msw] + $rule(gap)/2.0}]
+    set xr [expr {max($x0, ceil(($xw - $axis)*100)/100.0)}]
+    set x [expr {$xr + $rgap}]
+    foreach n {Rdeg1a Rdeg2a RdegL} k {Rdeg1 Rdeg2 Rdeg} {
+        if {[height $res($k)] != [height $res(Rdeg)]} {error "$k and Rdeg differ in height"}
+        put $n $res($k) $x [expr {$ny + $rgap}]
+        set x [expr {$x + [width $res($k)] + $rsp}]
+    }
+    set x [expr {$x - $rsp + $rgap + 0.3}]
     foreach n {MpL MpM MpR} {
         put $n $pair $x [expr {$ytop - [height $pair]}]
         set x [expr {$x + [width $pair] + $rule(gap)}]
     }
     set x [expr {$x - $rule(gap) + $rgap + 0.3}]
-    put RdegR $rdeg $x [expr {$ny + $rgap}]
-    set pbox [list $x0 $ny [expr {$x + [width $rdeg] + $rgap}] $ytop]
-    set x [expr {[lindex $pbox 2] + 2*$ringspan + $rule(gap)}]
-    foreach n {Mn Mndc Mnc} d [list $mn $mnc $mnc] {
-        put $n $d $x $ny
+    foreach n {RdegR Rdeg2b Rdeg1b} k {Rdeg Rdeg2 Rdeg1} {
+        put $n $res($k) $x [expr {$ny + $rgap}]
+        set x [expr {$x + [width $res($k)] + $rsp}]
+    }
+    set pbox [list $xr $ny [expr {$x - $rsp + $rgap}] $ytop]
+    lassign [boxof MpM] a - b
+    set xc [expr {($a+$b)/2.0}]
+    # the lead capacitors on the pair's axis, over its drain straps: Cdga
+    # in line with the resistors' bottoms, Cdgb over it mirrored, so that
+    # each bottom plate's metal-4 tap faces the spine of its own net
+    lassign [cellrect $cdg mimcapcontact] c1 - c2
+    lassign [dict get $cdg box] bx1 - bx2
+    set cm [expr {($c1+$c2)/2.0}]
+    set ya [expr {$ny + $rgap}]
+    put Cdga $cdg [expr {$xc - $cm + $bx1}] $ya
+    put Cdgb $cdg [expr {$xc + $cm - $bx2}] [expr {$ya + [height $cdg] + 1.2}] 1
+    # spines sa left, sb right, each 0.1 um into its bottom plate's tap side
+    set ds [expr {$bx2 - $cm + $rule(spine)/2.0 - 0.1}]
+
+    # the switches (their middle under the pair's), the mirror and the
+    # cascodes in one ring right of the strips' ring
+    set mnames {Msw1 Msw2 Mn Mndc Mnc}
+    set mdevs [list $msw $msw $mn $mnc $mnc]
+    set x [expr {$xc - [width $msw] - $rule(gap)/2.0}]
+    if {$x - 2*$ringspan < [lindex $sbox 2] + 0.6} {error "the switches' ring meets the strips' ring"}
+    foreach n $mnames d $mdevs {
+        put $n $d $x [expr {[lindex $sbox 3] - [height $d]}]
         set x [expr {$x + [width $d] + $rule(gap)}]
     }
-    set mbox [unionbox {Mn Mndc Mnc}]
+    set mbox [unionbox $mnames]
+    channel w [expr {[lindex $mbox 1] - $ringspan - $rule(chgap) - $rule(track)/2.0}] -1 {vbt nb rng0 rng1}
+    if {[chanend w] < [chanend v] + 0.6} {error "channel w meets channel v"}
 
-    channel g [expr {$ytop + $ringspan + $rule(chgap)}] 1 {out vref vbt nb db da}
+    channel g [expr {$ytop + $ringspan + $rule(chgap)}] 1 {out vref db da}
 
-    # PMOS row: tops in line, contacts up
-    set ph [expr {max([height $mda], [height $mdb])}]
+    # PMOS row: tops in line, contacts up; it ends where the port spines
+    # put `in` over Mnc, so that in's tracks stay short
+    set pnames {MdbL Mob MdbR MdaL Moa MdaR}
+    set pdevs [list $mdb $mob $mdb $mda $moa $mda]
+    set ph 0; set pw [expr {-$rule(gap)}]
+    foreach d $pdevs {
+        set ph [expr {max($ph, [height $d])}]
+        set pw [expr {$pw + [width $d] + $rule(gap)}]
+    }
+    set ports {rng0 rng1 vss vbt vref out vdd in}
+    lassign [boxof Mnc] a - b
+    set right [expr {($a+$b)/2.0 - ([llength $ports]-1)*$rule(spitch)}]
     set py [expr {[chanend g] + $rule(chgap) + $ringspan + 0.18}]
-    set x [expr {$x0 + 0.18}]
-    foreach n {MdbL Mob MdbR MdaL Moa MdaR} d [list $mdb $mob $mdb $mda $moa $mda] {
+    set x [expr {max($x0 + 0.18, $right - 1.0 - $ringspan - $pw)}]
+    foreach n $pnames d $pdevs {
         put $n $d $x [expr {$py + $ph - [height $d]}]
         set x [expr {$x + [width $d] + $rule(gap)}]
     }
-    set prows [unionbox {MdbL Mob MdbR MdaL Moa MdaR}]
+    set prows [unionbox $pnames]
+    set right [expr {max($right, [lindex $prows 2] + $ringspan + 1.0)}]
     channel p [expr {[lindex $prows 3] + $ringspan + 0.18 + $rule(chgap)}] 1 {in nb db da vdd}
 
-    # guard rings: the vbt strips, the pair with Rdeg (its body is the
-    # substrate), the mirror and the cascodes, the PMOS mirrors in one well
+    # guard rings: the vbt strips, the pair with the resistors (their body
+    # is the substrate), the switches with the mirror and the cascodes, the
+    # PMOS mirrors in one well
     ring $sbox p s vss
     ring $pbox p n vss
     ring $mbox p n vss
     ring $prows n p vdd
 
     # vbt strips: the inner columns alike in both, so that each reaches one
-    # track from both sides; the end columns (the sinks' drains) differ, and
-    # the upper strip's step inwards to their tracks, both alike, so that da
-    # and db carry equal wiring
-    foreach side {l u} n {Mvl Mvu} {
-        set cs {}
-        foreach net $pat($side) {lappend cs $net vss}
-        set cs [lreplace $cs end end]
-        if {$side eq "l"} {
-            sd $n s $cs
-        } else {
-            sd $n s [lreplace [lreplace $cs 0 0 -] end end -]
-            set xs [dict get $dev($n) sd]
-            jog $n [lindex $xs 0] 0.6 s [lindex $cs 0]
-            jog $n [lindex $xs end] -0.6 s [lindex $cs end]
-        }
-    }
+    # track from both sides; the sinks' drains (next to the end columns)
+    # differ, and the upper strip's step inwards to their tracks, both
+    # alike, so that da and db carry equal wiring
+    sd Mvl s $col(l)
+    set cs $col(u)
+    sd Mvu s [lreplace [lreplace $cs 1 1 -] end-1 end-1 -]
+    set xs [dict get $dev(Mvu) sd]
+    jog Mvu [lindex $xs 1] 0.6 s [lindex $cs 1]
+    jog Mvu [lindex $xs end-1] -0.6 s [lindex $cs end-1]
     gates Mvl v [same $nu vbt]
     gates Mvu n [same $nu vbt]
     # pair: drains inside each diffusion, sources at the ends that face the
@@ -787,41 +882,67 @@ proc draw_feedback {} {
     sd MpR n {sa da da}
     gates MpR g {out -}
     tie MpR 1 2
-    # Rdeg: sa at the far left, the halves joined by rmid next to the pair,
-    # sb at the far right
+    # the halves: sa at each left half's far end, sb at each right half's,
+    # the branch nodes at the ends nearer the pair
+    rseries Rdeg1a b n sa r1a
+    rseries Rdeg2a b n sa r2a
     rseries RdegL b n sa rmid
     rseries RdegR b n rmid sb
-    fingers Mndc fb,Mnc n g vbt nd nb
-    fingers Mnc fb,Mnc n g vbt nc in
+    rseries Rdeg2b b n r2b sb
+    rseries Rdeg1b b n r1b sb
+    sd Msw1 n {r1a r1b}
+    gates Msw1 w {rng0}
+    sd Msw2 n {r2a r2b}
+    gates Msw2 w {rng1}
+    fingers Mndc fb,Mnc n w vbt nd nb
+    fingers Mnc fb,Mnc n w vbt nc in
     sd Mn n {nc vss nd}
-    gates Mn g {nb nb}
+    gates Mn w {nb nb}
     foreach n {MdbL MdbR} {fingers $n fb,Mdb p g db vdd db 2}
     foreach n {MdaL MdaR} {fingers $n fb,Mda p g da vdd da 2}
     fingers Mob fb,Mob p g db vdd nb
     fingers Moa fb,Moa p g da vdd in
     checkstraps
 
-    # port spines right of the PMOS row, over the cascodes' ring, `in` last
-    # against the MIM's bottom plate, so that C_f ends in line with the
-    # widest ring; the inner nets' spines amid their devices
-    lassign [dict get $cf box] cx1 cy1 cx2 cy2
-    set edge [expr {max([lindex $sbox 2], [lindex $mbox 2]) + $ringspan}]
-    set right [expr {max([lindex $prows 2] + $ringspan + 1.0, \
-        $edge - ($cx2-$cx1) - 0.1 - 5*$rule(spitch))}]
-    set spines {}
+    # port spines right of the PMOS row, `in` last against the MIM's bottom
+    # plate, nb's beside them, clear of the pair; vss and vbt join the
+    # strips' channels on spines of their own, so that no track of channel s
+    # or n runs out to the ports; sb's between the two lower rings, where
+    # its tracks in channels s and n come nearest
+    set spines [list nb [expr {$right - $rule(spitch)}] \
+        sb [expr {([lindex $sbox 2] + [lindex $mbox 0])/2.0}]]
     set k 0
-    foreach net {vss vbt vref out vdd in} {
-        lappend spines $net [expr {$right + $k*$rule(spitch)}]
+    foreach net $ports spec {rng0 rng1 vss/n vbt/v/w vref out vdd in} {
+        lappend spines $spec [expr {$right + $k*$rule(spitch)}]
+        set at($net) $spec
         incr k
     }
-    foreach net {nb db da sa sb} {lappend spines $net auto}
+    lappend spines sa/n [expr {$xc - $ds}] sb/n [expr {$xc + $ds}]
+    foreach net {vss/s/n vbt/v/n db da sa} {lappend spines $net auto}
     array set sx [finish $spines]
 
+    # the lead capacitors: each spine runs up into one bottom plate and
+    # takes the other's top plate in metal 4
+    lassign [mimtop Cdgb] - u1 - u2
+    set yu [expr {($u1+$u2)/2.0}]
+    foreach net {sa sb} {
+        set x $sx($net/n)
+        rect m3 [expr {$x-0.2}] [tracky n $net] [expr {$x+0.2}] [expr {$yu+0.26}]
+    }
+    lassign [mimtop Cdga] tx1 ty1 tx2 ty2
+    set y [expr {($ty1+$ty2)/2.0}]
+    via3 $sx(sa/n) $y
+    rect m4 [expr {$sx(sa/n)-0.26}] [expr {$y-0.5}] [expr {$tx1+1.0}] [expr {$y+0.5}]
+    lassign [mimtop Cdgb] tx1 ty1 tx2 ty2
+    via3 $sx(sb/n) $yu
+    rect m4 [expr {$tx2-1.0}] [expr {$yu-0.5}] [expr {$sx(sb/n)+0.26}] [expr {$yu+0.5}]
+
     # C_f: bottom plate (metal 3) on the `in` spine, top plate (metal 4)
-    # over to a via on the `out` spine
+    # over to a via on the `out` spine; clear of the resistors' ring
+    lassign [dict get $cf box] cx1 cy1 cx2 cy2
     set cfx [expr {$sx(in) + $rule(spine)/2.0 - 0.1}]
-    set cfy [tracky g out]
-    put Cf $cf $cfx [expr {$cfy - ($cy2-$cy1)/2.0}]
+    set cfy [expr {max([tracky g out] - ($cy2-$cy1)/2.0, $ytop + $ringspan + 0.3)}]
+    put Cf $cf $cfx $cfy
     set tp [mimtop Cf]
     lassign $tp tx1 ty1 tx2 ty2
     set ty [expr {($ty1+$ty2)/2.0}]
@@ -829,10 +950,10 @@ proc draw_feedback {} {
     via3 $sx(out) $ty
     rect m3 [expr {$sx(out)-0.2}] [expr {min($ty,[tracky g out])}] [expr {$sx(out)+0.2}] [expr {max($ty,[tracky g out])}]
 
-    foreach net {in out vref vbt vdd vss} idx {1 2 3 4 5 6} {
-        set ch [expr {$net in {vdd in} ? "p" : "g"}]
-        if {$net eq "vss"} {set ch n}
-        pin $net $idx $sx($net) [tracky $ch $net]
+    # labels in the schematic's port order
+    foreach net {in out vref vbt rng0 rng1 vdd vss} idx {1 2 3 4 5 6 7 8} \
+            ch {p g g w w w p n} {
+        pin $net $idx $sx($at($net)) [tracky $ch $net]
     }
 }
 
@@ -1271,35 +1392,44 @@ proc draw_bias {} {
     }
 }
 
+# a rectangle of placed device name's own cell, where it now stands
+proc placed {name r} {
+    global dev
+    lassign [dict get $dev($name) origin] ox oy
+    lassign $r x1 y1 x2 y2
+    if {[dict get $dev($name) flip]} {
+        list [expr {$ox-$x2}] [expr {$y1+$oy}] [expr {$ox-$x1}] [expr {$y2+$oy}]
+    } else {
+        list [expr {$x1+$ox}] [expr {$y1+$oy}] [expr {$x2+$ox}] [expr {$y2+$oy}]
+    }
+}
+
+# the first rectangle of a layer in a device's own cell
+proc cellrect {d layer} {
+    foreach {l x1 y1 x2 y2} [dict get $d rects] {
+        if {$l eq $layer} {return [list $x1 $y1 $x2 $y2]}
+    }
+    error "[dict get $d cell]: no $layer"
+}
+
 # the MIM's bottom plate: its largest metal-3 rectangle, placed
 proc mimbot {name} {
     global dev
-    lassign [dict get $dev($name) origin] ox oy
     set d [dict get $dev($name) src]
     set best {}; set area 0
     foreach {layer x1 y1 x2 y2} [dict get $d rects] {
         if {$layer ne "metal3"} continue
         set a [expr {($x2-$x1)*($y2-$y1)}]
-        if {$a > $area} {
-            set area $a
-            set best [list [expr {$x1+$ox}] [expr {$y1+$oy}] [expr {$x2+$ox}] [expr {$y2+$oy}]]
-        }
+        if {$a > $area} {set area $a; set best [list $x1 $y1 $x2 $y2]}
     }
     if {$best eq ""} {error "$name: no bottom plate"}
-    return $best
+    placed $name $best
 }
 
-# the MIM's top-plate metal 4 (the largest metal-4 rectangle), placed
+# the MIM's top plate (its contact to metal 4), placed
 proc mimtop {name} {
     global dev
-    lassign [dict get $dev($name) origin] ox oy
-    set d [dict get $dev($name) src]
-    foreach {layer x1 y1 x2 y2} [dict get $d rects] {
-        if {$layer eq "mimcapcontact"} {
-            return [list [expr {$x1+$ox}] [expr {$y1+$oy}] [expr {$x2+$ox}] [expr {$y2+$oy}]]
-        }
-    }
-    error "$name: no top plate"
+    placed $name [cellrect [dict get $dev($name) src] mimcapcontact]
 }
 
 # ----------------------------------------------------------------------------
