@@ -64,8 +64,8 @@
 set size(fb,pair) {w 4 l 1 nf 2}   ;# Ma, Mb: W=4 L=1 (lvt), m=2 each: two fingers each, A B B A
 set size(fb,Mt)   {w 1 l 3 nf 8}   ;# Mta, Mtb: split tails, 8 units each of Mnt's W=1 L=3
 set size(fb,Mc)   {w 1 l 3 nf 4}   ;# Mca, Mcb: standing-current sinks, 4 units each (half a tail)
-set size(fb,Mda)  {w 4 l 1.5 nf 4} ;# Mda: PMOS mirror diode, 4 fingers
-set size(fb,Moa)  {w 4 l 1.5 nf 1} ;# Moa: its output, 1 finger, 4:1
+set size(fb,Mda)  {w 3.35 l 1.25 nf 4} ;# Mda: PMOS mirror diode, 4 fingers
+set size(fb,Moa)  {w 3.35 l 1.25 nf 1} ;# Moa: its output, 1 finger, 4:1
 set size(fb,Mdb)  {w 2 l 2 nf 4}   ;# Mdb: PMOS mirror diode, 4 fingers
 set size(fb,Mob)  {w 2 l 2 nf 1}   ;# Mob: its output, 1 finger, 4:1
 set size(fb,Mn)   {w 2 l 2 nf 1}   ;# Mnd, Mno: NMOS mirror, one shared diffusion
