@@ -7,8 +7,8 @@
 
 * passive sizes, shared with the shaper loop bench
 .param r1_length = 16.5
-.param r2_length = 256
-.param c2_side   = 3.75
+.param r2_length = 241
+.param c2_side   = 3.865
 
 .subckt shaper pre sh vref_fb vref_sh vbt rng0 rng1 ib vdd vss
 
