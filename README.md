@@ -31,12 +31,12 @@ The blocks, their ports and their files are listed in the following table.
 | block | ports | file |
 |---|---|---|
 | preamp | in pre ib vdd vss | xschem/preamp.sch, drawn in layout/core.tcl |
-| feedback | in out vref vbt vdd vss | xschem/feedback.sch, drawn in layout/core.tcl |
+| feedback | in out vref vbt rng0 rng1 vdd vss | xschem/feedback.sch, drawn in layout/core.tcl |
 | shaper_amp | inm out vref ib vdd vss | xschem/shaper_amp.sch |
 | buffer | in out ib vdd vss | xschem/buffer.sch |
 | blh (baseline holder) | sh vg vref ib vdd vss | xschem/blh.sch |
 | bias | iref rng0 rng1 ipre ish ibuf vbt vref_fb vref_sh vdd vss | xschem/bias.sch, drawn in layout/core.tcl |
-| shaper | pre sh vref_fb vref_sh vbt ib vdd vss | spice/shaper.spice |
+| shaper | pre sh vref_fb vref_sh vbt rng0 rng1 ib vdd vss | spice/shaper.spice |
 | holvane | in out iref rng0 rng1 vdd vss | spice/holvane.spice |
 
 ## 2. Results
@@ -197,18 +197,19 @@ The preamplifier, the feedback transconductor and the bias network are drawn
 by one Tcl script for Magic, layout/core.tcl, from Magic's SKY130 device
 generators, and wired by that script alone. In the feedback cell the pair is
 a common-centroid row D A | B B | A D with shorted dummies in its own guard
-ring (three diffusions, since each side has its own source), with the
-degenerating resistor's 32 segments of 27.5 um in two like halves either
-side of it in that ring, the range branches likewise further out, their
-switches under the pair's axis; the two lead capacitors across the
-degeneration stand one over the other on that axis, head to tail and the
-upper one mirrored, so that sa and sb each reach one top and one bottom
-plate on like spines; the two tails (8 units each) and the two
-standing-current sinks (4 units each) are two facing strips of twelve
-fingers, drains da sa sb sb sa db and db sa sb sb sa da between vss
-columns, each sink's two fingers at a strip's end, swapped between the
-strips, so that all four have their centroid at one centre in both
-directions; each 4:1 PMOS mirror is D D O D D with its output among its
+ring (three diffusions, since each side has its own source). The
+degenerating resistor's 32 segments of 27.5 um stand in two like halves
+either side of the pair in that ring, and the halves of the two range
+branches stand further out in the same way. The branches' switches sit
+under the pair's axis. The two lead capacitors across the degeneration
+stand one over the other on that axis, head to tail and the upper one
+mirrored, so that sa and sb each reach one top and one bottom plate on like
+spines. The two tails (8 units each) and the two standing-current sinks
+(4 units each) are two facing strips of twelve fingers between vss
+columns, drains da sa sb sb sa db below and db sa sb sb sa da above. Each
+sink's two fingers are at a strip's end, swapped between the strips, so
+that all four devices have their centroid at one centre in both
+directions. Each 4:1 PMOS mirror is D D O D D, its output among its
 diode's fingers.
 In the preamplifier the input device stands in its own guard ring on wide
 straps. In the bias cell the PMOS bank is one row of equal length with its
@@ -222,14 +223,13 @@ wire loads, and every row of signoff/holvane.toml simulates their extracted
 netlists (capacitance only). doc/core_layout.png is the layout, rendered by
 layout/render.py from the GDS that signoff writes (`make layout-png`). The
 cells' areas and wiring capacitance, from `signoff run signoff/core.toml`
-on the circuit with the lead capacitors and 4-unit sinks (SIGNOFF PASS,
-core_pm 71.78 deg at ss_cold, 2 pF, worst), are given in the following
-table.
+on the circuit of commit COMMIT (SIGNOFF PASS, core_pm at least 71.82 deg,
+at ss_cold and 2 pF), are given in the following table.
 
 | cell | area (um2) | wiring (fF) |
 |---|---|---|
 | preamp | 6204 | 683 |
-| feedback | 5497 | 273 |
+| feedback | 5443 | 269 |
 | bias | 7438 | 491 |
 
 ## 7. Use

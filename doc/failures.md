@@ -454,6 +454,47 @@ ranges lost. Rdeg is fixed, so F grows with the tail and g_f only 1.3
 times from range 0 to range 3; `pre` then stands I/g_f above vref_fb, about
 0.19 V at 80 nA at ss_cold, range 3, and INL misses as the preamplifier's
 headroom ends, long before the feedback saturates (the capacity bench
-gives 160 to 330 nA at range 3). A degeneration that scales with the tail
-(a resistor switched by the range pins, or a triode device gated from a
-replica) would restore it; neither is built. Listed in signoff/pending.
+gives 160 to 330 nA at range 3). Fix: two branches in parallel with Rdeg,
+its twin switched by rng0 and half of it switched by rng1, so that the
+conductance between the sources follows the tail, 1, 2, 3, 4 times Rdeg's.
+F then stays at 2.5 to 3.3 in every range and g_f grows 3.85 times from
+range 0 to range 3 (fbcell, tt, schematic). With the branches alone the
+largest leakage became 40, 80, 140, 200 nA at ss_cold and 60, 120, 200,
+240 nA at ff, 70 C, 1.62 V, passives high (tools/modes.tcl, schematic,
+commit a7df28e); the figures of the final circuit are in doc/modes.md.
+The branches cost the reset loop its margin in range 3 (failure 37).
+
+## 37. Reset loop margin lost in the upper ranges
+
+The review of the switched branches (doc/design_review.rst, section 9,
+finding M1) opened the loop through g_f alone, at the gate of the main
+cell's pair, with C_f's loop closed. Its crossover is g_f/(2 pi C_f), which
+the branches made four times higher in range 3, 4.3 MHz, where the
+preamplifier's own closed loop (about 30 MHz at 5 pF, half that at 10 pF)
+and the feedback cell's mirror poles lag. The margin fell from 67 deg in
+range 0 to 55.3 deg in range 3 at ff_hot with 5 pF, and to 48.6 deg at
+ss, 70 C, 1.62 V, passives low with 10 pF; `pre` undershot 11 to 12 % of
+its step after 4 fC in range 3 (the review's runs, schematic). Three
+changes, each run with the review's bench at that corner, range 3, 10 pF
+(schematic):
+
+1. Two 60 fF MIMs head to tail between the sources. They put a zero in g_f
+   at 1/(R C), which follows the switched R and so stands at the same
+   fraction of the crossover in every range: 57.8 deg with two 50 fF units.
+   Larger capacitors move the crossover up faster than they add lead
+   (about 0.1 pF was best; 0.6 pF gave 25.7 deg).
+2. Standing-current sinks of 4 units (were 2): 60.2 deg with the 60 fF
+   pair. Sinks of 6 units gave 62.2 deg at more ENC.
+3. The da mirror (Mda, Moa) at L 1.25 and W 3.35 (were L 1.5 and W 4, the
+   same W/L): the da node's pole was the largest lag left, 63.2 deg. A
+   smaller NMOS mirror (W 1 L 1) gave 62.9 deg but quadruples its mismatch
+   on the offset current at `in`, so it was not taken.
+
+The project's resetloop bench (row reset_pm, at least 60 deg in every
+range at 5 and 10 pF) gave 62.9 deg at that corner on the schematic, and
+`pre` undershoots 0.38 % after 8 fC in range 3 at ff_hot (recovery_range,
+schematic). ENC rose at ss, 70 C, 1.62 V, passives low: 825 e in range 0,
+where the branches are off (817 e before, the sinks' share), and 909 e in
+range 3 (888 e before), where the branches' lower resistance adds its
+thermal noise too, so the stretch row enc_ranges is missed in range 3
+(schematic).
