@@ -30,7 +30,7 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
 set argc [llength $argv]
 set output [expr {$argc ? [lindex $argv 0] : "doc/modes.md"}]
 set corners [expr {$argc > 1 ? [lrange $argv 1 end]
-                   : {tt ss_cold ff_hot ff_hot_lv_high ss_hot_lv_low}}]
+                   : {tt ss_cold ff_hot ff_hot_lv_high ss_hot_lv_low ff_cold_hv_low}}]
 set ranges {0 1 2 3}
 set steps {10n 20n 30n 40n 50n 60n 80n 100n 120n 140n 160n 180n 200n 240n}
 
