@@ -840,3 +840,127 @@ passives high 60, 80, 80, 80 nA), because the fixed Rdeg holds g_f nearly
 constant over the ranges and ``pre`` stands I/g_f above vref_fb (failure 36).
 It is listed in signoff/pending as range_modes; the crossings run
 (doc/crossings.md) found no miss.
+
+9. The degeneration switched with the range, and its review
+-----------------------------------------------------------
+
+With Rdeg fixed, g_f grew only 1.3 times from range 0 to range 3, and the
+largest leakage with the rows met stopped growing with the range (failure
+36). The change below gives every feedback cell, the main one and its ten
+copies alike, a degeneration that the range pins scale with the tail. A
+reviewer with no part in it read only the specification and a description
+of it (the changed plan, with the netlists of every cell) and worked cases
+with the kit's models in ngspice, on corners of its own besides the
+project's. The changes are listed first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 74 20
+
+   * - No.
+     - Change and reason
+     - Covered by
+   * - L1
+     - Two branches in parallel with ``Rdeg`` between the sources: its
+       twin (two 440 um halves) switched by rng0 and half of it (two
+       220 um halves) switched by rng1, each through an NMOS switch
+       (W=1 L=0.5) amid its branch, where both ends stand at the sources'
+       common level. The conductance between the sources is 1, 2, 3 and 4
+       times Rdeg's as the tail is, so F and the linear range are those of
+       range 0 in every range and g_f follows the tail. The feedback cell
+       and the shaper gain the ports rng0 and rng1.
+     - rows degeneration (every range), tail_range1 to tail_range3;
+       ``make modes``
+   * - L2
+     - Two 60 fF MIMs head to tail between the sources (finding M1): a
+       zero in g_f at 1/(R C), at the same fraction of the reset crossover
+       in every range, since R is switched with the tail
+     - row reset_pm (new)
+   * - L3
+     - Standing-current sinks of 4 units (were 2, change G4 of section 8),
+       after finding M1
+     - rows reset_pm, enc, enc_ranges (stretch)
+   * - L4
+     - The da mirror ``Mda``, ``Moa`` at L 1.25, W 3.35 (were L 1.5, W 4,
+       the same W/L), after finding M1: the da node's pole was the largest
+       lag left in the reset loop
+     - rows reset_pm, gain_mismatch, recovery_mismatch, margin
+   * - L5
+     - The shaper's R2 6 % shorter (241 um, was 256) and C2 6 % larger in
+       area (3.865 um a side, was 3.75), the same integrator time constant
+       at 6 % less gain, after finding M2; the fast, cold, high-supply
+       crossing with passives low is a sixth corner of the project's
+       configuration
+     - rows gain, gain_ranges (new), tpeak
+
+The review of L1 reported the following findings. Its figures are from its
+own runs on the schematic netlists; the project's runs that answer them
+are named in the last column. L2 to L5 were made after the review and were
+not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or finding
+     - Covered by
+   * - M1
+     - the reset loop, opened at the main cell's pair gate with C_f's loop
+       closed, crosses over at g_f/(2 pi C_f), four times higher in range 3
+       (4.3 MHz): margin 67.0 deg in range 0 and 55.3 deg in range 3 at
+       ff_hot, 5 pF; 48.6 deg at ss, 70 C, 1.62 V, passives low, 10 pF;
+       ``pre`` undershot 11 to 12 % after 4 fC in range 3, and ``out``
+       swung 5.6 % of its peak against the signal at 100 ns after 8 fC.
+       No row saw it: recovery stayed at 0.1 %
+     - serious
+     - mended in part by L2 to L4 (failure 37). On the drawn core the
+       row gives 66.2 deg at least with 5 pF and 60.8 deg at ff_hot with
+       10 pF, range 3, but 58.6 deg at ss, 70 C, 1.62 V, passives low,
+       10 pF, range 3 (62.9 deg on the schematic), which stays on
+       signoff/pending after three attempts. ``pre`` undershoots 0.5 % at
+       most after 8 fC in range 3 at the crossings
+     - row reset_pm (resetloop bench, every range, 5 and 10 pF);
+       recovery's ``pre_undershoot_pct`` (range 3 at the crossings)
+   * - M2
+     - the gain at 4 fC rose with the range, by 5 to 7 %: at ff, -30 C,
+       1.98 V, passives low, 85.8 mV/fC in range 3 (80.4 in range 0)
+       against 80 mV/fC
+     - minor
+     - mended by L5 (failure 38). The review's bench runs about 14 %
+       above the project's (70.7 mV/fC at tt, range 0, against 61.8), but
+       the rise is real: a larger g_f speeds the preamplifier's charge
+       transfer, and after L2 to L4 the project's pulse bench gave 72.7 and
+       82.3 mV/fC in ranges 0 and 3 at that crossing (extracted core).
+       After L5 the rows give 68.6 mV/fC in range 0 and 72.3, 75.3,
+       77.7 mV/fC in ranges 1 to 3 there (extracted core). The schematic
+       netlists, with lighter estimated wire loads than the drawn core,
+       give 77.1 and 86.1 mV/fC in ranges 0 and 3, so the schematic modes
+       table misses the gain there (section 4 of the README)
+     - rows gain, gain_ranges at the corner ff_cold_hv_low
+   * - M3
+     - the model header given to the review could not run the netlists:
+       it lacked the kit's resistor and capacitor corner files
+     - minor
+     - no design fault: the header handed to the review was cut short
+       (the first 17 lines of a ``signoff sim`` deck); the review used the
+       kit's own sections instead
+     - none needed
+
+The reviewer found no fault in the headroom (least V_DS - V_DSAT 78 mV on
+the tails at ss, 70 C, 1.62 V, passives low, range 3, over nine corners;
+the sources' common level 0.15 to 0.22 V in range 3, which leaves the
+switches at least 0.62 V of overdrive at 1.62 V), the switches (on
+resistance 2.4 to 4.0 kohm, at most 1.05 % of a branch; off current under
+1 fA in range 0), the range (the largest leakage, in steps of 20 nA times
+the range plus one, grew with the range at ss_cold, ff, 70 C, 1.62 V,
+passives high, and ss, 70 C, 1.62 V, passives low), the main-to-copy match
+(the copies' g_f 0.969 to 0.980 of the main cell's, alike in ranges 0 and
+3), ENC in range 3 (873 e at ss, 70 C, 1.62 V, passives low), power
+(1.160 mW in range 0 and 1.194 mW in range 3 at tt) and start-up (settled
+by 20 us in ranges 0 and 3). It ran no mismatch, no extracted netlist, no
+sf or fs corner for the leakage or the reset loop, and found no figure for
+the specification's 70 deg row from its own opening of the whole feedback
+port.

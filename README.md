@@ -109,51 +109,74 @@ after 8 fC, which is printed but has no limit, reaches 11.7 % there
 
 The feedback cell (xschem/feedback.sch) is a weak-inversion lvt pair whose
 sources each stand on a tail of their own (8 units of the bias cell's tail
-reference), joined by Rdeg, 880 um of 0.35 um high-po (about 0.88 Mohm).
-At balance Rdeg carries no current, so the degeneration costs no headroom.
-The pair's currents are mirrored 4:1 into `in`, with 2-unit standing-current
-sinks on the mirror diodes and a wide-swing cascode on the NMOS mirror. The
-degeneration factor F = 1 + n g_m R/2 is the g_f that the cell would have
-with its sources shorted over its g_f as built. Because R is fixed and the
-tail grows with the range, F grows from range 0 to range 3, and g_f grows
-only 1.3 times where the tail and the saturation current grow 4 times. The
-following table gives the cell alone (`signoff sim signoff/holvane.toml
-fbcell`, bias cell and one feedback cell, extracted, circuit of commit
-beebbb0) over the five corners.
+reference). Between the sources sits the degeneration: Rdeg, 880 um of
+0.35 um high-po (about 0.88 Mohm), and two branches in parallel with it
+that the range pins switch in, Rdeg's twin on rng0 and half of it on rng1.
+The conductance between the sources is thus 1, 2, 3 and 4 times Rdeg's, as
+the tail is, so the degeneration factor and the linear range stay those of
+range 0 and g_f follows the tail in every range. Each branch's NMOS switch
+sits amid its branch, where both ends stand at the sources' common level,
+so it has its full overdrive at 1.62 V. At balance the degeneration carries
+no current, so it costs no headroom. Two 60 fF MIMs head to tail across the
+sources put a zero in g_f at 1/(R C), which moves with the switched R and
+so stands at the same fraction of the reset loop's crossover g_f/(2 pi C_f)
+in every range. The pair's currents are mirrored 4:1 into `in`, with 4-unit
+standing-current sinks on the mirror diodes and a wide-swing cascode on the
+NMOS mirror. The degeneration factor F = 1 + n g_m R/2 is the g_f that the
+cell would have with its sources shorted over its g_f as built. The
+following table gives the cell alone over the six corners (fbcell bench,
+bias cell and one feedback cell, extracted, commit 2c09a0d).
 
-| figure | range 0 | range 3 | plain pair, range 0 (before) |
+| figure | range 0 | range 3 | range 0, fixed Rdeg (before) |
 |---|---|---|---|
-| g_f | 0.278 to 0.349 uS | 0.366 to 0.503 uS | 0.448 to 0.581 uS |
-| degeneration factor F | 2.72 to 4.00 | 7.29 to 11.7 | 1 |
-| linear range (10 % under the linear extrapolation) | 188 to 253 mV | 384 to 612 mV | 43 to 51 mV |
-| current at pre - vref of +-1 V | 77 to 81 nA | 153 to 210 nA | 38 to 40 nA |
+| g_f | 0.278 to 0.390 uS | 1.075 to 1.492 uS (3.83 to 3.87 times range 0) | 0.278 to 0.349 uS (range 3: 0.366 to 0.503) |
+| degeneration factor F | 2.72 to 4.01 | 2.59 to 3.69 | 2.72 to 4.00 (range 3: 7.29 to 11.7) |
+| linear range (10 % under the linear extrapolation) | 188 to 253 mV | 185 to 254 mV | 188 to 253 mV |
+| current at pre - vref of +-1 V | 77 to 83 nA | 273 to 309 nA | 77 to 81 nA |
 
-The choice of element and the spread of g_f are discussed in
-doc/design_review.rst, section 8.
+The reset loop, through g_f and the preamplifier with the preamplifier's
+own loop through C_f closed, crosses over at g_f/(2 pi C_f), 1.0 to 1.8 MHz in range 0 and 3.3 to 5.9 MHz in range 3 (with the lead capacitors the crossover lies above g_f/(2 pi C_f) itself). Its
+margin is held by the row reset_pm (resetloop bench, the drawn cell's pair
+gate cut from `out` by make) at 60 deg or more in every range at 5 and
+10 pF. The choice of element and the spread of g_f are discussed in
+doc/design_review.rst, section 8, and the switched branches in section 9.
 
 ## 4. Range modes
 
 The range pins scale every feedback tail, the main cell's and the ten
 copies', by 1, 2, 3 and 4 (rows tail_range1 to tail_range3, every corner),
-and so the feedback's saturation current. With the degenerated pair g_f
-grows only 1.3 times from range 0 to range 3 (section 3), so the reset time
-and the DC shift of `pre` per nA of leakage change little with the range.
-The table in doc/modes.md gives, for each range at each of the five
-corners, the largest leakage with gain, INL and recovery met, the largest
-average input current (where the slope of `pre` per nA rises ten-fold or
-halves, benches/capacity.sp) and the shift of the output baseline per nA of
-input current. It was written by `make modes JOBS=3 MODES_FLAGS=--schematic`
-on the schematic of every cell, on the circuit of commit beebbb0 (the table
-names ea2a211, whose netlists are the same). The largest leakage, ranges 0 to
-3: tt 60, 120, 140, 140 nA; ss_cold 40, 50, 60, 60 nA; ff_hot 80, 160, 200,
-240 nA; ff_hot_lv_high 60, 80, 80, 80 nA; ss_hot_lv_low 60, 80, 80, 100 nA.
-Range 0 absorbs more than the plain pair did (40, 30, 40, 30, 30 nA), but
-the largest leakage no longer grows with the range at every corner: INL
-misses first, as `pre` stands I/g_f above vref_fb (about 0.19 V at 80 nA,
-ss_cold, range 3) and the preamplifier's headroom ends before the feedback
-saturates. This is listed in signoff/pending (range_modes, failure 36).
-From 10 to 40 nA the baseline moves -0.03 to -0.04 mV per nA (without the
-holder -1.9 to -2.6 mV per nA, failure 29).
+and so the feedback's saturation current. They switch the degeneration
+with the tail (section 3), so g_f, and with it the leakage that `pre` can
+carry within its headroom, grows about as the tail does. The table in
+doc/modes.md gives, for each range at each of the six corners, the largest
+leakage with gain, INL and recovery met, the largest average input current
+(where the slope of `pre` per nA rises ten-fold or halves,
+benches/capacity.sp) and the shift of the output baseline per nA of input
+current. It was written by `make modes JOBS=3 MODES_FLAGS=--schematic` on
+the schematic of every cell, on the circuit of commit 2c09a0d. The largest
+leakage, ranges 0 to 3 (240 nA is the last step of the sweep):
+
+| corner | range 0 | range 1 | range 2 | range 3 |
+|---|---|---|---|---|
+| tt | 60 | 160 | 240 | 240 |
+| ss_cold | 50 | 100 | 160 | 200 |
+| ff_hot | 80 | 160 | 240 | 240 |
+| ff_hot_lv_high | 60 | 120 | 200 | 240 |
+| ss_hot_lv_low | 60 | 120 | 180 | 240 |
+| ff_cold_hv_low, schematic | 80 | 0 | 0 | 0 |
+| ff_cold_hv_low, extracted core | FCHL |
+
+At the five corners of the earlier table the largest leakage now grows with
+the range (it was 40, 50, 60, 60 nA at ss_cold and 60, 80, 80, 80 nA at
+ff_hot_lv_high with a fixed Rdeg, failure 36). At ff_cold_hv_low the
+schematic netlists miss the gain's upper limit at every step in ranges 1 to
+3 (80.9 and 86.1 mV/fC in ranges 1 and 3 at 10 nA), because their estimated
+wire loads are lighter than the drawn core's; the drawn core, on which the
+rows gain and gain_ranges run, gives 72.3 to 77.7 mV/fC there (failure 38).
+The last row was written by `tclsh tools/modes.tcl --jobs 4 doc/modes_drawn.md
+ff_cold_hv_low` on the drawn core (doc/modes_drawn.md). From 10 to 40 nA
+the baseline moves -0.03 to -0.05 mV per nA (without the holder -1.9 to
+-2.6 mV per nA, failure 29).
 
 ## 5. Noise budget
 
@@ -166,30 +189,29 @@ the worst crossing (ss, 70 C, 1.62 V, passives low).
 
 | contributor | tt (e) | tt (%) | ss_hot_lv_low (e) | ss_hot_lv_low (%) |
 |---|---|---|---|---|
-| input device, white | 525 | 52.8 | 621 | 55.6 |
-| input device, 1/f | 317 | 19.3 | 327 | 15.4 |
-| load and its gate filter | 224 | 9.6 | 270 | 10.5 |
-| boosters | 210 | 8.4 | 270 | 10.5 |
-| feedback cell and copies, mirrors and sinks | 168 | 5.4 | 155 | 3.5 |
-| feedback split tails (Mta, Mtb) | 39 | 0.29 | 32 | 0.14 |
-| feedback degenerating resistor (Rdeg) | 20 | 0.07 | 17 | 0.04 |
-| bias | 96 | 1.8 | 113 | 1.8 |
-| shaper amplifier | 70 | 0.9 | 91 | 1.2 |
-| shaper resistors | 62 | 0.7 | 69 | 0.7 |
-| other preamplifier devices | 43 | 0.4 | 52 | 0.4 |
+| input device, white | 519 | 51.8 | 613 | 54.9 |
+| input device, 1/f | 314 | 19.0 | 324 | 15.3 |
+| load and its gate filter | 221 | 9.4 | 267 | 10.4 |
+| boosters | 207 | 8.3 | 266 | 10.3 |
+| feedback cell and copies, mirrors and sinks | 192 | 7.1 | 177 | 4.6 |
+| feedback split tails (Mta, Mtb) | 36 | 0.26 | 31 | 0.14 |
+| feedback degeneration (Rdeg, its branches and switches) | 17 | 0.05 | 15 | 0.03 |
+| bias | 95 | 1.7 | 112 | 1.8 |
+| shaper amplifier | 69 | 0.9 | 91 | 1.2 |
+| shaper resistors | 61 | 0.7 | 68 | 0.7 |
+| other preamplifier devices | 42 | 0.3 | 51 | 0.4 |
 | leakage shot noise | 37 | 0.3 | 35 | 0.2 |
-| baseline holder | 19 | 0.07 | 20 | 0.06 |
-| buffer | 13 | 0.03 | 14 | 0.03 |
-| total | 723 | | 833 | |
+| baseline holder | 18 | 0.07 | 20 | 0.06 |
+| buffer | 13 | 0.03 | 15 | 0.03 |
+| total | 721 | | 828 | |
 
-The feedback cell's three groups together come to 174 e at tt (162 e at
-ss_hot_lv_low), against 194 e (175 e) for the plain pair with its 8-unit
-sinks: the degeneration divides the pair's own noise by F, and the sinks are a
-quarter of their old size (failure 34). The boosters rose from 195 to 210 e
-with the doubled booster load of failure 28, and the shorter shaping time
-constants (failure 35) raise every series part a little. The table was made
-by `make noise-budget` on the circuit of commit beebbb0, on the schematic of
-every cell; the ENC row on the extracted core gives 821 e at ss_hot_lv_low.
+The feedback cell's three groups together come to 196 e at tt (180 e at
+ss_hot_lv_low), against 174 e (162 e) with 2-unit sinks: the sinks are
+twice their old size (4 units, failure 37), which holds the reset loop's
+margin in range 3. In range 0 the range branches are off, so the
+degeneration's part is that of Rdeg alone. The table was made by
+`make noise-budget` on the circuit of commit 2c09a0d, on the schematic of
+every cell; the ENC row on the extracted core gives 822 e at ss_hot_lv_low.
 
 ## 6. Drawn core
 
@@ -223,7 +245,7 @@ wire loads, and every row of signoff/holvane.toml simulates their extracted
 netlists (capacitance only). doc/core_layout.png is the layout, rendered by
 layout/render.py from the GDS that signoff writes (`make layout-png`). The
 cells' areas and wiring capacitance, from `signoff run signoff/core.toml`
-on the circuit of commit COMMIT (SIGNOFF PASS, core_pm at least 71.82 deg,
+on the circuit of commit 2c09a0d (SIGNOFF PASS, core_pm at least 71.82 deg,
 at ss_cold and 2 pF), are given in the following table.
 
 | cell | area (um2) | wiring (fF) |

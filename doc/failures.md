@@ -491,10 +491,37 @@ changes, each run with the review's bench at that corner, range 3, 10 pF
    on the offset current at `in`, so it was not taken.
 
 The project's resetloop bench (row reset_pm, at least 60 deg in every
-range at 5 and 10 pF) gave 62.9 deg at that corner on the schematic, and
+range at 5 and 10 pF) gave 62.9 deg at that corner on the schematic, but
+58.6 deg on the drawn core, where the cell's wiring adds to the mirror
+nodes (60.8 deg at ff_hot; 66.2 deg at least with 5 pF). That case is
+listed in signoff/pending with these three attempts. After the change
 `pre` undershoots 0.38 % after 8 fC in range 3 at ff_hot (recovery_range,
 schematic). ENC rose at ss, 70 C, 1.62 V, passives low: 825 e in range 0,
 where the branches are off (817 e before, the sinks' share), and 909 e in
 range 3 (888 e before), where the branches' lower resistance adds its
 thermal noise too, so the stretch row enc_ranges is missed in range 3
 (schematic).
+
+## 38. Gain above its window in range 3 at the fast, cold crossing
+
+The review of the switched branches (doc/design_review.rst, section 9,
+finding M2) saw the gain at 4 fC rise with the range. With the reset loop
+mended (failure 37), the project's pulse bench gave 72.7 mV/fC in range 0
+and 82.3 mV/fC in range 3 at ff, -30 C, 1.98 V, passives low, against
+80 mV/fC (pulse_range, extracted core); at ff_hot 64.9 and 73.7 mV/fC, at
+ss_cold 60.2 and 65.4 mV/fC. The charge through R1 over 300 ns was the same
+in both ranges (within 0.5 %), but its peak was 13 % higher in range 3: a
+larger g_f adds to the preamplifier's feedback admittance at the shaping
+frequencies, where it is comparable with omega C_f in range 3, so the
+preamplifier hands its charge on faster and the CR-RC shaper loses less of
+it. Fix: R2 6 % shorter (241 um, was 256) and C2 6 % larger in area (3.865
+um a side, was 3.75), the same integrator time constant at 6 % less gain.
+With R2 at 246 um the fast, cold crossing gave 79.2 mV/fC in range 3 and
+ff_hot_lv_high 53.9 mV/fC in range 0 (runs of the intermediate step); the
+final figures are those of the rows gain and gain_ranges, now run at that
+crossing as the project's sixth corner, ff_cold_hv_low: 68.6 mV/fC in
+range 0 and 72.3, 75.3 and 77.7 mV/fC in ranges 1 to 3 (extracted core),
+and 52.9 mV/fC at ff_hot_lv_high in range 0, the least. On the schematic
+netlists that corner gives 77.1 and 86.1 mV/fC in ranges 0 and 3: their
+estimated wire loads are lighter than the drawn core's, so the modes table,
+which runs on the schematic, misses the gain there.
