@@ -42,67 +42,73 @@ The blocks, their ports and their files are listed in the following table.
 ## 2. Results
 
 The table gives every row of the specification and of the project's own
-configuration, with the worst figure over the five corners and over the
+configuration, with the worst figure over the six corners and over the
 mismatch samples where a row has them. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -30 C, resistors and capacitors high), ff_hot (ff,
-1.98 V, 70 C, them low), and two crossings of the project's own:
-ff_hot_lv_high (ff, 1.62 V, 70 C, passives high, the latest peak) and
-ss_hot_lv_low (ss, 1.62 V, 70 C, passives low, the most noise). All figures
-come from one run of `signoff run signoff/holvane.toml` on the circuit of
-commit beebbb0 (the degenerated feedback cell, the preamplifier's wider
-PMOS cascode and the shaper's shorter time constants; later commits change
-sizing notes and documents only, and every netlist is the same), 3081 s for the rows
-with three jobs, the crossings and the range modes running beside it; the clean-clone CI run of commit 3a6fc4c gives the same figures in every row (1588 s for the whole of `.ci/run`). The preamplifier,
-the feedback cell (the main cell and its ten copies) and the bias cell are
-their extracted layouts (capacitance only); the shaper amplifier, the
-baseline holder and the buffer are xschem netlists with kit junction areas and estimated wire loads, which is why
-signoff labels the rows "on the schematic". ENC is an estimate from .noise.
-Every figure is untrimmed.
+1.98 V, 70 C, them low), and three crossings of the project's own:
+ff_hot_lv_high (ff, 1.62 V, 70 C, passives high, the latest peak),
+ss_hot_lv_low (ss, 1.62 V, 70 C, passives low, the most noise) and
+ff_cold_hv_low (ff, 1.98 V, -30 C, passives low, the most gain). All
+figures come from one run of `signoff run signoff/holvane.toml -j 3` on the
+circuit of commit 2c09a0d (7005 s for the rows, with the crossings and the
+range modes running beside it); the row reset_pm was added to
+signoff/pending after that run, which therefore ended in SIGNOFF FAIL where
+CI, with the pending list as committed, ends in SIGNOFF OPEN. The
+preamplifier, the feedback cell (the main cell and its ten copies) and the
+bias cell are their extracted layouts (capacitance only); the shaper
+amplifier, the baseline holder and the buffer are xschem netlists with kit
+junction areas and estimated wire loads, which is why signoff labels the
+rows "on the schematic". ENC is an estimate from .noise. Every figure is
+untrimmed.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_tt (gain, tt) | 45 to 80 mV/fC | 61.77 mV/fC | tt | met |
-| gain at 4 fC | 45 to 80 mV/fC | 53.77 mV/fC (highest 62.17) | ff_hot_lv_high, 10 nA | met |
-| inl, 0.5 to 8 fC | <= 2 % FS | 0.30 % | ss_hot_lv_low, 10 nA | met |
-| enc, 5 pF, 10 nA | <= 900 e | 821 e | ss_hot_lv_low | met |
-| tpeak | 18 to 32 ns | 31.05 ns (least 24.55) | ff_hot_lv_high | met |
-| recovery, 8 fC, 10 nA | <= 2 % | 0.43 % | ss_hot_lv_low | met |
-| pm, 2 and 10 pF | >= 70 deg | 71.78 deg | ss_cold, 2 pF | met |
-| power | <= 1.2 mW | 1.112 mW | tt | met |
-| shaper_pm | >= 60 deg | 98.82 deg | ss_cold | met |
-| startup, hit at 100 us | 45 to 80 mV/fC | 53.89 mV/fC | ff_hot_lv_high | met |
+| function_tt (gain, tt) | 45 to 80 mV/fC | 60.73 mV/fC | tt | met |
+| gain at 4 fC | 45 to 80 mV/fC | 52.77 mV/fC (highest 68.64) | ff_hot_lv_high, 0 nA | met |
+| inl, 0.5 to 8 fC | <= 2 % FS | 0.61 % | ff_cold_hv_low, 10 nA | met |
+| enc, 5 pF, 10 nA | <= 900 e | 822 e | ss_hot_lv_low | met |
+| tpeak | 18 to 32 ns | 30.85 ns (least 20.55) | ff_hot_lv_high | met |
+| recovery, 8 fC, 10 nA | <= 2 % | 0.37 % | ff_hot | met |
+| pm, 2 and 10 pF | >= 70 deg | 71.90 deg | ss_cold, 2 pF | met |
+| power | <= 1.2 mW | 1.114 mW | tt | met |
+| shaper_pm | >= 60 deg | 95.26 deg | ss_cold | met |
+| startup, hit at 100 us | 45 to 80 mV/fC | 52.89 mV/fC | ff_hot_lv_high | met |
 | model | <= 3 % | not built | | pending |
-| gain_mismatch, 20 samples | 45 to 80 mV/fC | 61.02 to 62.39 mV/fC | tt | met |
-| recovery_mismatch, 20 samples | <= 2 % | 1.38 % | tt, sample 11 | met |
-| zin at 25 MHz (stretch) | <= 500 ohm | 1333 ohm | ss_hot_lv_low | missed, stretch |
-| gain_sigma (stretch) | <= 0.02 | 0.0060 | tt | met, stretch |
-| inl_range3_mismatch (project) | <= 2 % FS | 0.07 % | tt, 8 samples | met |
-| booster_n_pm (project) | >= 60 deg | 80.69 deg | ss_cold | met |
-| booster_p_pm (project) | >= 60 deg | 69.97 deg | ff_hot | met |
+| gain_mismatch, 20 samples | 45 to 80 mV/fC | 60.02 to 61.00 mV/fC | tt | met |
+| recovery_mismatch, 20 samples | <= 2 % | 0.79 % | tt, sample 20 | met |
+| zin at 25 MHz (stretch) | <= 500 ohm | 1353 ohm | ss_hot_lv_low | missed, stretch |
+| gain_sigma (stretch) | <= 0.02 | 0.0050 | tt | met, stretch |
+| inl_range3_mismatch (project) | <= 2 % FS | 0.30 % | tt, 8 samples | met |
+| booster_n_pm (project) | >= 60 deg | 80.73 deg | ss_cold | met |
+| booster_p_pm (project) | >= 60 deg | 69.92 deg | ff_hot | met |
 | leakage (project) | 9.5 to 10.5 nA | 10.003 nA | every corner | met |
 | reference_headroom (project) | >= 0.3 V | 0.82 V | ss_cold | met |
-| margin (project, every range, 0 and 10 nA) | >= 50 mV | 66.1 mV | ss_cold, range 0 (the preamplifier's load Mld) | met |
-| recovery_ranges (project, ranges 1 to 3) | <= 2 % | 0.69 % | ss_hot_lv_low, range 1 | met |
+| margin (project, every range, 0 and 10 nA) | >= 50 mV | 66.1 mV | ss_cold, range 0 | met |
+| recovery_ranges (project, ranges 1 to 3) | <= 2 % | 0.16 % | ff_hot_lv_high, range 2 | met |
 | tail_range1 (project) | 1.9 to 2.1 x | 1.992 x | ff_hot_lv_high | met |
 | tail_range2 (project) | 2.85 to 3.15 x | 2.983 x | ff_hot_lv_high | met |
 | tail_range3 (project) | 3.8 to 4.2 x | 3.974 x (highest 4.014) | ff_hot_lv_high | met |
-| enc_ranges (project, stretch, ranges 1 to 3) | <= 900 e | 892 e | ss_hot_lv_low, range 3 | met, stretch |
-| baseline_shift (project, every range, 10 to 40 nA) | -0.3 to 0.3 mV/nA | -0.042 mV/nA (least steep -0.029) | ff_hot_lv_high, range 3 | met |
-| blh_pm (project, 10 and 30 nA) | >= 60 deg | 88.62 deg | ss_cold, 30 nA | met |
-| degeneration (project, every range) | >= 2 x | 2.72 x (greatest 11.7) | ss_hot_lv_low, range 0 | met |
+| gain_ranges (project, ranges 1 to 3) | 45 to 80 mV/fC | 77.69 mV/fC (least 54.89) | ff_cold_hv_low, range 3 | met |
+| reset_pm (project, every range, 5 and 10 pF) | >= 60 deg | 58.64 deg (5 pF: 66.23) | ss_hot_lv_low, range 3, 10 pF | missed, pending |
+| enc_ranges (project, stretch, ranges 1 to 3) | <= 900 e | 899.5 e | ss_hot_lv_low, range 3 | met, stretch |
+| baseline_shift (project, every range, 10 to 40 nA) | -0.3 to 0.3 mV/nA | -0.049 mV/nA (least steep -0.026) | ff_hot_lv_high, range 3 | met |
+| blh_pm (project, 10 and 30 nA) | >= 60 deg | 88.74 deg | ff_cold_hv_low, 30 nA | met |
+| degeneration (project, every range) | >= 2 x | 2.59 x (greatest 4.01) | ss_hot_lv_low, range 3 | met |
 
 The drawn core's own configuration, signoff/core.toml, ends in SIGNOFF PASS
 on the same circuit: zero DRC errors, LVS match of the three drawn cells, the
-layout fault caught, and core_pm at least 71.72 deg (ss_cold, 2 pF) on the
+layout fault caught, and core_pm at least 71.82 deg (ss_cold, 2 pF) on the
 fully drawn core. The crossings that the specification's ranges allow, and
 two skewed ones, are in doc/crossings.md, written by `make crossings` on the
-same circuit (the table names d74cd80, whose netlists are those of beebbb0). Every figure there meets its
-limit. The least margins are INL 1.55 % at fs, -30 C, 1.62 V, passives low
-(1.97 % before the preamplifier's PMOS cascode was widened, failure 28),
+same circuit. Every figure there meets its limit but the reset loop's margin
+in range 3 with 10 pF at the two hot, low-supply crossings with passives
+low: 58.64 deg (ss) and 59.45 deg (ff), the case listed in signoff/pending.
+The least other margins are INL 0.77 % at fs, -30 C, 1.62 V, passives low,
 margin 66.2 mV at ss, -30 C, 1.62 V, passives low, and the degeneration
-factor 2.72 at ss, 70 C, 1.62 V, passives low. The undershoot of `pre`
-after 8 fC, which is printed but has no limit, reaches 11.7 % there
-(7.8 % at most in the table of the plain pair). What is not met or not built, and why, is in
+factor 2.59 at ss, 70 C, 1.62 V, passives low, in range 3. The undershoot
+of `pre` after 8 fC, which is printed but has no limit, is now 0.17 % at
+most in range 0 and 0.51 % in range 3 (11.7 % before the lead capacitors
+and 4-unit sinks). What is not met or not built, and why, is in
 `signoff/pending`, which CI prints.
 
 ## 3. The feedback transconductor
@@ -154,7 +160,8 @@ leakage with gain, INL and recovery met, the largest average input current
 benches/capacity.sp) and the shift of the output baseline per nA of input
 current. It was written by `make modes JOBS=3 MODES_FLAGS=--schematic` on
 the schematic of every cell, on the circuit of commit 2c09a0d. The largest
-leakage, ranges 0 to 3 (240 nA is the last step of the sweep):
+leakage in nA, ranges 0 to 3, is given in the following table (240 nA is
+the last step of the sweep).
 
 | corner | range 0 | range 1 | range 2 | range 3 |
 |---|---|---|---|---|
@@ -164,19 +171,36 @@ leakage, ranges 0 to 3 (240 nA is the last step of the sweep):
 | ff_hot_lv_high | 60 | 120 | 200 | 240 |
 | ss_hot_lv_low | 60 | 120 | 180 | 240 |
 | ff_cold_hv_low, schematic | 80 | 0 | 0 | 0 |
-| ff_cold_hv_low, extracted core | FCHL |
 
 At the five corners of the earlier table the largest leakage now grows with
-the range (it was 40, 50, 60, 60 nA at ss_cold and 60, 80, 80, 80 nA at
+the range up to the sweep's last step (it was 40, 50, 60, 60 nA at ss_cold and 60, 80, 80, 80 nA at
 ff_hot_lv_high with a fixed Rdeg, failure 36). At ff_cold_hv_low the
 schematic netlists miss the gain's upper limit at every step in ranges 1 to
 3 (80.9 and 86.1 mV/fC in ranges 1 and 3 at 10 nA), because their estimated
 wire loads are lighter than the drawn core's; the drawn core, on which the
-rows gain and gain_ranges run, gives 72.3 to 77.7 mV/fC there (failure 38).
-The last row was written by `tclsh tools/modes.tcl --jobs 4 doc/modes_drawn.md
-ff_cold_hv_low` on the drawn core (doc/modes_drawn.md). From 10 to 40 nA
-the baseline moves -0.03 to -0.05 mV per nA (without the holder -1.9 to
--2.6 mV per nA, failure 29).
+rows gain and gain_ranges run, gives 72.3 to 77.7 mV/fC there at 10 nA
+(failure 38). The modes sweep on the drawn core at that corner (`tclsh
+tools/modes.tcl ff_cold_hv_low`) was started and stopped unfinished, for
+time. In its place the pulse, linearity and recovery benches ran once on the
+drawn core at 60 nA times the range plus one (`signoff sim` with the
+leakage and range set, commit 2c09a0d), and met every limit, as the
+following table gives.
+
+| range, leakage | gain at 4 fC | INL | recovery after 8 fC |
+|---|---|---|---|
+| 0, 60 nA | 69.8 mV/fC | 0.51 % | 0.30 % |
+| 1, 120 nA | 74.3 mV/fC | 0.30 % | 0.32 % |
+| 2, 180 nA | 76.8 mV/fC | 0.11 % | 0.33 % |
+| 3, 240 nA | 78.3 mV/fC | 0.28 % | 0.34 % |
+
+Range 0 there can carry no more than its capacity (90 nA in the schematic
+table), so on the drawn core the largest leakage at that corner grows with
+the range as well, to at least 120, 180 and 240 nA; the exact figures were
+not swept. In the table 240 nA is the last step, so where ranges 2 and 3
+both show 240 nA (tt, ff_hot) every step was met and the capacity column
+(252 and 334 nA at tt) tells them apart. From 10 to 40 nA the baseline
+moves -0.03 to -0.05 mV per nA (without the holder -1.9 to -2.6 mV per nA,
+failure 29).
 
 ## 5. Noise budget
 
@@ -257,7 +281,7 @@ at ss_cold and 2 pF), are given in the following table.
 ## 7. Use
 
 ```
-make              # netlists, the drawn core, the booster probe copy
+make              # netlists, the drawn core, the booster and reset loop probe copies
 make sim          # the channel at typical: gain, peaking time, power and ENC
 make test         # tcltest cases, then signoff run on every configuration
 make crossings    # outside CI: each block's shortest bench at the crossings

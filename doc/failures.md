@@ -499,8 +499,9 @@ listed in signoff/pending with these three attempts. After the change
 schematic). ENC rose at ss, 70 C, 1.62 V, passives low: 825 e in range 0,
 where the branches are off (817 e before, the sinks' share), and 909 e in
 range 3 (888 e before), where the branches' lower resistance adds its
-thermal noise too, so the stretch row enc_ranges is missed in range 3
-(schematic).
+thermal noise too, so the stretch row enc_ranges is missed in range 3 on
+the schematic. On the drawn core the rows give 822 e in range 0 and 899.5 e
+in range 3, just inside the stretch row.
 
 ## 38. Gain above its window in range 3 at the fast, cold crossing
 
