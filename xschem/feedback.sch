@@ -274,7 +274,7 @@ mult=1}
 C {lab_pin.sym} 400 850 0 0 {name=l_Rdeg1a_P sig_type=std_logic lab=sa}
 C {lab_pin.sym} 400 910 0 0 {name=l_Rdeg1a_M sig_type=std_logic lab=r1a}
 C {lab_pin.sym} 380 880 0 1 {name=l_Rdeg1a_B sig_type=std_logic lab=vss}
-T {range pin rng0 adds R_deg's twin in parallel, rng1 two more: the conductance between the sources is 1, 2, 3, 4 times R_deg's with the tail, so F and the linear range stay those of range 0 and g_f follows the tail in every range} 460 860 0 0 0.2 0.2 {}
+T {range pin rng0 adds R_deg's twin in parallel, rng1 half of R_deg (twice its conductance): the conductance between the sources is 1, 2, 3, 4 times R_deg's with the tail, so F and the linear range stay those of range 0 and g_f follows the tail in every range} 460 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 880 0 0 {name=Msw1
 L=0.5
 W=1
@@ -291,7 +291,7 @@ C {lab_pin.sym} 940 850 0 0 {name=l_Msw1_D sig_type=std_logic lab=r1a}
 C {lab_pin.sym} 900 880 0 1 {name=l_Msw1_G sig_type=std_logic lab=rng0}
 C {lab_pin.sym} 940 910 0 0 {name=l_Msw1_S sig_type=std_logic lab=r1b}
 C {lab_pin.sym} 940 880 0 0 {name=l_Msw1_B sig_type=std_logic lab=vss}
-T {switch amid its branch, where both ends stand at the sources' common level (0.3 V): full overdrive at 1.62 V, 3 kohm on, under 0.4 % of the branch} 980 860 0 0 0.2 0.2 {}
+T {switch amid its branch, where both ends stand at the sources' common level (0.15 to 0.3 V): full overdrive at 1.62 V, 2.4 to 4 kohm on, under 0.5 % of the branch} 980 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1440 880 0 0 {name=Rdeg1b
 W=0.35
 L=440
