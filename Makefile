@@ -12,13 +12,20 @@ MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN     := feedback preamp bias
 JOBS      := 4
 
-.PHONY: all netlists probe layout layout-png sim test tcltest signoff crossings noise-budget modes clean
+.PHONY: all netlists probe model layout layout-png sim test tcltest signoff crossings noise-budget modes records plots schematics clean
 
-all: netlists layout probe
+all: netlists layout probe model
 
 netlists: $(NETLISTS)
 
 probe: build/netlist/preamp_probe.spice build/netlist/feedback_probe.spice
+
+model: build/model/holvane.osdi
+
+# the channel's Verilog-A model, compiled for ngspice
+build/model/holvane.osdi: model/holvane.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # xschem leaf cells, each netlisted as a subcircuit with its port order
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
@@ -84,6 +91,27 @@ noise-budget: all
 	    signoff sim signoff/crossings/crossings.toml noise_budget --corner $$corner \
 	        --schematic --at cdet=5p --at ileak=10n --out build/noise-budget/$$corner || exit 1; \
 	done
+
+# outside CI: the records that the model carries (linearity, pile-up,
+# overload), each corner a job, its model fitted there from block runs
+RECORD_CORNERS := tt ss_cold ff_hot
+records: all
+	$(MAKE) $(RECORD_CORNERS:%=build/records/%.rec)
+	tclsh tools/records.tcl write doc/records build/records $(RECORD_CORNERS)
+
+build/records/%.rec: FORCE
+	@mkdir -p build/records
+	tclsh tools/records.tcl run build/records $*
+
+# outside CI: the datasheet's plots, from ngspice runs and the records
+plots: all
+	tclsh tools/plots.tcl --jobs $(JOBS) doc/plots $(RECORD_CORNERS)
+
+# the leaf schematics as PNG, for the datasheet
+schematics:
+	tools/schematics.sh doc/schematics $(CELLS)
+
+FORCE:
 
 test: tcltest signoff
 

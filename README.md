@@ -288,6 +288,10 @@ make crossings    # outside CI: each block's shortest bench at the crossings
 make modes        # outside CI: the range modes table
 make noise-budget # outside CI: ENC by contributor, schematic
 make layout-png   # the layout picture
+make model        # the Verilog-A model, compiled by OpenVAF (part of make)
+make records      # outside CI: the model's linearity, pile-up and overload records
+make plots        # outside CI: the datasheet's plots (after make records)
+make schematics   # the leaf schematics as PNG, for the datasheet
 ```
 
 `make` writes the xschem netlists into `build/netlist/` and the layout into
@@ -302,6 +306,7 @@ The project needs the following tools on the PATH.
 | tool | use |
 |---|---|
 | ngspice 45 | every simulation |
+| OpenVAF | compiles the Verilog-A model to OSDI for ngspice |
 | xschem | netlists of the leaf cells |
 | magic, netgen, klayout | the drawn core, its DRC, LVS and extraction (through signoff) |
 | tclsh 8.6 with tcltest and tcllib | measurement code and its tests |
@@ -319,7 +324,8 @@ KLayout's Python module in `$PYTHON_EXE`.
 | spice/ | upper levels, hand-written SPICE |
 | layout/ | the Magic script of the drawn core and its picture's renderer |
 | benches/ | ngspice decks, one a bench, sharing common.inc |
-| tools/ | measurement code (ENC, noise budget, INL, loop gain, margins, crossings, modes), Tcl |
+| model/ | the channel's Verilog-A model |
+| tools/ | measurement code (ENC, noise budget, INL, loop gain, margins, crossings, modes), the model's fit and bench, records, plots, the datasheet's tables, Tcl |
 | tests/ | tcltest cases; tests/faults/ holds the planted faults |
 | signoff/ | configurations, locked limits and the pending list |
-| doc/ | design review, design failures, crossings, modes, layout picture |
+| doc/ | datasheet (and its template), design review, design failures, crossings, modes, records, plots, schematic and layout pictures |

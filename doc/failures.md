@@ -526,3 +526,44 @@ and 52.9 mV/fC at ff_hot_lv_high in range 0, the least. On the schematic
 netlists that corner gives 77.1 and 86.1 mV/fC in ranges 0 and 3: their
 estimated wire loads are lighter than the drawn core's, so the modes table,
 which runs on the schematic, misses the gain there.
+
+## 39. A model compiled wrongly by OpenVAF
+
+The first Verilog-A model (model/holvane.va) wrote the capacitance at the
+shaper's node x as one parameter, `I(x) <+ c_x * ddt(V(x))`. Compiled by
+OpenVAF and run in ngspice, it gave a 4 fC peak of 181.6 mV at tt, where a
+plain linear SPICE replica of the same equations with the same card gave
+237.8 mV (a tanh and a bow that the replica leaves out account for 0.3 %).
+Written as `ddt(c_x V(x))` or as one statement with the copies' current it
+gave the same wrong figure; written as `(c_xw + ncopy * c_fx) * ddt(V(x))`,
+with the copies' count in it, it gave 238.4 mV, as the replica does. The
+cause inside the compiler was not found. Fix: the capacitance at x is the
+wire plus ten times a copy's own load, in that form, and tests/model.test
+now runs the compiled model against the replica on every `make test` and
+fails beyond 1 % (it fails on the wrongly compiled file).
+
+## 40. The model's peak error at ff_hot
+
+The bench `model` fits the model at each corner from block runs and runs it
+against the transistor channel on a 4 fC hit at 0 and 10 nA. Three fits of
+the feedback cell's capacitances were tried; the model is lower than the
+transistors at ff_hot in each, and grows lower still with leakage (the
+transistors' peak rises 0.9 % from 0 to 10 nA there, the model's falls
+0.2 %):
+1. C_f and the copies' load on x from Im(y)/w at 10 MHz: 2.26 % at tt and
+   4.27 % at ff_cold_hv_low (ff_hot was not run with this fit).
+2. Both at 100 MHz, above the pair's lead capacitors and its mirrors' poles,
+   which move Im(y)/w between 37 and 58 fF from 0.1 to 10 MHz: 4.96 % at
+   ff_hot (3.96 % without leakage), 2.78 % at ff_cold_hv_low, 2.01 % at
+   ss_hot_lv_low, 1.80 % at ff_hot_lv_high, 1.74 % at tt, 0.82 % at ss_cold.
+3. C_f at 20 MHz and the capacitance at x from the whole shaper at 20 MHz:
+   the model 8 to 12 % high at every corner (7.9 % at ff_hot, 11.5 % at
+   tt): the R1 path through the amplifier's finite gain spoils Im(1/Z) at x
+   there.
+The second is kept. The cause at ff_hot is the part of the copies'
+response that a static g_f and one capacitance leave out: the transistor
+shaper passes 5 to 15 % more than the model's above 18 MHz there (an AC run
+of the shaper alone against the model's equations). A transconductor with
+its own lead and poles in the model is the next step. The row stays in
+signoff/pending with these attempts; its figures are those of the run in
+the README.
