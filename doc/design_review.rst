@@ -964,3 +964,29 @@ by 20 us in ranges 0 and 3). It ran no mismatch, no extracted netlist, no
 sf or fs corner for the leakage or the reset loop, and found no figure for
 the specification's 70 deg row from its own opening of the whole feedback
 port.
+
+10. Findings of the schematic redraw, not checked yet
+------------------------------------------------------
+
+The leaf schematics were redrawn with wires by three helpers, each told to
+keep every netlist unchanged (checked by sorted netlist comparison for all
+six cells, before and after) and to list, not fix, anything odd. No change
+to the architecture was made, so no review was run. The helpers' finds are
+listed as they gave them; none has been checked against a simulation yet,
+and the netlists are unchanged, so they concern comments only.
+
+* bias: the resistor comments disagree with the value that the kit symbol
+  shows by its own formula: Rsh (L 210) ~215 kohm against 232 k, Rfb (L 75)
+  70 kohm against 83 k, Rffb and Rfsh (L 215) 200 kohm against 238 k.
+* preamp: Rf (L 540) ~490 kohm against 596 k; blh: Rf (L 330) ~300 kohm
+  against 364.5 k, Rs (L 165) ~150 kohm against 182.6 k. The comments may
+  come from the model's simulated resistance at a corner.
+* shaper_amp: the Rz note says ~5.7 kohm, the symbol 6518 ohm (W 0.35, L 6);
+  Rz uses res_high_po where drawn cells use res_high_po_0p35 (shaper_amp is
+  not drawn). The Mref note says "the tail and sink doubled alike", but only
+  Mt is twice Mref (W 8 against 4); the sink M7 is W 22, 5.5 times Mref.
+* feedback: the Ma note writes F = 1 + g_m R_deg/2, the Rdeg note
+  F = 1 + n g_m R/2 (the factor n differs); the Msw2 note gives its branch
+  as 0.44 Mohm, where the symbol's formula gives about 0.49 Mohm for
+  2 x 220 um.
+* bias: its title has a double space (kept as it was).

@@ -4,6 +4,8 @@
 * cells.spice, common.inc, range.inc, shaper.spice, holvane.spice) beside
 * hits.inc; tstop and tmax set there. Writes wave.dat: time, v(out).
 .param cdet=5p
+.csparam tstop={tstop}
+.csparam tmax={tmax}
 .include header.spice
 .include cells.spice
 .include common.inc
@@ -14,7 +16,7 @@
 xdut in out iref rng0 rng1 vdd 0 holvane
 .control
 save v(out)
-tran 0.1n {tstop} 0 {tmax}
+tran 0.1n $&tstop 0 $&tmax
 meas tran base_w find v(out) at=100n
 echo "base_v = $&base_w"
 wrdata wave.dat v(out)

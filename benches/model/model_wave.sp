@@ -3,6 +3,8 @@
 * common.inc, params.inc, holvane.osdi) beside hits.inc, the hits as one PWL
 * source `ihit`; tstop and tmax set there. Writes wave.dat: time, v(out).
 .param cdet=5p
+.csparam tstop={tstop}
+.csparam tmax={tmax}
 .include header.spice
 .include common.inc
 .include params.inc
@@ -11,7 +13,7 @@ ndut in out holvane
 .control
 pre_osdi holvane.osdi
 save v(out)
-tran 0.1n {tstop} 0 {tmax}
+tran 0.1n $&tstop 0 $&tmax
 meas tran base_w find v(out) at=100n
 echo "base_v = $&base_w"
 wrdata wave.dat v(out)
