@@ -1,5 +1,7 @@
 # Crossings
 
+Since commit 2c09a0d the circuit has changed only in its drawings: the xschem sheets were redrawn with wires at commit 70abaa2, and their netlists are identical to the old ones (sorted comparison of all six cells); spice/ and layout/ are unchanged. These figures were not rerun; CI's run of 70abaa2 gave the same worst figure in every row of signoff/holvane.toml.
+
 The table gives each block's shortest bench at the crossings that the
 specification's ranges allow, simulated once outside CI on the cells of
 signoff/holvane.toml (schematic netlists, or the extracted layout where a

@@ -3,6 +3,8 @@
 
 ## 1. Description
 
+Since commit 2c09a0d the circuit has changed only in its drawings: the xschem sheets were redrawn with wires at commit 70abaa2, and their netlists are identical to the old ones (sorted comparison of all six cells); spice/ and layout/ are unchanged. The modes table and the noise budget below come from 2c09a0d and were not rerun; CI's run of 70abaa2 gave the same worst figure in every row of signoff/holvane.toml.
+
 Holvane is one analog readout channel for silicon strip detectors, in the
 SKY130 kit (sky130A). It turns the charge of a hit on a 5 pF strip into a
 CR-RC pulse at the output that peaks about 25 ns after the hit, linear to

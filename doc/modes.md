@@ -1,5 +1,7 @@
 # Range modes
 
+Since commit 2c09a0d the circuit has changed only in its drawings: the xschem sheets were redrawn with wires at commit 70abaa2, and their netlists are identical to the old ones (sorted comparison of all six cells); spice/ and layout/ are unchanged. These figures were not rerun; CI's run of 70abaa2 gave the same worst figure in every row of signoff/holvane.toml.
+
 The range pins scale every feedback tail, the main cell's and the ten
 copies', by 1, 2, 3 and 4. The table was written by `make modes`
 (tools/modes.tcl) on the circuit of commit 2c09a0d from `signoff sim` runs of signoff/holvane.toml at each of
