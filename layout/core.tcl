@@ -44,16 +44,17 @@
 # vss columns: each sink's at a strip's end, the left in one strip and the
 # right in the other, so that all four nets have their centroid at the
 # arrangement's centre in both directions.
-# Each 4:1 PMOS mirror is D D O D D, its output amid its diode's fingers; the
-# NMOS mirror shares one source, and the cascode over its diode (Mndc) is
-# the output cascode's twin. In the bias cell Mnt's 28 units are one
-# strip; the PMOS bank on p0 (all L=2) is one row with Mp0 amid its outputs;
-# the range sources are one strip 2 0 1 2 (Mpt2 either side of Mpt0 and
-# Mpt1); Mnpre's two fingers stand either side of Mn0 and Mn1, which share a
-# source; the resistors are series segments of the generator's 0.35 um
-# resistor. In the preamplifier the load and its reference (10:1) are one
-# strip of equal fingers, Mref's two amid Mld's twenty; the input device
-# stands in its own ring on wide straps, the booster Mbp in a well of its own.
+# Each 8:1 PMOS mirror is D D D D O D D D D, its output amid its diode's
+# fingers; the NMOS mirror shares one source, and the cascode over its diode
+# (Mndc) is the output cascode's twin. In the bias cell Mnt's 28 units are
+# one strip; the PMOS bank on p0 (all L=2) is one row with Mp0 amid its
+# outputs; the range sources are one strip 2 0 1 2 (Mpt2 either side of Mpt0
+# and Mpt1); Mnpre's two fingers stand either side of Mn0 and Mn1, which
+# share a source; the resistors are series segments of the generator's
+# 0.35 um resistor. In the preamplifier the load and its reference (10:1)
+# are one strip of equal fingers, Mref's two amid Mld's twenty; the input
+# device stands in its own ring on wide straps, the booster Mbp in a well of
+# its own.
 #
 # Every size is in the tables below; all placement follows from them.
 
@@ -64,10 +65,10 @@
 set size(fb,pair) {w 4 l 1 nf 2}   ;# Ma, Mb: W=4 L=1 (lvt), m=2 each: two fingers each, A B B A
 set size(fb,Mt)   {w 1 l 3 nf 8}   ;# Mta, Mtb: split tails, 8 units each of Mnt's W=1 L=3
 set size(fb,Mc)   {w 1 l 3 nf 4}   ;# Mca, Mcb: standing-current sinks, 4 units each (half a tail)
-set size(fb,Mda)  {w 3.35 l 1.25 nf 4} ;# Mda: PMOS mirror diode, 4 fingers
-set size(fb,Moa)  {w 3.35 l 1.25 nf 1} ;# Moa: its output, 1 finger, 4:1
-set size(fb,Mdb)  {w 2 l 2 nf 4}   ;# Mdb: PMOS mirror diode, 4 fingers
-set size(fb,Mob)  {w 2 l 2 nf 1}   ;# Mob: its output, 1 finger, 4:1
+set size(fb,Mda)  {w 3.35 l 1.25 nf 8} ;# Mda: PMOS mirror diode, 8 fingers
+set size(fb,Moa)  {w 3.35 l 1.25 nf 1} ;# Moa: its output, 1 finger, 8:1
+set size(fb,Mdb)  {w 2 l 2 nf 8}   ;# Mdb: PMOS mirror diode, 8 fingers
+set size(fb,Mob)  {w 2 l 2 nf 1}   ;# Mob: its output, 1 finger, 8:1
 set size(fb,Mn)   {w 2 l 2 nf 1}   ;# Mnd, Mno: NMOS mirror, one shared diffusion
 set size(fb,Mnc)  {w 2.5 l 0.5 nf 4} ;# output cascode Mnc and its twin Mndc: W=10 (lvt) in four fingers each
 set size(fb,Cf)   {w 4.85 l 4.85}  ;# C_f, one 50 fF MIM unit
@@ -660,7 +661,7 @@ proc newcell {name} {
 #              it on its axis, over its drains' straps, Cdga and over that
 #              Cdgb, mirrored
 #   channel g  the pair's gates, then the PMOS gates
-#   PMOS row   Mdb D D O D D, then Mda D D O D D, in one well
+#   PMOS row   Mdb D D D D O D D D D, then Mda likewise, in one well
 #   channel p  the PMOS sources and drains
 # Spines for the ports right of the PMOS row, `in` last (over Mnc) against
 # C_f's bottom plate, C_f beside the PMOS row; the inner nets that change
@@ -730,18 +731,18 @@ proc draw_feedback {} {
     set mnc [mos ${n18}_lvt fb,Mnc topc 0 botc 1]
     if {[dict get $size(fb,Msw) nf] != 1} {error "the range switches are written for one finger each"}
     set msw [mos $n18 fb,Msw topc 0 botc 1]
-    # each PMOS mirror: its diode in two halves of two fingers, its output's
-    # one finger between them
+    # each PMOS mirror: its diode in two like halves, its output's one
+    # finger between them
     foreach {d o} {Mda Moa Mdb Mob} {
-        if {[dict get $size(fb,$d) nf] != 4 || [dict get $size(fb,$o) nf] != 1} {
-            error "the PMOS mirrors are written as D D O D D"
+        if {[dict get $size(fb,$d) nf] % 2 || [dict get $size(fb,$o) nf] != 1} {
+            error "the PMOS mirrors are written as two halves of a diode about one output finger"
         }
     }
     dict with size(fb,Mda) {}
-    set mda [mkdev $p18 w $w l $l nf 2 guard 0 topc 0 botc 1]
+    set mda [mkdev $p18 w $w l $l nf [expr {$nf/2}] guard 0 topc 0 botc 1]
     set moa [mos $p18 fb,Moa topc 0 botc 1]
     dict with size(fb,Mdb) {}
-    set mdb [mkdev $p18 w $w l $l nf 2 guard 0 topc 0 botc 1]
+    set mdb [mkdev $p18 w $w l $l nf [expr {$nf/2}] guard 0 topc 0 botc 1]
     set mob [mos $p18 fb,Mob topc 0 botc 1]
     dict with size(fb,Cf) {}
     set cf [mkdev sky130_fd_pr__cap_mim_m3_1 w $w l $l]

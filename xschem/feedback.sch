@@ -112,7 +112,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 400 380 0 1 {name=l_Ma_B sig_type=std_logic lab=vss}
-T {pair, weak inversion, each source on its own tail: g_f = I_tail/(8 n U_T F),
+T {pair, weak inversion, each source on its own tail: g_f = I_tail/(16 n U_T F),
 F = 1 + g_m R_deg/2; W/L 4 at 160 nA a side holds V_GS, and so the tails'
 margin, at 8 um2 a side, a gate load on pre that the loop margin allows;
 two fingers a side for the common centroid} 520 310 0 0 0.2 0.2 {}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1320 260 0 1 {name=l_Mcb_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 230 0 0 {name=l_Mcb_B sig_type=std_logic lab=vss}
 T {the same through Mdb and,
 a quarter of it, through the
-NMOS mirror; the quarters of
+NMOS mirror; the eighths of
 Mca and Mcb cancel at the
 output} 1040 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 380 80 0 0 {name=Mda
@@ -195,14 +195,14 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=4 m=4
+mult=8 m=8
 model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 400 80 0 1 {name=l_Mda_B sig_type=std_logic lab=vdd}
-T {four fingers against Moa's one; plain pfet for its A_VT; L 1.25, so that da's pole,
-the reset loop's largest lag, stands well above g_f/(2 pi C_f) in range 3
-(60.2 deg at L 1.5, 63.2 deg at 1.25; range 3, 10 pF, ss_hot_lv_low, schematic)} 160 -62 0 0 0.2 0.2 {}
+T {eight fingers against Moa's one: g_f/(2 pi C_f) then stays under a third of the
+preamplifier loop's 10 pF crossover in range 3 (pm_ranges); plain pfet for its A_VT;
+L 1.25, so that da's pole stands well above the reset crossover} 160 -62 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 80 0 0 {name=Moa
 L=1.25
 W=3.35
@@ -217,7 +217,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1880 80 0 0 {name=l_Moa_G sig_type=std_logic lab=da}
 C {lab_pin.sym} 1920 80 0 1 {name=l_Moa_B sig_type=std_logic lab=vdd}
-T {sources (i_a + I_Mca)/4; 4.2 um2 a finger since this ratio
+T {sources (i_a + I_Mca)/8; 4.2 um2 a finger since this ratio
 sets most of the main-to-copy match, W/L 2.7 for V_DS margin
 in the copies, whose drain is at x} 1840 -62 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 80 0 1 {name=Mdb
@@ -228,12 +228,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=4 m=4
+mult=8 m=8
 model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1480 80 0 0 {name=l_Mdb_B sig_type=std_logic lab=vdd}
-T {four fingers against Mob's one} 1330 -37 0 0 0.2 0.2 {}
+T {eight fingers against Mob's one} 1330 -37 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 80 0 0 {name=Mob
 L=2
 W=2
@@ -247,7 +247,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1680 80 0 1 {name=l_Mob_B sig_type=std_logic lab=vdd}
-T {(i_b + I_Mcb)/4 into
+T {(i_b + I_Mcb)/8 into
 the NMOS mirror} 1600 -37 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 1040 0 1 {name=Mnd
 L=2
@@ -279,7 +279,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1920 1040 0 1 {name=l_Mno_B sig_type=std_logic lab=vss}
-T {sinks (i_b + I_Mcb)/4} 2025 1035 0 0 0.2 0.2 {}
+T {sinks (i_b + I_Mcb)/8} 2025 1035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 560 0 0 {name=Mnc
 L=0.5
 W=10
