@@ -51,6 +51,7 @@ set runs {
     boostp     {}                        {pm_deg {60 -}}
     linearity  {ileak=10n}               {inl_pct {- 2}}
     recovery_range {qin=8f ileak=10n range=3} {recovery_pct {- 2} pre_undershoot_pct {- -}}
+    loop_range {cdet=10p range=3}        {pm_deg {70 -}}
     resetloop  {cdet=10p range=3}        {pm_deg {60 -}}
     margin     {ileak=0 range=3}         {margin_mv {50 -}}
     tail       {}                        {tail_ratio1 {1.9 2.1} tail_ratio2 {2.85 3.15} tail_ratio3 {3.8 4.2}}
