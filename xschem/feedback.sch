@@ -183,7 +183,7 @@ C {lab_pin.sym} 1360 230 0 1 {name=l_Mcb_G sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1320 260 0 1 {name=l_Mcb_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 230 0 0 {name=l_Mcb_B sig_type=std_logic lab=vss}
 T {the same through Mdb and,
-a quarter of it, through the
+an eighth of it, through the
 NMOS mirror; the eighths of
 Mca and Mcb cancel at the
 output} 1040 160 0 0 0.2 0.2 {}
