@@ -119,7 +119,7 @@ set size(bi,Mpsr)   {w 8 l 2 nf 2}    ;# vref_sh source, W=16 (lvt)
 set size(bi,Mpcn)   {w 6.4 l 2 nf 1}  ;# Mpcn, Mpfb: W=6.4 (lvt), 2 uA each
 set size(bi,Mpt)    {w 3.2 l 4 nf 4}  ;# Mpt0, Mpt1, Mpt2 (1:1:2, lvt): one strip 2 0 1 2
 # resistors, 0.35 um wide, an even number of equal segments in series
-set size(bi,Rfb)    {l 15 nx 4}       ;# L=60
+set size(bi,Rfb)    {l 18.75 nx 4}    ;# L=75
 set size(bi,Rsh)    {l 21.0 nx 10}    ;# L=210
 set size(bi,Rf)     {l 21.5 nx 10}    ;# Rffb, Rfsh: L=215 each
 set size(bi,C)      {w 22 l 22}       ;# Cfb, Csh: 1 pF MIMs

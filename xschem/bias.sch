@@ -330,18 +330,15 @@ N 3060 540 3060 570 {lab=nfb}
 C {lab_pin.sym} 3060 540 0 1 {name=l_nfb sig_type=std_logic lab=nfb}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3060 600 0 0 {name=Rfb
 W=0.35
-L=60
+L=75
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 N 3040 600 2980 600 {lab=vss}
 C {lab_pin.sym} 2980 600 0 0 {name=l_Rfb_B sig_type=std_logic lab=vss}
 N 3060 630 3060 940 {lab=vss}
-T {L 60: the tail node sits ~0.14 V
-up at tt, low enough that pc stays
-clear at the top of an 8 fC hit
-with 10 nA at fs, -30 C; lower would
-cost the feedback tails' margin} 3176 590 0 0 0.2 0.2 {}
+T {70 kohm: with the density step
+the tail node sits ~0.2 V up} 3176 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3160 340 3 0 {name=Rffb
 W=0.35
 L=215
