@@ -892,10 +892,15 @@ project's. The changes are listed first.
        crossing with passives low is a sixth corner of the project's
        configuration
      - rows gain, gain_ranges (new), tpeak
+   * - L6
+     - Feedback PMOS mirrors 8:1 (were 4:1): at 10 pF the preamplifier
+       loop's margin fell to 55.2 deg (range 3, ff_hot) as g_f/(2 pi C_f)
+       neared its crossover; half the g_f gives 75.5 deg
+     - rows pm_ranges (new), pm, reset_pm
 
 The review of L1 reported the following findings. Its figures are from its
 own runs on the schematic netlists; the project's runs that answer them
-are named in the last column. L2 to L5 were made after the review and were
+are named in the last column. L2 to L6 were made after the review and were
 not reviewed again.
 
 .. list-table::
@@ -916,11 +921,9 @@ not reviewed again.
        swung 5.6 % of its peak against the signal at 100 ns after 8 fC.
        No row saw it: recovery stayed at 0.1 %
      - serious
-     - mended in part by L2 to L4 (failure 37). On the drawn core the
-       row gives 66.2 deg at least with 5 pF and 60.8 deg at ff_hot with
-       10 pF, range 3, but 58.6 deg at ss, 70 C, 1.62 V, passives low,
-       10 pF, range 3 (62.9 deg on the schematic), which stays on
-       signoff/pending after three attempts. ``pre`` undershoots 0.5 % at
+     - mended by L2 to L4 and L6 (failures 37 and 41). On the drawn
+       core the row gives 66.7 deg at least (ss, 70 C, 1.62 V, passives
+       low, 10 pF, range 3). ``pre`` undershoots 1.06 % at
        most after 8 fC in range 3 at the crossings
      - row reset_pm (resetloop bench, every range, 5 and 10 pF);
        recovery's ``pre_undershoot_pct`` (range 3 at the crossings)

@@ -567,3 +567,58 @@ of the shaper alone against the model's equations). A transconductor with
 its own lead and poles in the model is the next step. The row stays in
 signoff/pending with these attempts; its figures are those of the run in
 the README.
+
+## 41. Preamplifier loop margin lost with 10 pF in the upper ranges
+
+The loop bench ran in range 0 alone, and the row pm names only the
+detector's capacitance. With the range straps (row pm_ranges, bench
+loop_range) the margin at 10 pF was 55.23 deg in range 3 at ff_hot,
+55.61 deg at ss, 70 C, 1.62 V, passives low, 61.88 deg at tt, and
+61.19 deg in range 2 at ff_hot (extracted core); at 2 pF every range kept
+71.58 deg. The feedback admittance g_f + s C_f in front of the detector
+puts a pole at g_f/(2 pi C_in) and a zero at g_f/(2 pi C_f) in the
+return ratio, with a lag near 90 deg between them, and about
+atan(f_z/f_c) of it is left at the crossover f_c. The switched
+degeneration (failure 36) made f_z 3.4 to 4.8 MHz in range 3 (g_f 1.08 to
+1.49 uS), against a 10 pF crossover of 9.6 to 16.6 MHz, and the lead
+capacitors across the degeneration (failure 37) raise g_f further near
+f_c. The resetloop bench breaks the loop at the pair's gate with C_f's
+loop closed, another return ratio, so no row measured this margin above
+range 0.
+
+Fix: each PMOS mirror of the feedback cell 8:1 (eight diode
+fingers against one, were four), which halves g_f and f_z in every range;
+the larger diodes' poles also filter the lead capacitors' rise. On the
+schematic, ff_hot, range 3, 10 pF went from 54.80 to 74.25 deg, and the
+drawn core's rows gave pm_ranges 71.61 deg at least and 75.48 deg at 10 pF
+(ff_hot, range 3), with reset_pm at least 66.67 deg (58.64 before). The
+crossings run then found INL 3.05 % at fs, -30 C, 1.62 V, passives high,
+and 1.99 % with passives low (0.75 and 0.77 % before): with half the g_f,
+10 nA holds `pre`, and pc with it, twice as far above vref_fb (72 mV
+there), and at the top of an 8 fC hit pc came within 0.11 V of n3. The
+PMOS cascode lost gain and the preamplifier handed its charge on late
+(`pre` reached the same step, `sh` 12 % short, on the schematic).
+
+Attempts at that INL, on the drawn core unless named: Rfb in the bias cell
+at 60 um (was 75), which puts vref_fb, `pre` and pc 38 mV lower at tt, gave
+1.39 and 1.26 % with the feedback tails' least margin 59.7 mV (85.8 mV
+before); 65 um gave 1.87 and 1.47 % with 68.4 mV. The whole sign-off run
+of the 60 um step (commit 2a52872, stopped after the model bench) then
+gave the model's error as 4.06 % at ss_hot_lv_low, past its 3 % limit
+there, and 10.5 % at ff_hot: the fitted open-loop gain of the
+preamplifier at ff_hot was 1.15e4 (1.43e4 with the 4:1 cell and Rfb at
+75 um), and the model's single-pole preamplifier lost 4.9 % of its peak
+where the transistors lost 1.5 %. Rfb went back to 75 um. A wider PMOS cascode (W 150 or
+175, schematic) gave 2.79 and 2.63 %. A larger C_f with more capacitance
+at pc halves f_z at the same g_f and halves pc's swing; tried on the
+schematic (C_f 100 fF, 0.17 to 0.3 pF at pc, R1 halved), it gave
+INL 0.04 % there but put the peaking time 1.2 to 1.7 ns later, an
+estimated 32.1 to 32.6 ns on the drawn core at ff_hot_lv_high, and was
+not taken. The INL at the
+two fs crossings stays listed in signoff/pending.
+
+The feedback's saturation current halves with g_f (38 to 42 nA at +-1 V
+in range 0), and so does the leakage that `pre` carries within its
+headroom (doc/modes.md). The figures of the final circuit are those of
+the README; the model's error at ff_hot grew from 4.96 to 6.14 %
+(failure 40).
