@@ -162,11 +162,7 @@ C {lab_pin.sym} 560 260 0 0 {name=l_Mca_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 230 0 1 {name=l_Mca_B sig_type=std_logic lab=vss}
 T {standing current of half a tail (4 units) through Mda:
 it holds the mirror poles well above the reset crossover,
-which grows with g_f in every range (reset loop, range 3,
-10 pF, ss_hot_lv_low, with the lead C: 57.8 deg with
-2 units, 60.2 with 4, schematic), at 1.5 % more ENC in
-range 0 (829 against 817 e at ss_hot_lv_low, schematic;
-doc/failures.md)} 690 160 0 0 0.2 0.2 {}
+which grows with g_f in every range (doc/failures.md, 37)} 690 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 230 0 1 {name=Mcb
 L=3
 W=1
@@ -433,8 +429,5 @@ one bottom plate: the zero 1/(R_deg C)
 follows the switched R_deg, so it stands at
 the same fraction of the reset crossover
 g_f/(2 pi C_f) in every range and offsets
-the mirror poles' lag there (reset loop,
-range 3, 10 pF, ss_hot_lv_low: 48.6 deg
-without it and with 2-unit sinks, 60.2 deg
-with both changes, schematic)} 1140 800 0 0 0.2 0.2 {}
+the mirror poles' lag there (doc/failures.md, 37)} 1140 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 680 2 1 {name=Cdgb model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
