@@ -54,8 +54,8 @@ ss_hot_lv_low (ss, 1.62 V, 70 C, passives low, the most noise) and
 ff_cold_hv_low (ff, 1.98 V, -30 C, passives low, the most gain). All
 figures come from one run of `signoff run signoff/holvane.toml -j 6` on the
 circuit of commit e9ae901 (5873 s, with the crossings and the range modes
-running beside it; the circuit as committed differs from it in one
-comment). It
+running beside it; the circuit as committed differs from it only in
+comments of xschem/feedback.sch, with the same netlist). It
 ended in SIGNOFF FAIL because the row reset_pm, met now, was still on
 signoff/pending. CI's run on a clean clone of commit 098bc21, with that
 row removed, gave the same worst figure in every row and ended in SIGNOFF
