@@ -89,7 +89,9 @@ row's first condition; the worst figure's conditions are given. Each figure
 comes from the transistor channel with the drawn core (preamplifier, feedback
 cells, bias) extracted, capacitance only, and the other cells as schematics
 with estimated wire loads, except the model row. ENC is an estimate from
-.noise. Every figure is untrimmed.
+.noise. Every figure is untrimmed. The committed circuit differs from that
+of the runs named in this datasheet only in comments of the feedback
+schematic; its netlists are the same.
 
 | row | what | conditions of the worst | min | typ | max | limit | unit | status | source |
 |---|---|---|---|---|---|---|---|---|---|
