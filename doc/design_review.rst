@@ -897,10 +897,15 @@ project's. The changes are listed first.
        loop's margin fell to 55.2 deg (range 3, ff_hot) as g_f/(2 pi C_f)
        neared its crossover; half the g_f gives 75.5 deg
      - rows pm_ranges (new), pm, reset_pm
+   * - L7
+     - Preamplifier follower at ~67 uA in nine fingers (was ~47 uA in six):
+       at ss, -30 C, 1.98 V, passives high the loop crossed over 12 % higher
+       and kept 68.4 deg; now 72.4 deg
+     - corner ss_cold_hv_high (new); rows pm, pm_ranges
 
 The review of L1 reported the following findings. Its figures are from its
 own runs on the schematic netlists; the project's runs that answer them
-are named in the last column. L2 to L6 were made after the review and were
+are named in the last column. L2 to L7 were made after the review and were
 not reviewed again.
 
 .. list-table::

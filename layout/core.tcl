@@ -96,8 +96,8 @@ set size(pa,Mbpd)   {w 0.5 l 2 nf 1}     ;# Mbpd, Mbpm: 1:1 NMOS mirror, one dif
 set size(pa,Mbpl)   {w 2.8 l 2 nf 1}     ;# booster output load (pfet lvt), ~4 uA
 set size(pa,Mpn)    {w 10 l 2 nf 1}      ;# vbn branch (lvt)
 set size(pa,Mnd)    {w 2 l 1 nf 2}       ;# vbn diode, W=4
-set size(pa,Mfol)   {w 10 l 0.6 nf 6}    ;# follower, native 3.3 V, W=60
-set size(pa,Mfs)    {w 2 l 1 nf 7}       ;# follower sink, W=14
+set size(pa,Mfol)   {w 10 l 0.6 nf 9}    ;# follower, native 3.3 V, W=90
+set size(pa,Mfs)    {w 2 l 1 nf 10}      ;# follower sink, W=20
 set size(pa,Mcf)    {w 20 l 1 nf 20}     ;# vbp filter capacitor (pfet lvt), short fingers: low channel resistance
 set size(pa,Mstart) {w 0.42 l 4 nf 1}    ;# start-up assist
 # Rf, 0.35 um wide, an even number of equal segments in series (each segment
@@ -343,14 +343,21 @@ proc strap {x y ch net {sw 0.26}} {
 }
 
 # straps come from two rows into one channel: stop if two of different nets
-# touch or come closer than the metal-1 spacing
+# touch or come closer than the metal-1 spacing, or two of one net stand
+# side by side closer than it without touching
 proc checkstraps {} {
     set s $::straps
     for {set a 0} {$a < [llength $s]} {incr a} {
         lassign [lindex $s $a] na ax1 ay1 ax2 ay2
         for {set b [expr {$a+1}]} {$b < [llength $s]} {incr b} {
             lassign [lindex $s $b] nb bx1 by1 bx2 by2
-            if {$na eq $nb} continue
+            if {$na eq $nb} {
+                set gap [expr {max($bx1-$ax2, $ax1-$bx2)}]
+                if {$gap > 0 && $gap < 0.1399 && $by1 < $ay2 && $ay1 < $by2} {
+                    error "straps of $na stand $gap apart: [lindex $s $a] [lindex $s $b]"
+                }
+                continue
+            }
             if {$bx1 < $ax2+0.1399 && $ax1 < $bx2+0.1399 && $by1 < $ay2+0.1399 && $ay1 < $by2+0.1399} {
                 error "straps of $na and $nb meet: [lindex $s $a] [lindex $s $b]"
             }
@@ -1058,9 +1065,12 @@ proc draw_preamp {} {
     set pdevs [list $Mbp $Mpn $Mbpl $Mcp $Mbnl $Mlr]
     set wellstep [expr {2*$ringspan + 2*$well + $wellgap}]
     lassign [offsets $pdevs [list $wellstep]] pxs
-    # Mcp's middle over the middle of Mfol and Mcn
+    # Mcp's middle over the middle of Mfol and Mcn, 0.15 um to the right:
+    # the two cascodes' pc straps meet in channel m, and with the nine
+    # follower fingers one pair stood 0.13 apart at the middle (0.01 to
+    # 0.29 um to the right clears every pair)
     set fol [lindex $nxs 3]; set cn [lindex $nxs 4]
-    set want [expr {($fol + $cn + [width $Mcn])/2.0 - [lindex $pxs 3] - [width $Mcp]/2.0}]
+    set want [expr {($fol + $cn + [width $Mcn])/2.0 - [lindex $pxs 3] - [width $Mcp]/2.0 + 0.15}]
     set nx0 [expr {$ringspan + 0.6}]
     set px0 [expr {$nx0 + $want}]
     set pmin [expr {$ringspan + $well + 0.6}]

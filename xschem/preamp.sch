@@ -209,8 +209,8 @@ spiceprefix=X
 T {NMOS reference, two 2/1 fingers} 2600 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 3160 470 0 0 {name=Mfol
 L=0.6
-W=60
-nf=6
+W=90
+nf=9
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -219,12 +219,15 @@ mult=1 m=1
 model=nfet_03v3_nvt
 spiceprefix=X
 }
-T {native follower, L >= 0.6 um; gm ~1 mS at ~47 uA
-puts its pole far above the loop's crossover} 3200 375 0 0 0.2 0.2 {}
+T {native follower, L >= 0.6 um; nine 10/0.6 fingers at ~67 uA:
+gm 1.5 to 1.8 mS; its lag at 73 MHz is 6.7 deg at ss, -30 C,
+1.98 V (schematic), where six fingers at ~47 uA lagged 9.3 and
+the loop lost its margin (doc/failures.md, 42); the width grew
+with the current, so V_GS, and the PMOS cascode's headroom, stay} 3200 375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3160 900 0 0 {name=Mfs
 L=1
-W=14
-nf=7
+W=20
+nf=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -233,7 +236,7 @@ mult=1 m=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {follower sink, seven 2/1 fingers against Mnd's two: ~47 uA} 3340 890 0 0 0.2 0.2 {}
+T {follower sink, ten 2/1 fingers against Mnd's two: ~67 uA} 3340 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 340 0 0 {name=Mcf
 L=1
 W=400

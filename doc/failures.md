@@ -622,3 +622,41 @@ in range 0), and so does the leakage that `pre` carries within its
 headroom (doc/modes.md). The figures of the final circuit are those of
 the README; the model's error at ff_hot grew from 4.96 to 6.14 %
 (failure 40).
+
+## 42. Preamplifier loop margin at slow, cold transistors and the high supply
+
+No corner of the project and no crossing ran ss at -30 C with 1.98 V. There,
+passives high, the loop bench on the drawn core gave 68.37 deg at
+64.73 MHz with 2 pF (71.50 deg at 57.67 MHz at ss_cold, 1.62 V), against
+at least 70. The input branch stands where it does at 1.62 V (n1 0.49 V,
+pc 0.87 V) and the extra supply stands across the PMOS cascode: n3 - pc
+rose from 0.44 to 0.78 V (schematic). Mcp's drain junction and its
+gate-drain charge at pc fell (capbd 31.6 to 28.2 fF, cdg -30.3 to
+-23.7 fF) and its gds from 277 to 212 uS, which also cuts the share of n3's
+capacitance that pc sees through the cascode. The preamplifier's
+gain-bandwidth rose 17 % with gm unchanged (6.55 and 6.61 mS), and the
+loop crossed over nearer the follower's pole: the follower lagged 9.3 deg
+at 73 MHz, the cascodes about 14 (schematic).
+
+The corner is now the project's seventh, ss_cold_hv_high, and every row
+runs there. Fix: the follower's sink ten 2/1 fingers (were seven), ~67 uA
+(~47 uA before), and the follower nine 10/0.6 fingers (were six), so that
+its current density, V_GS and the PMOS cascode's headroom stay (pc 2 mV
+lower at the corner). Its gm rose to 1.5 to 1.8 mS, its lag at 73 MHz fell
+to 6.7 deg, and its wider gate adds capacitance at pc, so the crossover
+fell 5 %. Drawn core: 72.40 deg at 61.73 MHz with 2 pF and 83.80 deg with
+10 pF at the corner, 75.13 deg at ss_cold; core_pm 75.04 deg (71.42 before).
+The peaking time at ff_hot_lv_high, 10 nA, went from 30.55 to 31.05 ns
+(limit 32) and the power at typical from 1.113 to 1.148 mW (limit 1.2).
+The layout needed Mcp 0.15 um to the right: with the wider follower two pc
+straps of the two cascodes stood 0.13 um apart in channel m (a metal-1
+spacing error); layout/core.tcl's strap check now stops on that too.
+
+Other steps tried on the drawn core, each with its figure: a 20 to 40 fF
+capacitor from pc to vss gave 70.20 to 71.81 deg but put the peaking time
+at ff_hot_lv_high at 31.15 to 31.45 ns and lowered the gain there by 0.5
+to 0.8 mV/fC; the follower at ~67 uA with seven or eight fingers gave
+71.43 and 72.01 deg, with 30.75 and 30.95 ns, but its higher current
+density lifted pc and took the INL at fs, -30 C, 1.62 V, passives high,
+from 3.05 to 3.11 % (eight fingers); nine fingers give 2.89 %. The model's
+error at ff_hot is 6.11 % with the nine-finger follower (6.14 % before).
