@@ -4,7 +4,7 @@ The table gives each block's shortest bench at the crossings that the
 specification's ranges allow, simulated once outside CI on the cells of
 signoff/holvane.toml (schematic netlists, or the extracted layout where a
 cell has one) with `signoff sim`. It was written by `make crossings`
-(tools/crossings.tcl) on the circuit of commit 9fdb393. A miss is marked in bold; each is kept as a row at the
+(tools/crossings.tcl) on the circuit of commit d6d5ad1. A miss is marked in bold; each is kept as a row at the
 project's corners or listed in signoff/pending.
 
 The crossings are named in the following table.
@@ -26,22 +26,22 @@ The figures at each crossing are given in the following table.
 
 | bench | figure | limit | ss_cold_lv_low | ff_hot_lv_high | ff_hot_lv_low | ss_hot_lv_high | ss_hot_lv_low | tt_hot_high | tt_hot_low | ff_cold_hv_low | fs_cold_lv_high | fs_cold_lv_low |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pulse (qin=4f, ileak=10n) | gain_mv_fc | 45 to 80 | 61.999 | 51.77 | 56.658 | 52.197 | 56.476 | 53.862 | 59.096 | 66.825 | 52.928 | 59.99 |
-| pulse (qin=4f, ileak=10n) | tpeak_ns | 18 to 32 | 20.65 | 30.55 | 25.05 | 29.35 | 24.15 | 28.95 | 23.95 | 20.25 | 27.55 | 21.35 |
-| recovery (qin=8f, ileak=10n) | recovery_pct | <= 2 | 0.14344 | 0.13426 | 0.14246 | 0.11691 | 0.12399 | 0.1166 | 0.12982 | 0.16651 | 0.21316 | 0.18756 |
-| recovery (qin=8f, ileak=10n) | pre_undershoot_pct | printed | 0.00036607 | 0.0010342 | 0.00055458 | 0.0011081 | 0.00055066 | 0.0010203 | 0.00054607 | 0.00024028 | 0.00068014 | 0.00031967 |
-| noise (cdet=5p, ileak=10n) | enc_e | <= 900 | 664.63 | 709.51 | 794.84 | 738.84 | 821.71 | 736.09 | 811.98 | 651.66 | 595.71 | 655.63 |
-| loop (cdet=2p) | pm_deg | >= 70 | 75.99 | 76.143 | 81.267 | 73.977 | 78.416 | 73.294 | 78.492 | 75.887 | 74.06 | 77.639 |
-| loop (cdet=10p) | pm_deg | >= 70 | 85.158 | 85.17 | 85.979 | 84.55 | 85.39 | 83.901 | 85.07 | 84.587 | 84.905 | 85.733 |
-| shloop | pm_deg | >= 60 | 107.6 | 104.48 | 109.01 | 102.88 | 111.17 | 97.854 | 109.48 | 98.914 | 89.218 | 101.85 |
-| boostn | pm_deg | >= 60 | 83.446 | 92.085 | 99.8 | 83.23 | 87.168 | 87.763 | 93.545 | 93.608 | 82.016 | 85.504 |
-| boostp | pm_deg | >= 60 | 79.865 | 78 | 75.46 | 80.097 | 78.864 | 74.706 | 72.991 | 72.191 | 84.681 | 83.286 |
-| linearity (ileak=10n) | inl_pct | <= 2 | 0.58474 | 0.13952 | 0.069837 | 0.13836 | 0.24722 | 0.10864 | 0.045563 | 0.087854 | **3.0456** (miss) | 1.9913 |
-| recovery_range (qin=8f, ileak=10n, range=3) | recovery_pct | <= 2 | 0.12392 | 0.27193 | 0.3032 | 0.26058 | 0.24438 | 0.24001 | 0.22928 | 0.14361 | 0.22198 | 0.15175 |
-| recovery_range (qin=8f, ileak=10n, range=3) | pre_undershoot_pct | printed | 0.68171 | 0.29055 | 0.91237 | 0.31843 | 1.0561 | 0.29072 | 0.90694 | 0.54852 | 0.26184 | 0.71587 |
-| loop_range (cdet=10p, range=3) | pm_deg | >= 70 | 75.585 | 78.917 | 75.44 | 78.535 | 75.653 | 78.246 | 75.542 | 75.743 | 78.98 | 76.204 |
-| resetloop (cdet=10p, range=3) | pm_deg | >= 60 | 72.519 | 82.865 | 67.546 | 81.554 | 66.67 | 82.879 | 67.897 | 75.349 | 86.344 | 72.039 |
-| margin (ileak=0, range=3) | margin_mv | >= 50 | 66.194 | 86.117 | 86.172 | 70.325 | 70.394 | 89.785 | 89.831 | 100.42 | 72.768 | 72.83 |
+| pulse (qin=4f, ileak=10n) | gain_mv_fc | 45 to 80 | 60.627 | 51.127 | 55.244 | 51.524 | 55.049 | 53.194 | 57.576 | 65.369 | 52.504 | 58.818 |
+| pulse (qin=4f, ileak=10n) | tpeak_ns | 18 to 32 | 20.95 | 31.05 | 25.35 | 29.85 | 24.45 | 29.55 | 24.25 | 20.65 | 27.75 | 21.65 |
+| recovery (qin=8f, ileak=10n) | recovery_pct | <= 2 | 0.15291 | 0.1371 | 0.15232 | 0.12272 | 0.13338 | 0.11894 | 0.13944 | 0.1765 | 0.21935 | 0.19682 |
+| recovery (qin=8f, ileak=10n) | pre_undershoot_pct | printed | 0.00024577 | 0.0008799 | 0.00049651 | 0.0008753 | 0.00049297 | 0.00086856 | 0.00042801 | 0.00024231 | 0.00051016 | 0.00025652 |
+| noise (cdet=5p, ileak=10n) | enc_e | <= 900 | 658.9 | 704.51 | 788.45 | 733.36 | 814.74 | 730.18 | 804.9 | 645.78 | 591.52 | 649.67 |
+| loop (cdet=2p) | pm_deg | >= 70 | 78.867 | 78.956 | 83.226 | 77.102 | 80.77 | 76.483 | 80.824 | 78.751 | 77.263 | 80.218 |
+| loop (cdet=10p) | pm_deg | >= 70 | 86.138 | 86.294 | 86.6 | 85.764 | 86.198 | 85.228 | 85.904 | 85.695 | 86.122 | 86.603 |
+| shloop | pm_deg | >= 60 | 108.01 | 104.77 | 109.49 | 103.13 | 111.53 | 98.027 | 109.98 | 99.156 | 89.254 | 102.22 |
+| boostn | pm_deg | >= 60 | 82.153 | 90.913 | 98.138 | 82.257 | 85.863 | 86.602 | 91.883 | 91.755 | 81.157 | 84.238 |
+| boostp | pm_deg | >= 60 | 77.285 | 75.867 | 73.59 | 77.731 | 76.473 | 72.551 | 71.033 | 70.353 | 82.52 | 80.683 |
+| linearity (ileak=10n) | inl_pct | <= 2 | 0.44516 | 0.15793 | 0.088404 | 0.098075 | 0.2032 | 0.11604 | 0.068387 | 0.10155 | **2.8896** (miss) | 1.7988 |
+| recovery_range (qin=8f, ileak=10n, range=3) | recovery_pct | <= 2 | 0.13226 | 0.29925 | 0.34422 | 0.28662 | 0.27765 | 0.26412 | 0.25908 | 0.15401 | 0.23751 | 0.16105 |
+| recovery_range (qin=8f, ileak=10n, range=3) | pre_undershoot_pct | printed | 0.69995 | 0.29555 | 0.94742 | 0.32411 | 1.1074 | 0.29614 | 0.94246 | 0.56308 | 0.26451 | 0.73188 |
+| loop_range (cdet=10p, range=3) | pm_deg | >= 70 | 75.799 | 79.452 | 75.251 | 79.199 | 75.743 | 78.998 | 75.644 | 76.03 | 79.583 | 76.36 |
+| resetloop (cdet=10p, range=3) | pm_deg | >= 60 | 71.88 | 82.467 | 66.853 | 81.161 | 65.993 | 82.482 | 67.201 | 74.697 | 86.007 | 71.431 |
+| margin (ileak=0, range=3) | margin_mv | >= 50 | 66.194 | 86.118 | 86.172 | 70.326 | 70.395 | 89.786 | 89.831 | 100.42 | 72.769 | 72.83 |
 | tail | tail_ratio1 | 1.9 to 2.1 | 2.0019 | 1.9917 | 1.9917 | 1.9952 | 1.9952 | 1.9944 | 1.9944 | 2.0003 | 2.002 | 2.002 |
 | tail | tail_ratio2 | 2.85 to 3.15 | 3.0068 | 2.9827 | 2.9827 | 2.9904 | 2.9904 | 2.9886 | 2.9886 | 3.003 | 3.0073 | 3.0073 |
 | tail | tail_ratio3 | 3.8 to 4.2 | 4.0137 | 3.9737 | 3.9737 | 3.9857 | 3.9857 | 3.9827 | 3.9827 | 4.0074 | 4.0149 | 4.0149 |
