@@ -2,7 +2,9 @@
 
 Holvane is an open SKY130 analog readout channel for silicon strip detectors.
 It turns the electron charge of a 5 pF n-on-p strip into a CR-RC pulse that
-peaks about 25 ns after the hit (20.55 to 31.05 ns over the seven corners), linear to 8 fC, and drives a 2 pF ADC input.
+peaks about 25 ns after the start of a hit whose current rises in 1 ns and
+falls linearly over 4 ns (20.55 to 31.05 ns over the seven corners), linear
+to 8 fC, and drives a 2 pF ADC input.
 Its preamplifier is a single regulated-cascode gain stage whose feedback is a
 current-controlled transconductor in parallel with a 50 fF MIM capacitor: a
 weak-inversion pair whose sources stand on tails of their own, degenerated

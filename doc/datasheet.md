@@ -68,10 +68,14 @@ corners are their crossings.
 |---|---|---|---|---|
 | supply vdd | 1.62 | 1.8 | 1.98 | V |
 | temperature | -30 | 27 | 70 | C |
-| detector capacitance | 2 | 5 | 10 | pF |
+| detector capacitance | | 5 (the rows pm and pm_ranges also at 2 and 10, reset_pm also at 10) | | pF |
 | detector leakage, range 0 | 0 | | 10 (up to the modes table's limit) | nA |
 | reference current iref | | 10 | | uA |
 | ADC input load | | 2 | | pF |
+| detector current pulse | | 1 ns rise, 4 ns linear fall | | |
+
+The peaking time holds for that hit; with a longer charge collection the
+peak comes later.
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -30 C,
 passives high), ff_hot (ff, 1.98 V, 70 C, passives low) from the
@@ -82,9 +86,9 @@ passives high).
 
 ## 4. Electrical characteristics
 
-The table below holds every row of the sign-off configuration
-signoff/holvane.toml, the specification's and the project's own, from one
-whole run (`signoff run signoff/holvane.toml` in a checkout of commit d6d5ad1). Min and max are the least and greatest figure over the seven
+Each row is at a 5 pF detector unless it names another. The table below
+holds every row of the sign-off configuration signoff/holvane.toml, the
+specification's and the project's own, from one whole run (`signoff run signoff/holvane.toml` in a checkout of commit d6d5ad1). Min and max are the least and greatest figure over the seven
 corners and every condition the row names; typ is the figure at tt under the
 row's first condition; the worst figure's conditions are given. Each figure
 comes from the transistor channel with the drawn core (preamplifier, feedback
