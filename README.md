@@ -57,9 +57,10 @@ ff_cold_hv_low (ff, 1.98 V, -30 C, passives low, the most gain) and
 ss_cold_hv_high (ss, 1.98 V, -30 C, passives high, where the preamplifier
 loop crosses over highest among the slow corners, failure 42). All figures
 come from CI's run of `signoff run signoff/holvane.toml` on a clean clone
-of commit d6d5ad1, which ended in SIGNOFF OPEN on the row model (7809 s for
-the whole of CI, with the crossings and the range modes running beside it
-on the same cores). The
+of commit d6d5ad1, which ended in SIGNOFF OPEN on the row model. A second
+clean CI run of that commit, alone on the machine, gave the same table and
+took 3500 s for the whole of CI (7809 s for the first, with the crossings
+and the range modes running beside it). The
 preamplifier, the feedback cell (the main cell and its ten copies) and the
 bias cell are their extracted layouts (capacitance only); the shaper
 amplifier, the baseline holder and the buffer are xschem netlists with kit
