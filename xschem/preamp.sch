@@ -220,7 +220,7 @@ model=nfet_03v3_nvt
 spiceprefix=X
 }
 T {native follower, L >= 0.6 um; nine 10/0.6 fingers at ~67 uA:
-gm 1.5 to 1.8 mS; its lag at 73 MHz is 6.7 deg at ss, -30 C,
+gm 1.3 to 1.8 mS (hot to cold); its lag at 73 MHz is 6.7 deg at ss, -30 C,
 1.98 V (schematic), where six fingers at ~47 uA lagged 9.3 and
 the loop lost its margin (doc/failures.md, 42); the width grew
 with the current, so V_GS, and the PMOS cascode's headroom, stay} 3200 375 0 0 0.2 0.2 {}

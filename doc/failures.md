@@ -642,7 +642,7 @@ The corner is now the project's seventh, ss_cold_hv_high, and every row
 runs there. Fix: the follower's sink ten 2/1 fingers (were seven), ~67 uA
 (~47 uA before), and the follower nine 10/0.6 fingers (were six), so that
 its current density, V_GS and the PMOS cascode's headroom stay (pc 2 mV
-lower at the corner). Its gm rose to 1.5 to 1.8 mS, its lag at 73 MHz fell
+lower at the corner). Its gm rose to 1.3 to 1.8 mS (hot to cold), its lag at 73 MHz fell
 to 6.7 deg, and its wider gate adds capacitance at pc, so the crossover
 fell 5 %. Drawn core: 72.40 deg at 61.73 MHz with 2 pF and 83.80 deg with
 10 pF at the corner, 75.13 deg at ss_cold; core_pm 75.04 deg (71.42 before).
